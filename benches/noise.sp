@@ -1,0 +1,54 @@
+* gasdpet noise: ENC at 150 pF from .noise, with G, peaking time and input time constant
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/gasdpet_channel.spice
+.include detector.inc
+.include supply.inc
+.param vdd=1.8
+
+* bench
+xsupply vdd 0 supply level={vdd}
+xbias ibias 0 bias_source
+xthreshold vth vthref 0 threshold_source reference={vdd/2} offset=0.1
+xdetector in det detector
+iprobe det 0 dc 0 ac 1
+xq det stdpulse q=50f t0=100n
+
+* channel and its loads
+xchannel in mon hit vth vthref ibias vdd 0 gasdpet_channel
+cmon mon 0 5p
+xbuffer hit 0 0 vdd vdd hitbuf sky130_fd_sc_hd__buf_2
+cbuffer hitbuf 0 20f
+
+* restorer loop held open
+* 1 F on the hold node keeps the operating point balanced while the loop,
+* far slower than the signal, cannot answer in the noise band
+chold xchannel.xblr.vb 0 1
+
+.control
+save v(xchannel.cmpp) v(xchannel.cmpn) v(in) v(det)
+
+* G and peaking time from a 50 fC pulse
+tran 0.1n 400n 0 0.5n
+let shaped = v(xchannel.cmpp) - v(xchannel.cmpn)
+meas tran baseline avg shaped from=50n to=99n
+meas tran top max shaped from=100n to=400n
+meas tran top_time max_at shaped from=100n to=400n
+let g_mv_fc = (top - baseline) * 1000 / 50
+let peaking_ns = top_time * 1e9 - 100
+set g_mv_fc = "$&g_mv_fc"
+print g_mv_fc peaking_ns
+
+* input time constant from the input impedance at 5 MHz
+ac lin 1 5meg 5meg
+let zin = mag(v(in) / ((v(det) - v(in)) / 10))
+let tau_in_ns = (10 + zin) * 150e-12 * 1e9
+print zin tau_in_ns
+
+* output noise, 1 kHz to 10 GHz, referred to the input in electrons
+save all
+noise v(xchannel.cmpp, xchannel.cmpn) iprobe dec 20 1k 10g
+setplot noise2
+let enc_e = onoise_total / ($g_mv_fc * 1e-3 / 1e-15) / 1.602e-19
+print onoise_total enc_e
+.endc
+.end

@@ -1,0 +1,78 @@
+* gasdpet_blr: median baseline restorer
+
+.subckt gasdpet_blr outp outn sump sumn vocm ib vdd vss
+
+* bias
+xmbias ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xmtaila taila ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 20 uA
+xmtailb tailb ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 20 uA
+xmtailc tailc ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 20 uA
+xmtaild taild ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 20 uA
+xmtailk tailk ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA, ten times I_b
+
+* Four low-gain stages with resistor loads rather than one high-gain stage,
+* because their nodes recover from a long pulse within a few RC whatever the
+* overdrive. A saturated high-gain stage takes 50 ns to resolve 2 mV.
+
+* sense pair, each stage in its own n-well
+xmsenap an outp taila taila sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64 $ 48 um2, since 12 um2 of lvt pfet gives 3.8 mV rms
+xmsenan ap outn taila taila sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
+xrloadap ap vss vss sky130_fd_pr__res_high_po w=0.35 l=56 $ about 65 kohm, 0.65 V at 10 uA
+xrloadan an vss vss sky130_fd_pr__res_high_po w=0.35 l=56
+
+* gain stages
+xmgainbp bn ap tailb tailb sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xmgainbn bp an tailb tailb sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xrloadbp bp vss vss sky130_fd_pr__res_high_po w=0.35 l=56
+xrloadbn bn vss vss sky130_fd_pr__res_high_po w=0.35 l=56
+
+xmgaincp cn bp tailc tailc sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xmgaincn cp bn tailc tailc sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xrloadcp cp vss vss sky130_fd_pr__res_high_po w=0.35 l=56
+xrloadcn cn vss vss sky130_fd_pr__res_high_po w=0.35 l=56
+
+xmgaindp dn cp taild taild sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xmgaindn dp cn taild taild sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xrloaddp dp vss vss sky130_fd_pr__res_high_po w=0.35 l=56
+xrloaddn dn vss vss sky130_fd_pr__res_high_po w=0.35 l=56
+
+* steering pair, dp high for v(outp,outn) > 0
+xmsteerup n3 dp tailk tailk sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsteerdn n4 dn tailk tailk sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Steering mirrors run at 5 uA and scale down 10:1 at vb only, so that
+* their gates recover from a long pulse within about 10 ns.
+xmn3 n3 n3 vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.5 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xmn3c p3 n3 vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.5 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xmp3 p3 p3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.5 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xmup vb p3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.5 uA, longer for the narrow-width gain of the pfet
+xmn4 n4 n4 vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.5 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xmdown vb n4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.5 uA
+
+* hold capacitor, 5 pF to vss only so that vb starts at 0 V
+xcb1 vb vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcb2 vb vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcb3 vb vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcb4 vb vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* transconductor legs, degenerated to vdd
+* The legs hang from vdd through their resistors rather than from tails,
+* because a tail leaves no headroom for vb above vocm with a 1.62 V supply.
+xrb vdd sb vss sky130_fd_pr__res_high_po w=0.35 l=142 $ about 175 kohm, 5.5 uS with the pfet
+xmgmb nb vb sb sb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, small VGS for range
+xrr vdd sr vss sky130_fd_pr__res_high_po w=0.35 l=142
+xmgmr nr vocm sr sr sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ weak inversion, so the vb leg still conducts at vb = 0
+xmnr nr nr vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+
+* outputs, each summing node sourced by one leg and sunk by the other
+xmsinkn sumn nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xmsinkp sump nr vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xmcopyb pb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xmcopyr pr nr vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xmpb pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpr pr pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsourcep sump pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsourcen sumn pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.ends gasdpet_blr

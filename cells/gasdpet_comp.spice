@@ -1,0 +1,66 @@
+* gasdpet_comp: continuous-time comparator with hysteresis
+
+.subckt gasdpet_comp cmpp cmpn hit ib vdd vss
+
+* bias
+xmbias ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtail tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64 $ 160 uA, wide for 0.26 V of headroom at ss
+xmnbiasp nbias ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input pair in its own n-well
+xmina a cmpp tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ 12 um2, 3.8 mV rms as a pair with the lvt pfet
+xminb b cmpn tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+
+* diode and cross-coupled load
+xmloada a a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmloadb b b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmcrossa a b vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.3 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ below the diode, so gain without latching
+xmcrossb b a vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.3 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+
+* hysteresis current, steered by the output state
+* The hysteresis is a 0.7 uA offset current moved between a and b, not a
+* latching load, because a latch swings a and b by 0.5 V and then needs 5 ns
+* to flip at 5 mV of overdrive.
+xmhyst hyst nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 0.7 uA for 3 mV
+xmhysta a d2 hyst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmhystb b d1 hyst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* second stage, differential
+xmcopya c a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmcopyb e b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmloadc c c vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xmloade e e vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xmcrossc c e vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xmcrosse e c vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+
+* differential to single ended
+xmcopyc f c vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xmcopye out2 e vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xmmirf f f vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmmiro out2 f vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* inverters
+xmi1n d1 out2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmi1p d1 out2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ threshold near the level of f over corners
+xmi2n d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmi2p d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* bias detector
+* ok stays low until the ib copy outruns the weak pull-down.
+xmokp ok ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA copy once ib flows
+xmokn ok vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-down, below the copy at every corner
+xmnokn nok ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmnokp nok ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* output nor, held low while nok is high
+xmnorp1 nor1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xmnorp2 hit nok nor1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xmnorn1 hit d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnorn2 hit nok vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Keeps hit low below about 0.6 V of supply, where the nor and its inputs are
+* all below threshold and hit would follow vdd.
+xrhold hit vss vss sky130_fd_pr__res_high_po w=0.35 l=165
+
+.ends gasdpet_comp

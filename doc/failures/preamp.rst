@@ -1,0 +1,51 @@
+Preamplifier design failures
+============================
+
+Each entry is a failure met while sizing ``gasdpet_preamp`` and
+``gasdpet_monitor``, with its cause and the fix now in the cell. The runs were
+hand decks at tt, ss_cold and ff_hot on the schematic.
+
+Low open-loop gain
+  With the PMOS cascode at L = 0.15 um and the sink at L = 1 um the output saw
+  about 5 kohm and the loop gain was about 150, which would have lost about a
+  quarter of the charge to the 160 pF at the input. The cascode is now
+  L = 0.35 um and the sink L = 1.5 um, for 60 dB of DC loop gain.
+
+Folding node out of place
+  One PMOS diode sets the cascode gate, so the folding node sits at VDD less
+  that diode's V_SG plus the cascode's. At w = 1, l = 4 um it sat at 1.04 V,
+  and at w = 2, l = 1 um at 1.61 V with the source in triode. w = 2, l = 2 um
+  puts it 0.43 V below VDD at tt and 0.35 V at ss_cold.
+
+Source current short
+  The PMOS source gave 2.73 mA instead of 2.95 mA, because it runs at 0.37 V of
+  V_SD while its diode sits at 1.2 V (channel-length modulation at
+  L = 0.5 um). The mirror ratio went from 1:295 to 1:324.
+
+Input time constant of 7.2 ns
+  The 0.15 um input device's output conductance (1.6 mS) and the source's took
+  about a quarter of the signal current away from the cascode at the folding
+  node. A smaller sink drain, more input current and a wider input device
+  (4200/0.15 um, gm 62 mS) brought it to 6.2 ns at tt. An NMOS cascode on the
+  input device raised ENC by 3 % and was dropped. L = 0.2 um raised ENC to
+  9,290 e and was dropped too.
+
+Sink noise
+  At 0.48 mA and 0.18 V of overdrive the output sink gave about 3,000 e. It
+  now runs at 0.3 mA with 0.23 to 0.25 V of overdrive, and the freed current
+  went to the input device.
+
+Replica noise on ref
+  The unfiltered replica put 1,260 e onto ref. A 40 kohm and 10 pF filter
+  after it brings that to 240 e.
+
+Monitor compression at ss_cold
+  With a 0.35 um lvt current source the monitor's gain fell to 0.7 at 1.05 V
+  of input. A 350/0.5 um source, with lower saturation voltage and higher
+  output resistance, keeps 95 % of the small-signal gain at a 2 pC peak.
+
+Slow settling after power-up
+  After a 1 us supply ramp at ss_cold, out less ref settles within 1 mV only
+  after 15.5 us. The tail comes from the 2.1 us filter on the source gate and
+  from Rf with the detector capacitance (1.8 us). It is left as it is, and the
+  function bench's 20 us of settling covers it.
