@@ -46,10 +46,12 @@ xmi1p d1 out2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.17
 xmi2n d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmi2p d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* bias detector
-* ok stays low until the ib copy outruns the weak pull-down.
-xmokp ok ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA copy once ib flows
-xmokn ok vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-down, below the copy at every corner
+* bias timer
+* ok charges 2 pF from a 1/32 copy of ib, so hit is enabled about 6 us after
+* the bias is fully there (11 us into a 10 us ramp). The restorer and the
+* shaper's common mode are still settling until then.
+xmokp ok ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.3 uA
+xcok ok vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF to vss only, so ok starts at 0 V
 xmnokn nok ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmnokp nok ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 

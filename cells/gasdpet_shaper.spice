@@ -26,15 +26,17 @@ xmfr vss ref fref fref sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=17.4 as=
 
 * pole-zero networks
 * R_pz and C_1 are the preamplifier's Rf and Cf devices, so R_pz C_1 tracks Rf Cf over corners.
-xrpzi fin sumn vss sky130_fd_pr__res_high_po w=0.35 l=11.1 $ 12.0 k
+* R_pz is 6 % longer than Rf because the preamplifier's finite loop gain with
+* 150 pF at its input stretches its decay by about as much.
+xrpzi fin sumn vss sky130_fd_pr__res_high_po w=0.35 l=11.8 $ 12.7 k
 xc1i sumn fin sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 $ 3.0 pF
-xrpzr fref sump vss sky130_fd_pr__res_high_po w=0.35 l=11.1
+xrpzr fref sump vss sky130_fd_pr__res_high_po w=0.35 l=11.8
 xc1r sump fref sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 
 * feedback networks
-xr2p sump fbp vss sky130_fd_pr__res_high_po w=0.35 l=28.3 $ 29.1 k, sets G = 1.2 mV/fC
+xr2p sump fbp vss sky130_fd_pr__res_high_po w=0.35 l=30.1 $ 30.9 k, sets G = 1.2 mV/fC
 xc2p sump fbp sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ 0.12 pF, 3.4 ns
-xr2n sumn fbn vss sky130_fd_pr__res_high_po w=0.35 l=28.3
+xr2n sumn fbn vss sky130_fd_pr__res_high_po w=0.35 l=30.1
 xc2n sumn fbn sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 
 * input pair and tail
