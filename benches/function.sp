@@ -7,7 +7,7 @@
 
 * bench
 xsupply vdd 0 supply level={vdd} start=0
-xbias ibias 0 bias_source start=0
+xbiassource ibias 0 bias_source start=0
 xthreshold vth vthref 0 threshold_source reference={vdd/2} offset=0.1 start=0
 xdetector in det detector
 idark det 0 pwl(0 0 10u 2u)
@@ -51,7 +51,9 @@ let power_mw = (-supply_current * supply_level + 20u * bias_level) * 1000
 print power_mw
 
 * restorer hold node and its settling
+* A hold node that never reaches its final value leaves the sentinel in place.
 meas tran vb_final avg v(xchannel.xblr.vb) from=29u to=29.9u
+let vb_settle = -1
 meas tran vb_settle when v(xchannel.xblr.vb)=vb_final-0.01 rise=1
 let vb_settle_us = vb_settle * 1e6
 meas tran vocm_final avg v(xchannel.vocm) from=29u to=29.9u

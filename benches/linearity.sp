@@ -7,7 +7,7 @@
 
 * bench
 xsupply vdd 0 supply level={vdd}
-xbias ibias 0 bias_source
+xbiassource ibias 0 bias_source
 xthreshold vth vthref 0 threshold_source reference={vdd/2} offset=0.1
 xdetector in det detector
 

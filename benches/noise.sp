@@ -7,7 +7,7 @@
 
 * bench
 xsupply vdd 0 supply level={vdd}
-xbias ibias 0 bias_source
+xbiassource ibias 0 bias_source
 xthreshold vth vthref 0 threshold_source reference={vdd/2} offset=0.1
 xdetector in det detector
 iprobe det 0 dc 0 ac 1
@@ -28,7 +28,7 @@ chold xchannel.xblr.vb 0 1
 save v(xchannel.cmpp) v(xchannel.cmpn) v(in) v(det)
 
 * G and peaking time from a 50 fC pulse
-tran 0.1n 400n 0 0.5n
+tran 0.05n 400n 0 0.1n
 let shaped = v(xchannel.cmpp) - v(xchannel.cmpn)
 meas tran baseline avg shaped from=50n to=99n
 meas tran top max shaped from=100n to=400n
@@ -45,10 +45,13 @@ let tau_in_ns = (10 + zin) * 150e-12 * 1e9
 print zin tau_in_ns
 
 * output noise, 1 kHz to 10 GHz, referred to the input in electrons
+* The summary count of 1 keeps each device's integrated noise for the split by
+* block, which the post script reads from noise_summary.txt.
 save all
-noise v(xchannel.cmpp, xchannel.cmpn) iprobe dec 20 1k 10g
+noise v(xchannel.cmpp, xchannel.cmpn) iprobe dec 20 1k 10g 1
 setplot noise2
 let enc_e = onoise_total / ($g_mv_fc * 1e-3 / 1e-15) / 1.602e-19
 print onoise_total enc_e
+print all > noise_summary.txt
 .endc
 .end

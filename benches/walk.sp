@@ -10,7 +10,7 @@
 
 * bench
 xsupply vdd 0 supply level={vdd}
-xbias ibias 0 bias_source
+xbiassource ibias 0 bias_source
 xthreshold vth vthref 0 threshold_source reference={vdd/2} offset={offset}
 xdetector in det detector
 xg det stdpulse q={gain_pulse} t0=2u

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""Runs the decks in tests/cases and holds their printed figures to known answers."""
+"""Runs the decks in tests/cases against known answers, then the unit tests of the scripts."""
 
 import os
 import re
 import subprocess
 import sys
 import tempfile
+import unittest
 from pathlib import Path
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -49,6 +50,10 @@ def main():
             ok = code == 0 and not errors and figure in got and abs(got[figure] - value) <= tolerance
             print(f"{'pass' if ok else 'FAIL'} {name} {figure} = {got.get(figure, 'missing')} (want {value} +- {tolerance})")
             passed, failed = passed + ok, failed + (not ok)
+    result = unittest.TextTestRunner(stream=sys.stdout, verbosity=2).run(
+        unittest.defaultTestLoader.discover(str(CASES.parent), pattern="test_*.py", top_level_dir=str(CASES.parent.parent)))
+    passed += result.testsRun - len(result.failures) - len(result.errors)
+    failed += len(result.failures) + len(result.errors)
     print(f"{passed} passed, {failed} failed")
     return 1 if failed or not passed else 0
 

@@ -1,0 +1,75 @@
+Discriminator design failures
+=============================
+
+Each entry is a failure met while sizing ``gasdpet_blr``, ``gasdpet_thresh``
+and ``gasdpet_comp``, with its cause and the fix now in the cell. The runs were
+hand decks at tt, ss_cold and ff_hot on the schematic (typical resistors and
+capacitors), and the channel benches at tt where named.
+
+Latching comparator load
+  A cross-coupled load sized above the diode, for hysteresis, swung its nodes
+  by 0.5 V and then took 5.5 ns to flip at 5 mV of overdrive. The cross-coupled
+  load now sits below the diode for gain only, and the hysteresis is a 0.7 uA
+  offset current steered between the load nodes by the output state.
+
+Comparator trip point drifting over corners
+  The trip point moved by up to +5.5 mV at ff_hot, because the single-ended
+  stage's balance level and the first inverter's threshold separated with only
+  about 40 of gain ahead of them. The first inverter's pfet was cut to 0.6 um,
+  giving -1.0, -0.3 and +0.7 mV over the corners.
+
+One high-gain restorer stage
+  Its output recovers at g_m times its input, so resolving -2 mV after a
+  300 mV pulse took 50 to 60 ns and the loop acted as a mean servo. Four
+  resistor-loaded low-gain stages now recover within a few RC time constants.
+
+Diode-loaded restorer stages
+  They gave a gain of only 3 each and a 15 mV decision width. Resistor loads
+  and wider pairs give a 0.45 mV width at tt (``blr`` bench).
+
+Slow steering mirrors
+  At 0.5 uA the charge path took about 50 ns to turn on. The mirrors run at
+  5 uA and scale 10:1 at the hold node only.
+
+Narrow pfet copies
+  A 0.42 um wide output pfet gave 2.3 times its W/L ratio. It is now
+  l = 1.5 um.
+
+Transconductor out of headroom
+  A tail current source left no room for V_b above VOCM at 1.62 V. The two legs
+  are degenerated straight to VDD through resistors.
+
+Transconductor cut off at low V_b and low supply
+  The V_b leg's source fell below its 0.9 V NMOS diode. Weak-inversion diodes
+  (w = 8, l = 1 um) and lvt output mirrors keep it conducting at V_b = 0, so
+  the correction still pulls the output negative on the supply ramp.
+
+Restorer and threshold stage offsets
+  A 12 um^2 lvt pfet pair gave 4.9 mV rms in the restorer; a 48 um^2 pair gives
+  2.8 mV rms (8 seeds). The threshold stage's sources and tails went from 24
+  and 16 um^2 to 96 and 64 um^2, which took its offset at the comparator from
+  1.4 to 0.58 mV rms.
+
+HIT following VDD at low supply
+  Below about 0.6 V of supply the output NOR and its inputs are all below
+  threshold, and at ff_hot HIT followed VDD to 0.47 V. 200 kohm from HIT to
+  VSS holds it low there.
+
+False hits while the channel powers up
+  The first bias detector released HIT as soon as its copy of ib outran a weak
+  pull-down, at about 1.1 V of supply. The main amplifier was then still far
+  from its common mode and v(cmpp,cmpn) sat 40 to 50 mV high, and a second
+  +40 mV bump followed when the supply and IBIAS reached their levels at 10 us.
+  The ``function`` bench at tt counted two false hits. A 1/32 copy of ib now
+  charges 2 pF, and HIT is enabled only when that node passes the inverter's
+  threshold, 13.2 us into the 10 us ramp at tt. The last positive excursion of
+  v(cmpp,cmpn) is at 10.1 us.
+
+Second hit after a 2 pC pulse
+  After the clipped 2 pC pulse v(cmpp,cmpn) dipped below its baseline and then
+  rose 16 mV above it about 70 ns after the pulse start, which fired the
+  comparator again. Small pulses showed the cause: a positive tail of 7 to 10 %
+  of the preamplifier's decay, because the preamplifier's finite loop gain
+  with 150 pF at its input stretches its decay beyond Rf Cf. R_pz is now 6 %
+  longer than Rf (R_2 scaled to keep G), which flattens the tails at every
+  charge from 0.1 to 2 pC and took blr_shift from 2.1 fC to 0.03 fC at tt.
