@@ -1,4 +1,4 @@
-gasdpet_blr decision width, steered current and G_mb
+* gasdpet blr: restorer decision width, steered current and G_mb
 
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -9,10 +9,10 @@ iib ib 0 dc 10u
 rib ib 0 10meg
 vcm vocm 0 {vdd/2}
 
-* differential drive around vocm
-vdiff diff 0 0
-eoutp outp vocm diff 0 0.5
-eoutn outn vocm diff 0 -0.5
+* drive: outn at vocm, outp swept above and below it, both through 1 kohm
+vdiff diffsource vocm 0
+routp diffsource outp 1k
+routn vocm outn 1k
 
 * summing nodes held as the shaper's virtual grounds
 vsump sump 0 1.0

@@ -4,7 +4,7 @@
 
 * bias
 xmbias ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xmtaila taila ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 20 uA
+xmtaila taila ib vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64 $ 40 uA
 xmtailb tailb ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 20 uA
 xmtailc tailc ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 20 uA
 xmtaild taild ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 20 uA
@@ -15,10 +15,10 @@ xmtailk tailk ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd
 * overdrive. A saturated high-gain stage takes 50 ns to resolve 2 mV.
 
 * sense pair, each stage in its own n-well
-xmsenap an outp taila taila sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64 $ 48 um2, since 12 um2 of lvt pfet gives 3.8 mV rms
-xmsenan ap outn taila taila sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
-xrloadap ap vss vss sky130_fd_pr__res_high_po w=0.35 l=56 $ about 65 kohm, 0.65 V at 10 uA
-xrloadan an vss vss sky130_fd_pr__res_high_po w=0.35 l=56
+xmsenap an outp taila taila sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=16 ad=27.84 as=27.84 pd=201.28 ps=201.28 $ 96 um2, short for less gate load on outp and outn
+xmsenan ap outn taila taila sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=16 ad=27.84 as=27.84 pd=201.28 ps=201.28
+xrloadap ap vss vss sky130_fd_pr__res_high_po w=0.7 l=90 $ about 50 kohm, wide for matching; gain 8, so later stages add little offset
+xrloadan an vss vss sky130_fd_pr__res_high_po w=0.7 l=90
 
 * gain stages
 xmgainbp bn ap tailb tailb sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
@@ -55,24 +55,20 @@ xcb2 vb vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcb3 vb vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcb4 vb vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
-* transconductor legs, degenerated to vdd
-* The legs hang from vdd through their resistors rather than from tails,
-* because a tail leaves no headroom for vb above vocm with a 1.62 V supply.
-xrb vdd sb vss sky130_fd_pr__res_high_po w=0.35 l=142 $ about 175 kohm, 5.5 uS with the pfet
-xmgmb nb vb sb sb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, small VGS for range
-xrr vdd sr vss sky130_fd_pr__res_high_po w=0.35 l=142
-xmgmr nr vocm sr sr sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ weak inversion, so the vb leg still conducts at vb = 0
-xmnr nr nr vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* transconductor
+* Each summing node takes its current straight from a resistor, driven by a
+* source follower on vb (into sumn) or on filtered vocm (into sump), so no
+* mirror adds current noise; the followers' own noise is divided by gm R.
+* Both resistors idle with about 3 uA of common-mode current into the summing nodes.
+xmbiasb fb ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ 10 uA
+xmfb vss vb fb fb sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64 $ own n-well
+xrcb fb sumn vss sky130_fd_pr__res_high_po w=0.35 l=78 $ about 85 kohm, G_mb 11 uS
+xmbiasr fr ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xmfr vss vocmf fr fr sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
+xrcr fr sump vss sky130_fd_pr__res_high_po w=0.35 l=78
 
-* outputs, each summing node sourced by one leg and sunk by the other
-xmsinkn sumn nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xmsinkp sump nr vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xmcopyb pb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xmcopyr pr nr vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xmpb pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpr pr pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsourcep sump pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsourcen sumn pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* vocm filter, gate load only
+xrvocm vocm vocmf vss sky130_fd_pr__res_high_po w=0.35 l=200
+xcvocm vocmf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends gasdpet_blr

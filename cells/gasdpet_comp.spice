@@ -4,13 +4,23 @@
 
 * bias
 xmbias ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtail tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64 $ 160 uA, wide for 0.26 V of headroom at ss
+xmtail tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64 $ 160 uA
 xmnbiasp nbias ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* input pair in its own n-well
-xmina a cmpp tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ 12 um2, 3.8 mV rms as a pair with the lvt pfet
-xminb b cmpn tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+* resistor-loaded preamplifier in its own n-well
+* Its gain divides the offset of the stages behind it, and being linear it
+* delays small and large overdrives alike. The pair's area sets the offset; its
+* gate capacitance slows the shaper's R_o C_o pole and costs about 5 % of G.
+xmpretail ptail ib vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=27.84 as=27.84 pd=198.96 ps=198.96 $ 240 uA, for a pole near 0.5 ns
+xmprea pn cmpp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=136 l=0.35 nf=12 ad=39.44 as=39.44 pd=278.96 ps=278.96 $ 48 um2, 1.8 mV rms as a pair; regular vt has no headroom at 0.81 V
+xmpreb pp cmpn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=136 l=0.35 nf=12 ad=39.44 as=39.44 pd=278.96 ps=278.96
+xrprea pn vss vss sky130_fd_pr__res_high_po w=1 l=15 $ 5.2 kohm, gain 4.6, pp and pn near 0.55 V
+xrpreb pp vss vss sky130_fd_pr__res_high_po w=1 l=15
+
+* second pair in its own n-well
+xmina a pp tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+xminb b pn tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
 
 * diode and cross-coupled load
 xmloada a a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -19,10 +29,11 @@ xmcrossa a b vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.3 nf=1 ad=0.522 as=0.522 
 xmcrossb b a vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.3 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
 
 * hysteresis current, steered by the output state
-* The hysteresis is a 0.7 uA offset current moved between a and b, not a
-* latching load, because a latch swings a and b by 0.5 V and then needs 5 ns
-* to flip at 5 mV of overdrive.
-xmhyst hyst nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 0.7 uA for 3 mV
+* The hysteresis is an offset current moved between a and b, not a latching
+* load, because a latch swings a and b by 0.5 V and then needs 5 ns to flip at
+* 5 mV of overdrive. At the input it is divided by the preamplifier's gain, so
+* it spreads from 2.1 mV at ss to 3.5 mV at ff.
+xmhyst hyst nbias vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=3 nf=1 ad=0.464 as=0.464 pd=4.4 ps=4.4 $ about 2.6 uA, 2.5 mV at the input
 xmhysta a d2 hyst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmhystb b d1 hyst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 

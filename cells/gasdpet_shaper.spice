@@ -35,9 +35,9 @@ xc1r sump fref sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 
 * feedback networks
 xr2p sump fbp vss sky130_fd_pr__res_high_po w=0.35 l=25.55 $ 26.3 k, sets G = 1.2 mV/fC
-xc2p sump fbp sky130_fd_pr__cap_mim_m3_1 w=6.61 l=6.61 $ 87 fF, 2.3 ns
+xc2p sump fbp sky130_fd_pr__cap_mim_m3_1 w=7.82 l=7.82 $ 0.12 pF, 3.2 ns
 xr2n sumn fbn vss sky130_fd_pr__res_high_po w=0.35 l=25.55
-xc2n sumn fbn sky130_fd_pr__cap_mim_m3_1 w=6.61 l=6.61
+xc2n sumn fbn sky130_fd_pr__cap_mim_m3_1 w=7.82 l=7.82
 
 * input pair and tail
 xmip foldp sump tail vss sky130_fd_pr__nfet_01v8 w=100 l=0.3 nf=20 ad=29 as=29 pd=211.6 ps=211.6 $ 200 uA near weak inversion
@@ -76,9 +76,9 @@ xmcd cmd cmd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6
 xmcf vcmfb vcmfb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.6 ps=6.6
 
 * output poles
-xrop outp cmpp vss sky130_fd_pr__res_high_po w=0.35 l=9.1 $ 10 k
-xcop cmpp vss sky130_fd_pr__cap_mim_m3_1 w=9.42 l=9.42 $ 0.18 pF, 2.3 ns with the loads
+* C_o is the comparator's input pair (48 um^2 per side for matching) with the
+* threshold stage's drains and the wire, about 0.45 pF, so no MIM is added.
+xrop outp cmpp vss sky130_fd_pr__res_high_po w=0.35 l=9.1 $ 10 k, 4.5 ns with C_o
 xron outn cmpn vss sky130_fd_pr__res_high_po w=0.35 l=9.1
-xcon cmpn vss sky130_fd_pr__cap_mim_m3_1 w=9.42 l=9.42
 
 .ends gasdpet_shaper

@@ -36,8 +36,17 @@ Common-mode sense pole
   The 94 kohm sense resistors with the pair's gate capacitance put a pole near
   25 MHz in the common-mode loop. About 0.1 pF across each resistor removes it.
 
-DC transimpedance below the plan
-  Tuned for G rather than for the plan's 27 kohm, the DC transimpedance came
-  out at 23.6 kohm, because the area-to-peak ratio at 16 ns is about 18 ns
-  rather than 20 to 24 ns. The amplifier's closed-loop pole (R_2 C_2, 3.4 ns)
+Peaking late after the pole-zero correction
+  With R_pz 6 % longer than Rf (see the discriminator notes, second hit after
+  2 pC) the channel peaked 17.75 ns after the pulse start at tt, against the
+  nominal 16 ns. C_2 and C_o were scaled by 0.66 and R_2 lowered by 15 % to
+  keep G, which gives 15.95 ns and G = 1.214 mV/fC (``noise`` bench, tt). The
+  shorter shaping raised the ENC at tt from 9,460 to 10,242 e, because the
+  preamplifier's input time constant (6.6 ns) now carries more of the peaking
+  time than the plan's 4.4 ns.
+
+DC transimpedance
+  Rf R_2/R_pz is now 24.9 kohm (R_2 = 26.3 kohm, R_pz = 12.7 kohm) rather than
+  the plan's 27 kohm, and the area-to-peak ratio at 16 ns is 20.5 ns, inside
+  the plan's 20 to 24 ns. The amplifier's closed-loop pole (R_2 C_2, 2.3 ns)
   is part of the shaping.
