@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only
 the requirements and the plan. Each finding below was worked as a concrete case,
 the plan was fixed, and no limit was eased. The last column names the bench or
 run that covers the finding. Benches run at tt, ss_cold and ff_hot in
-``signoff run`` unless the row is typical only.
+``signoff run`` unless the row is typical only. The README gives the figures
+of the latest run.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +24,8 @@ run that covers the finding. Benches run at tt, ss_cold and ff_hot in
      - blocks blr_shift
      - A sense amplifier with a gain of at least 30 ahead of the steering
        switch, so the whole swing happens within 2 mV.
-     - ``blr`` bench (``decision_mv``) and the ``rate`` bench (blr_shift)
+     - ``blr`` bench (``decision_mv``, the project's row blr_decision, at
+       most 2 mV) and the ``rate`` bench (blr_shift)
    * - R2
      - With 1 uA into 5 pF, 30 mV/us and 150 mV of range the hold node must
        swing 1.0 V either side of VOCM, beyond the rails at 1.62 V.
@@ -89,7 +91,8 @@ run that covers the finding. Benches run at tt, ss_cold and ff_hot in
      - blocks enc
      - Every bias gate of a large preamplifier or shaper device is RC
        filtered (about 2 us, res_high_po with MIM).
-     - ``noise`` bench (enc); block shares in ``doc/noise.rst``
+     - ``noise`` bench (enc, and the block shares ``noise_BLOCK_e`` of
+       ``scripts/noise_shares.py``); ``doc/noise.rst``
    * - R10
      - The budget left out the input device's flicker noise, its C_gd Miller
        capacitance and the shaper's resistors.

@@ -1,50 +1,61 @@
 Noise by block
 ==============
 
-The channel's ENC at tt is 9,340 e rms against the specification's 11,000 e
-(``noise`` bench, schematic, tt). We split the output noise of that run by
-block from ngspice's per-device noise summary (the bench deck with a summary
-point count of 1 on its ``noise`` line), integrated from 1 kHz to 10 GHz and
-grouped by instance. Shares add in power, so the electron column adds in
-quadrature to the total.
+The ENC at 150 pF and 16 ns peaking is 9,801 e rms at tt, 9,040 e at ss_cold
+and 11,144 e at ff_hot, against the specification's 11,000 e at every corner
+(``noise`` bench, schematic, ``signoff run`` of this revision). ff_hot misses
+by 1.3 % and stays on the pending list.
 
-.. list-table::
+The ``noise`` bench writes ngspice's per-device noise summary, integrated from
+1 kHz to 10 GHz, and ``scripts/noise_shares.py`` groups it by block instance
+into the figures ``noise.noise_BLOCK_e``. Shares add in power, so each column
+adds in quadrature to the ENC above it. The restorer's hold node is held by
+1 F in this bench, so its loop adds nothing and only its devices count.
+
+.. list-table:: ENC share by block (e rms)
    :header-rows: 1
 
    * - Block
-     - Share of output noise power
-     - Equivalent noise charge (e rms)
+     - tt
+     - ss_cold
+     - ff_hot
    * - preamplifier
-     - 62.3 %
-     - 7,373
+     - 7,967
+     - 7,323
+     - 9,096
    * - detector source resistance (10 ohm, bench)
-     - 14.2 %
-     - 3,515
+     - 3,859
+     - 3,445
+     - 4,356
    * - main amplifier
-     - 12.6 %
-     - 3,312
-   * - baseline restorer
-     - 9.0 %
-     - 2,810
+     - 3,769
+     - 3,583
+     - 4,294
    * - threshold stage
-     - 1.8 %
-     - 1,249
+     - 1,717
+     - 1,728
+     - 1,792
    * - bias
-     - 0.1 %
-     - 289
-   * - monitor, comparator
-     - under 0.1 %
-     - under 100
+     - 514
+     - 376
+     - 666
+   * - baseline restorer
+     - 482
+     - 445
+     - 562
+   * - comparator, monitor, bench sources
+     - under 210 each
+     - under 210 each
+     - under 210 each
 
-In the preamplifier the input device gives 6,135 e (white and flicker), the
-PMOS source 3,129 e and the output sink 2,206 e. The RC filters on the bias
-gates work: the bias block and the mirrors' reference diodes are below 300 e.
+In the preamplifier the input device gives about 6,100 e at tt (white and
+flicker), the PMOS source 3,100 e and the output sink 2,200 e. The RC filters
+on the bias gates work, since the bias block stays near 500 e.
 
 Two terms are larger than the plan carried. The main amplifier's own devices
-give about 3,300 e, where the plan counted 1,400 e of resistor noise. Its input
-pair gives 1,200 e per side and its follower current sources 930 e per side.
-The restorer's transconductor gives 1,490 e from each of its two NMOS devices,
-because their current noise lands on the summing nodes at full gain. The
-restorer's hold node was held by 1 F in this run, so the loop itself adds
-nothing. These two terms set the margin at ff_hot and block the 8,000 e
-stretch target.
+give about 3,800 e at tt where the plan counted 1,400 e of resistor noise. Its
+input pair gives about 1,200 e per side and its follower current sources about
+930 e per side. The threshold stage gives 1,700 to 1,800 e, mostly from its two
+tail sources, whose current noise reaches cmpp and cmpn without degeneration.
+The restorer's transconductor was 2,800 e at tt with NMOS mirrors and is now
+480 e, with follower-driven resistors feeding the summing nodes.

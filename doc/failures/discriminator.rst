@@ -73,3 +73,35 @@ Second hit after a 2 pC pulse
   with 150 pF at its input stretches its decay beyond Rf Cf. R_pz is now 6 %
   longer than Rf (R_2 scaled to keep G), which flattens the tails at every
   charge from 0.1 to 2 pC and took blr_shift from 2.1 fC to 0.03 fC at tt.
+
+Comparator offset
+  The comparator's input offset was about 6.6 mV rms, from a 12 um^2 lvt pfet
+  pair and small nfet loads, and the threshold dispersion read 7.55 fC against
+  4 fC (``threshold`` bench, 30 samples, tt). A resistor-loaded preamplifier
+  with a 48 um^2 lvt pfet pair and a gain of 4.6 now sits ahead of the old
+  first stage, which divides the later offsets by its gain. The offset is
+  about 3.0 mV rms (40 samples) and thr_sigma reads 3.19 fC. A regular-vt pfet
+  pair matches better but is off at 0.9 V of common mode, and an nfet pair
+  left only 0.07 V for its tail at ss_cold. Plain load resistors put the
+  preamplifier's outputs near 0.3 V, too low for the next pair, so longer
+  loads raise them to about 0.55 V. At 120 uA the preamplifier's output pole
+  (about 1 ns) worsened the walk, so it runs at 240 uA with a shorter, wider
+  pair. Wider load resistors matched better but their capacitance cost walk,
+  and were not kept.
+
+Restorer transconductor noise
+  The NMOS mirrors of the first transconductor gave about 2,800 e at tt,
+  because their current noise lands on the summing nodes at full gain. Each
+  leg must idle at about 0.5 V over its resistor to keep the range, so no
+  mirror could be made quiet enough. A source follower on V_b now drives an
+  85 kohm resistor straight into sumn, and a matched follower on filtered
+  VOCM drives sump. The share is 480 e at tt and 560 e at ff_hot. The first
+  followers (w = 16, l = 1 um) ran into VDD at the top of V_b's range, and
+  wider, shorter lvt followers (w = 48, l = 0.5 um) fixed that.
+
+Restorer offset
+  A larger first pair alone barely cut the offset, because with 65 kohm loads
+  and a stage gain of 6.2 the load mismatch mattered as much as the pair. The
+  first pair is now 96/1 um with loads of four times the area at 40 uA, for
+  about 1.3 mV rms. A 192 um^2 pair gave 1.0 mV but its gate capacitance on
+  outp and outn moved the peaking to 18.75 ns.

@@ -40,13 +40,20 @@ Peaking late after the pole-zero correction
   With R_pz 6 % longer than Rf (see the discriminator notes, second hit after
   2 pC) the channel peaked 17.75 ns after the pulse start at tt, against the
   nominal 16 ns. C_2 and C_o were scaled by 0.66 and R_2 lowered by 15 % to
-  keep G, which gives 15.95 ns and G = 1.214 mV/fC (``noise`` bench, tt). The
-  shorter shaping raised the ENC at tt from 9,460 to 10,242 e, because the
-  preamplifier's input time constant (6.6 ns) now carries more of the peaking
-  time than the plan's 4.4 ns.
+  keep G, which gave 15.95 ns. The shorter shaping raised the ENC at tt from
+  9,460 to 10,242 e, because the preamplifier's input time constant (6.6 ns)
+  carries more of the peaking time than the plan's 4.4 ns.
+
+Peaking late again with the larger discriminator pairs
+  The comparator's 48 um^2 input pair puts about 0.4 pF on each of cmpp and
+  cmpn, and the restorer's 96 um^2 sense pair loads outp and outn, so the
+  peaking went to 17.35 ns and G fell to 1.14 mV/fC at tt. The C_o MIM was
+  taken out, since the comparator's input now forms the output pole with R_o,
+  and C_2 went to 0.12 pF. The channel peaks at 16.05 ns with G = 1.196 mV/fC
+  and the ENC is 9,801 e at tt (``noise`` bench).
 
 DC transimpedance
-  Rf R_2/R_pz is now 24.9 kohm (R_2 = 26.3 kohm, R_pz = 12.7 kohm) rather than
-  the plan's 27 kohm, and the area-to-peak ratio at 16 ns is 20.5 ns, inside
-  the plan's 20 to 24 ns. The amplifier's closed-loop pole (R_2 C_2, 2.3 ns)
+  Rf R_2/R_pz is 24.9 kohm (R_2 = 26.3 kohm, R_pz = 12.7 kohm) rather than the
+  plan's 27 kohm, and the area-to-peak ratio at 16 ns is about 21 ns, inside
+  the plan's 20 to 24 ns. The amplifier's closed-loop pole (R_2 C_2, 3.2 ns)
   is part of the shaping.
