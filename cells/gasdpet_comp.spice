@@ -10,8 +10,8 @@ xmnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58
 
 * resistor-loaded preamplifier in its own n-well
 * Its gain divides the offset of the stages behind it, and being linear it
-* delays small and large overdrives alike. The pair's area sets the offset; its
-* gate capacitance slows the shaper's R_o C_o pole and costs about 5 % of G.
+* delays small and large overdrives alike. The pair's area sets the offset, and
+* its gate capacitance is most of the shaper's C_o.
 xmpretail ptail ib vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=27.84 as=27.84 pd=198.96 ps=198.96 $ 240 uA, for a pole near 0.5 ns
 xmprea pn cmpp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=136 l=0.35 nf=12 ad=39.44 as=39.44 pd=278.96 ps=278.96 $ 48 um2, 1.8 mV rms as a pair; regular vt has no headroom at 0.81 V
 xmpreb pp cmpn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=136 l=0.35 nf=12 ad=39.44 as=39.44 pd=278.96 ps=278.96
