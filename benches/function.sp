@@ -20,10 +20,7 @@ xq4 det stdpulse q=0.5p t0=31.5u
 xq5 det stdpulse q=5f t0=32u
 
 * channel and its loads
-xchannel in mon hit vth vthref ibias vdd 0 gasdpet_channel
-cmon mon 0 5p
-xbuffer hit 0 0 vdd vdd hitbuf sky130_fd_sc_hd__buf_2
-cbuffer hitbuf 0 20f
+.include loaded_channel.inc
 
 .control
 save v(hitbuf) v(vdd) v(mon) v(xchannel.out) v(xchannel.xblr.vb) v(xchannel.vocm) v.xsupply.vregulator#branch v(ibias)

@@ -21,10 +21,7 @@ xq6 det stdpulse q=1.0p t0=7u
 xq7 det stdpulse q=1.2p t0=8u
 
 * channel and its loads
-xchannel in mon hit vth vthref ibias vdd 0 gasdpet_channel
-cmon mon 0 5p
-xbuffer hit 0 0 vdd vdd hitbuf sky130_fd_sc_hd__buf_2
-cbuffer hitbuf 0 20f
+.include loaded_channel.inc
 
 .control
 save v(xchannel.out)

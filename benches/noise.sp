@@ -14,10 +14,7 @@ iprobe det 0 dc 0 ac 1
 xq det stdpulse q=50f t0=100n
 
 * channel and its loads
-xchannel in mon hit vth vthref ibias vdd 0 gasdpet_channel
-cmon mon 0 5p
-xbuffer hit 0 0 vdd vdd hitbuf sky130_fd_sc_hd__buf_2
-cbuffer hitbuf 0 20f
+.include loaded_channel.inc
 
 * restorer loop held open
 * 1 F on the hold node keeps the operating point balanced while the loop,

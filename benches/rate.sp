@@ -35,10 +35,7 @@ xp19 det stdpulse q=1p t0=6.6u
 xp20 det stdpulse q=1p t0=6.8u
 
 * channel and its loads
-xchannel in mon hit vth vthref ibias vdd 0 gasdpet_channel
-cmon mon 0 5p
-xbuffer hit 0 0 vdd vdd hitbuf sky130_fd_sc_hd__buf_2
-cbuffer hitbuf 0 20f
+.include loaded_channel.inc
 
 .control
 save v(xchannel.cmpp) v(xchannel.cmpn) v(xchannel.outp) v(xchannel.outn) v(xchannel.xblr.vb)

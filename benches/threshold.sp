@@ -23,10 +23,7 @@ cref vthref 0 1p
 cth vth 0 1p
 
 * channel and its loads
-xchannel in mon hit vth vthref ibias vdd 0 gasdpet_channel
-cmon mon 0 5p
-xbuffer hit 0 0 vdd vdd hitbuf sky130_fd_sc_hd__buf_2
-cbuffer hitbuf 0 20f
+.include loaded_channel.inc
 
 .control
 save v(xchannel.cmpp) v(xchannel.cmpn) v(hitbuf) v(vdd)

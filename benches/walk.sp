@@ -21,10 +21,7 @@ xq4 det stdpulse q={1p*charge_scale} t0=5u
 xq5 det stdpulse q={2p*charge_scale} t0=6u
 
 * channel and its loads
-xchannel in mon hit vth vthref ibias vdd 0 gasdpet_channel
-cmon mon 0 5p
-xbuffer hit 0 0 vdd vdd hitbuf sky130_fd_sc_hd__buf_2
-cbuffer hitbuf 0 20f
+.include loaded_channel.inc
 
 .control
 save v(xchannel.cmpp) v(xchannel.cmpn) v(hitbuf) v(vdd)
