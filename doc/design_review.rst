@@ -6,7 +6,8 @@ the requirements and the plan. Each finding below was worked as a concrete case,
 the plan was fixed, and no limit was eased. The last column names the bench or
 run that covers the finding. Benches run at tt, ss_cold and ff_hot in
 ``signoff run`` unless the row is typical only. The README gives the figures
-of the latest run.
+of the latest run. The figures in the failing cases are the review's own
+calculations on the plan, not simulation results.
 
 .. list-table::
    :header-rows: 1
