@@ -3,11 +3,20 @@
 .subckt gasdpet_preamp in out fb ref ib vdd vss
 
 * bias reference
-xmref ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.6 ps=6.6 $ 10 uA unit, same finger as xmsource
-xmcopyn nbias ib vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.6 ps=6.6
-xmdiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=1.5 nf=1 ad=0.52 as=0.52 pd=4.2 ps=4.2 $ unit of xmsink, 1:30
-xmcassink casbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=1.5 nf=1 ad=0.52 as=0.52 pd=4.2 ps=4.2
+xmref ib ib sref vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.6 ps=6.6 $ 10 uA unit, same finger as xmsource
+xmcopyn nbias ib scopy vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.6 ps=6.6
+xmdiode nbias nbias sdiode vss sky130_fd_pr__nfet_01v8 w=1.8 l=1.5 nf=1 ad=0.52 as=0.52 pd=4.2 ps=4.2 $ unit of xmsink, 1:30
+xmcassink casbias nbias scas vss sky130_fd_pr__nfet_01v8 w=1.8 l=1.5 nf=1 ad=0.52 as=0.52 pd=4.2 ps=4.2
 xmcasdiode casbias casbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ weak diode, fold sits about 0.4 V below vdd
+
+* source degeneration
+* 90 mV across each resistor takes about a third off the noise power of the
+* large source and sink. Every copy carries the same drop, in the same
+* generic poly, so the mirror ratios hold over corners.
+xrsref vdd sref sky130_fd_pr__res_generic_po w=1 l=202 $ 9.8 kohm at 10 uA
+xrscopy vdd scopy sky130_fd_pr__res_generic_po w=1 l=202
+xrsdiode sdiode vss sky130_fd_pr__res_generic_po w=1 l=186 $ 9.0 kohm at 10 uA
+xrscas scas vss sky130_fd_pr__res_generic_po w=1 l=186
 
 * gate filters
 * Every gate of a large copy sits behind about 2 us of res_high_po and MIM. Without
@@ -21,9 +30,11 @@ xcbiascas biascas vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, 1 us
 
 * folded cascode
 xmin fold in vss vss sky130_fd_pr__nfet_01v8 w=4200 l=0.15 nf=700 ad=1218 as=1218 pd=8806 ps=8806 $ 2.7 mA, gm 62 mS near weak inversion, wide for flicker
-xmsource fold biasp vdd vdd sky130_fd_pr__pfet_01v8 w=972 l=0.5 nf=324 ad=281.88 as=281.88 pd=2131.9 ps=2131.9 $ 3.0 mA, vdsat 0.21 V, gm 25 mS
+xmsource fold biasp ssource vdd sky130_fd_pr__pfet_01v8 w=972 l=0.5 nf=324 ad=281.88 as=281.88 pd=2131.9 ps=2131.9 $ 3.0 mA, vdsat 0.21 V, gm 25 mS
+xrssource vdd ssource sky130_fd_pr__res_generic_po w=24 l=15 $ 30 ohm at 3 mA, 0.125 mA/um
+xrssink ssink vss sky130_fd_pr__res_generic_po w=4 l=24.7 $ 300 ohm at 0.3 mA
 xmcascode out biascas fold vdd sky130_fd_pr__pfet_01v8 w=360 l=0.35 nf=90 ad=104.4 as=104.4 pd=772.2 ps=772.2 $ 0.3 mA, gm 4.4 mS against 2 mS of gds at fold
-xmsink out biasn vss vss sky130_fd_pr__nfet_01v8 w=54 l=1.5 nf=30 ad=15.66 as=15.66 pd=125.4 ps=125.4 $ vdsat 0.25 V fits the 0.48 V idle at ff_hot
+xmsink out biasn ssink vss sky130_fd_pr__nfet_01v8 w=54 l=1.5 nf=30 ad=15.66 as=15.66 pd=125.4 ps=125.4 $ vdsat 0.25 V fits the 0.48 V idle at ff_hot
 
 * feedback
 xcf fb in sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 $ 3.0 pF
@@ -33,9 +44,11 @@ xrf fb in vss sky130_fd_pr__res_high_po w=0.35 l=11.1 $ 12.0 kohm, 36 ns
 * A 1/100 copy of the input branch in unity feedback, so refraw idles where out
 * does. xrref with xcref then keeps the replica's own noise out of the shaper.
 xmrin rfold refraw vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=7 ad=12.18 as=12.18 pd=88.1 ps=88.1
-xmrsource rfold biasp vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.5 nf=3 ad=2.78 as=2.78 pd=20.9 ps=20.9
+xmrsource rfold biasp srsource vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.5 nf=3 ad=2.78 as=2.78 pd=20.9 ps=20.9
 xmrcascode refraw biascas rfold vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmrsink refraw biasn vss vss sky130_fd_pr__nfet_01v8 w=0.54 l=1.5 nf=1 ad=0.16 as=0.16 pd=1.7 ps=1.7
+xmrsink refraw biasn srsink vss sky130_fd_pr__nfet_01v8 w=0.54 l=1.5 nf=1 ad=0.16 as=0.16 pd=1.7 ps=1.7
+xrsrsource vdd srsource sky130_fd_pr__res_generic_po w=1 l=63 $ 3.1 kohm at 30 uA
+xrsrsink srsink vss sky130_fd_pr__res_generic_po w=1 l=619 $ 30 kohm at 3 uA
 xcrefraw refraw vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.3 pF keeps the replica loop overdamped
 xrref refraw ref vss sky130_fd_pr__res_high_po w=0.35 l=40
 xcref ref vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 40 kohm with 10 pF, 0.4 us

@@ -49,3 +49,15 @@ Slow settling after power-up
   after 15.5 us. The tail comes from the 2.1 us filter on the source gate and
   from Rf with the detector capacitance (1.8 us). It is left as it is, and the
   function bench's 20 us of settling covers it.
+
+ENC over the limit at ff_hot
+  Once the channel peaked at the nominal 16 ns, the ENC at ff_hot was
+  11,144 e against 11,000 e (``noise`` bench). After the input device and the
+  10 ohm source, the PMOS source (3,900 e at ff_hot) and the output sink
+  (2,800 e) were the largest terms, because their current noise reaches the
+  folding node and the output undegenerated. 30 ohm under the source and
+  300 ohm under the sink, about 90 mV each in generic poly, with the same drop
+  under every diode and replica copy so the mirror ratios hold, took the ENC
+  at ff_hot to 10,519 e and at tt from 9,801 to 9,216 e. The input time
+  constant at tt went from 6.65 to 6.25 ns, and the power from 9.71 to
+  9.95 mW.

@@ -38,19 +38,19 @@ carries this README. The corners are tt
 |---|---|---|---|---|
 | function_tt | 0 missed or false hits | 0 | tt | function |
 | function | 0 missed or false hits | 0 at every corner | all | function |
-| enc | 11,000 e rms | 11,144 e (open); 9,801 e at tt | ff_hot | noise |
-| walk | 4.0 ns | 2.91 ns; 2.76 ns at tt | ss_cold | walk |
-| thr_sigma | 4 fC | 3.19 fC, 30 samples | tt | threshold |
-| blr_shift | 3 fC | 0.11 fC | ss_cold | rate |
-| pa_linearity | 2 % | 0.79 % | ff_hot | linearity |
-| pm_preamp | 50 deg | 100.9 deg | ss_cold | stab_preamp |
+| enc | 11,000 e rms | 10,519 e; 9,216 e at tt | ff_hot | noise |
+| walk | 4.0 ns | 2.94 ns; 2.79 ns at tt | ss_cold | walk |
+| thr_sigma | 4 fC | 2.73 fC, 30 samples | tt | threshold |
+| blr_shift | 3 fC | 0.10 fC | ss_cold | rate |
+| pa_linearity | 2 % | 1.00 % | ff_hot | linearity |
+| pm_preamp | 50 deg | 100.7 deg | ss_cold | stab_preamp |
 | pm_shaper_dm | 50 deg | 82.3 deg | ff_hot | stab_shaper |
 | pm_shaper_cm | 50 deg | 67.2 deg | ff_hot | stab_shaper |
-| power | 12 mW at tt | 9.71 mW | tt | function |
+| power | 12 mW at tt | 9.95 mW | tt | function |
 | blr_decision (own row) | 2 mV | 1.01 mV | ff_hot | blr |
 | model_walk | 0.5 ns | model not built (open) | | |
-| walk_stretch | 2.5 ns | 2.91 ns (stretch, missed) | ss_cold | walk |
-| enc_stretch | 8,000 e at tt | 9,801 e (stretch, missed) | tt | noise |
+| walk_stretch | 2.5 ns | 2.94 ns (stretch, missed) | ss_cold | walk |
+| enc_stretch | 8,000 e at tt | 9,216 e (stretch, missed) | tt | noise |
 
 walk and thr_sigma are asked for with the discriminator extracted. It is not
 drawn yet, so both run on its schematic here and stay open on the pending list.
@@ -59,16 +59,16 @@ Other figures of the same run:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| G (mV/fC) | 1.196 | 1.182 | 1.123 | noise |
-| peaking time (ns) | 16.05 | 17.35 | 15.03 | noise |
-| input time constant (ns) | 6.65 | 6.55 | 7.19 | noise |
-| hit time at 0.1 / 2 pC (ns) | 6.81 / 4.05 | 7.41 / 4.51 | 6.53 / 3.80 | walk |
-| restorer settled after power-up (us from the ramp start) | 17.1 | 18.4 | 16.1 | function |
-| V_b less VOCM, settled (mV) | -145 | -153 | -137 | function |
-| share of the period above zero, 1 pC at 5 MHz | 0.49 | 0.52 | 0.39 | rate |
-| MON / preamplifier swing at 2 pC (mV) | 405 / 446 | 359 / 416 | 422 / 467 | function |
-| preamplifier margin, input open (deg) | 56.8 | 54.3 | 60.3 | stab_preamp |
-| channel power at idle (mW) | 9.71 | 8.03 | 11.66 | function |
+| G (mV/fC) | 1.218 | 1.167 | 1.143 | noise |
+| peaking time (ns) | 15.95 | 17.45 | 14.95 | noise |
+| input time constant (ns) | 6.25 | 6.75 | 6.83 | noise |
+| hit time at 0.1 / 2 pC (ns) | 6.81 / 4.02 | 7.47 / 4.53 | 6.50 / 3.79 | walk |
+| restorer settled after power-up (us from the ramp start) | 17.2 | 17.4 | 16.3 | function |
+| V_b less VOCM, settled (mV) | -152 | -163 | -139 | function |
+| share of the period above zero, 1 pC at 5 MHz | 0.51 | 0.52 | 0.32 | rate |
+| MON / preamplifier swing at 2 pC (mV) | 410 / 452 | 355 / 411 | 428 / 475 | function |
+| preamplifier margin, input open (deg) | 56.7 | 54.7 | 60.3 | stab_preamp |
+| channel power at idle (mW) | 9.95 | 8.20 | 11.87 | function |
 
 The rows still open, with their reasons, are listed in
 [signoff/pending](signoff/pending). Design notes are in [doc/](doc/): the design
