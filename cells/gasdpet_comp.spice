@@ -58,9 +58,10 @@ xmi2n d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 xmi2p d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bias timer
-* ok charges 2 pF from a 1/32 copy of ib, so hit is enabled about 6 us after
-* the bias is fully there (11 us into a 10 us ramp). The restorer and the
-* shaper's common mode are still settling until then.
+* ok charges 2 pF from a small copy of ib, so hit is enabled about 3 us after
+* the bias is fully there (13.2 us into a 10 us ramp at tt). The shaper output
+* swings positive while the supply and bias come up, and the restorer can
+* hold it below threshold only once they are there.
 xmokp ok ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.3 uA
 xcok ok vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF to vss only, so ok starts at 0 V
 xmnokn nok ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
