@@ -3,20 +3,22 @@
 .subckt gasdpet_blr outp outn sump sumn vocm ib vdd vss
 
 * bias
-xmbias ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xmtaila taila ib vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64 $ 40 uA
-xmtailb tailb ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 20 uA
-xmtailc tailc ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 20 uA
-xmtaild taild ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 20 uA
-xmtailk tailk ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA, ten times I_b
+* lvt near weak inversion keeps V_DSAT near 0.1 V, so the tails stay in
+* saturation at ss_cold with the sense pair's common mode near 0.8 V
+xmbias ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xmtaila taila ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=16 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ 40 uA
+xmtailb tailb ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ 20 uA
+xmtailc tailc ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ 20 uA
+xmtaild taild ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ 20 uA
+xmtailk tailk ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 5 uA, ten times I_b
 
 * Four low-gain stages with resistor loads rather than one high-gain stage,
 * because their nodes recover from a long pulse within a few RC whatever the
 * overdrive. A saturated high-gain stage takes 50 ns to resolve 2 mV.
 
 * sense pair, each stage in its own n-well
-xmsenap an outp taila taila sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=16 ad=27.84 as=27.84 pd=201.28 ps=201.28 $ 96 um2, short for less gate load on outp and outn
-xmsenan ap outn taila taila sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=16 ad=27.84 as=27.84 pd=201.28 ps=201.28
+xmsenap an outp taila taila sky130_fd_pr__pfet_01v8_lvt w=192 l=0.5 nf=32 ad=55.68 as=55.68 pd=402.56 ps=402.56 $ 96 um2, wide and short for a low V_SG, which leaves room for xmtaila
+xmsenan ap outn taila taila sky130_fd_pr__pfet_01v8_lvt w=192 l=0.5 nf=32 ad=55.68 as=55.68 pd=402.56 ps=402.56
 xrloadap ap vss vss sky130_fd_pr__res_high_po w=0.7 l=90 $ about 50 kohm, wide for matching; gain 8, so later stages add little offset
 xrloadan an vss vss sky130_fd_pr__res_high_po w=0.7 l=90
 
@@ -60,10 +62,10 @@ xcb4 vb vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * source follower on vb (into sumn) or on filtered vocm (into sump), so no
 * mirror adds current noise; the followers' own noise is divided by gm R.
 * Both resistors idle with about 3 uA of common-mode current into the summing nodes.
-xmbiasb fb ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ 10 uA
+xmbiasb fb ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ 10 uA
 xmfb vss vb fb fb sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64 $ own n-well
 xrcb fb sumn vss sky130_fd_pr__res_high_po w=0.35 l=78 $ about 85 kohm, G_mb 11 uS
-xmbiasr fr ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xmbiasr fr ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xmfr vss vocmf fr fr sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
 xrcr fr sump vss sky130_fd_pr__res_high_po w=0.35 l=78
 

@@ -15,18 +15,18 @@ xmnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58
 xmpretail ptail ib vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=27.84 as=27.84 pd=198.96 ps=198.96 $ 240 uA, for a pole near 0.5 ns
 xmprea pn cmpp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=136 l=0.35 nf=12 ad=39.44 as=39.44 pd=278.96 ps=278.96 $ 48 um2, 1.8 mV rms as a pair; regular vt has no headroom at 0.81 V
 xmpreb pp cmpn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=136 l=0.35 nf=12 ad=39.44 as=39.44 pd=278.96 ps=278.96
-xrprea pn vss vss sky130_fd_pr__res_high_po w=1 l=15 $ 5.2 kohm, gain 4.6, pp and pn near 0.55 V
-xrpreb pp vss vss sky130_fd_pr__res_high_po w=1 l=15
+xrprea pn vss vss sky130_fd_pr__res_high_po w=1 l=17.5 $ 6.1 kohm, gain 5.4, pp and pn near 0.65 V
+xrpreb pp vss vss sky130_fd_pr__res_high_po w=1 l=17.5
 
 * second pair in its own n-well
 xmina a pp tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
 xminb b pn tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
 
 * diode and cross-coupled load
-xmloada a a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmloadb b b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmcrossa a b vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.3 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ below the diode, so gain without latching
-xmcrossb b a vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.3 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xmloada a a vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=5 ad=5.8 as=5.8 pd=43.16 ps=43.16 $ wide, so a and b sit near 0.6 V and the second pair keeps its headroom
+xmloadb b b vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=5 ad=5.8 as=5.8 pd=43.16 ps=43.16
+xmcrossa a b vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=5 ad=3.48 as=3.48 pd=26.32 ps=26.32 $ below the diode, so gain without latching
+xmcrossb b a vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=5 ad=3.48 as=3.48 pd=26.32 ps=26.32
 
 * hysteresis current, steered by the output state
 * The hysteresis is an offset current moved between a and b, not a latching
@@ -38,12 +38,10 @@ xmhysta a d2 hyst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.1
 xmhystb b d1 hyst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * second stage, differential
-xmcopya c a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmcopyb e b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmcopya c a vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=5 ad=5.8 as=5.8 pd=43.16 ps=43.16
+xmcopyb e b vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=5 ad=5.8 as=5.8 pd=43.16 ps=43.16
 xmloadc c c vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xmloade e e vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xmcrossc c e vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xmcrosse e c vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * differential to single ended
 xmcopyc f c vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16

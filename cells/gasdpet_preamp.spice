@@ -7,7 +7,14 @@ xmref ib ib sref vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6
 xmcopyn nbias ib scopy vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.6 ps=6.6
 xmdiode nbias nbias sdiode vss sky130_fd_pr__nfet_01v8 w=1.8 l=1.5 nf=1 ad=0.52 as=0.52 pd=4.2 ps=4.2 $ unit of xmsink, 1:30
 xmcassink casbias nbias scas vss sky130_fd_pr__nfet_01v8 w=1.8 l=1.5 nf=1 ad=0.52 as=0.52 pd=4.2 ps=4.2
-xmcasdiode casbias casbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ weak diode, fold sits about 0.4 V below vdd
+
+* cascode gate
+* The diode matches the cascode's current density and its body effect, so fold
+* sits where casshift does, one resistor drop below vdd at any process, supply
+* and temperature. A plain weak diode tracked nothing and left xmcassink in
+* triode at ss_cold.
+xrcasshift vdd casshift vss sky130_fd_pr__res_high_po w=0.35 l=45 $ 49 k, 0.49 V at 10 uA
+xmcasdiode casbias casbias casshift vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=5 ad=8.7 as=8.7 pd=64.6 ps=64.6 $ 1/30 of xmcascode
 
 * source degeneration
 * 90 mV across each resistor takes about a third off the noise power of the
@@ -33,7 +40,7 @@ xmin fold in vss vss sky130_fd_pr__nfet_01v8 w=4200 l=0.15 nf=700 ad=1218 as=121
 xmsource fold biasp ssource vdd sky130_fd_pr__pfet_01v8 w=972 l=0.5 nf=324 ad=281.88 as=281.88 pd=2131.9 ps=2131.9 $ 3.0 mA, vdsat 0.21 V, gm 25 mS
 xrssource vdd ssource sky130_fd_pr__res_generic_po w=24 l=15 $ 30 ohm at 3 mA, 0.125 mA/um
 xrssink ssink vss sky130_fd_pr__res_generic_po w=4 l=24.7 $ 300 ohm at 0.3 mA
-xmcascode out biascas fold vdd sky130_fd_pr__pfet_01v8 w=360 l=0.35 nf=90 ad=104.4 as=104.4 pd=772.2 ps=772.2 $ 0.3 mA, gm 4.4 mS against 2 mS of gds at fold
+xmcascode out biascas fold vdd sky130_fd_pr__pfet_01v8_lvt w=900 l=1 nf=150 ad=261 as=261 pd=1887 ps=1887 $ 0.3 mA; lvt for room at ss_cold, L = 0.5 um for its output resistance
 xmsink out biasn ssink vss sky130_fd_pr__nfet_01v8 w=54 l=1.5 nf=30 ad=15.66 as=15.66 pd=125.4 ps=125.4 $ vdsat 0.25 V fits the 0.48 V idle at ff_hot
 
 * feedback
@@ -45,7 +52,7 @@ xrf fb in vss sky130_fd_pr__res_high_po w=0.35 l=11.1 $ 12.0 kohm, 36 ns
 * does. xrref with xcref then keeps the replica's own noise out of the shaper.
 xmrin rfold refraw vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=7 ad=12.18 as=12.18 pd=88.1 ps=88.1
 xmrsource rfold biasp srsource vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.5 nf=3 ad=2.78 as=2.78 pd=20.9 ps=20.9
-xmrcascode refraw biascas rfold vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xmrcascode refraw biascas rfold vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=1 nf=2 ad=2.61 as=2.61 pd=19.2 ps=19.2
 xmrsink refraw biasn srsink vss sky130_fd_pr__nfet_01v8 w=0.54 l=1.5 nf=1 ad=0.16 as=0.16 pd=1.7 ps=1.7
 xrsrsource vdd srsource sky130_fd_pr__res_generic_po w=1 l=63 $ 3.1 kohm at 30 uA
 xrsrsink srsink vss sky130_fd_pr__res_generic_po w=1 l=619 $ 30 kohm at 3 uA

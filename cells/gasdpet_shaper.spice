@@ -8,14 +8,14 @@ xmref ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 p
 xrfp ib vbp vss sky130_fd_pr__res_high_po w=0.35 l=500 $ 500 k, 2.0 us with xcfp
 xcfp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF
 xmbn vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmdn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.6 ps=6.6 $ 10 uA unit
+xmdn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 10 uA unit, wide for a low V_DSAT in xmt at ff and 1.62 V
 xrfn vbn vbnf vss sky130_fd_pr__res_high_po w=0.35 l=500
 xcfn vbnf vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * cascode gates
 xmbcn vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmdcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ sinks at 0.2 V
-xmbcp vcp vbnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.6 ps=6.6
+xmdcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ sinks at 0.25 V
+xmbcp vcp vbnf vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xmdcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.8 l=1 nf=1 ad=0.52 as=0.52 pd=4.2 ps=4.2 $ fold nodes at vdd - 0.3 V
 
 * source followers, own n-well each
@@ -35,14 +35,14 @@ xc1r sump fref sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 
 * feedback networks
 xr2p sump fbp vss sky130_fd_pr__res_high_po w=0.35 l=25.55 $ 26.3 k, sets G = 1.2 mV/fC
-xc2p sump fbp sky130_fd_pr__cap_mim_m3_1 w=7.82 l=7.82 $ 0.12 pF, 3.2 ns
+xc2p sump fbp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.10 pF, 2.6 ns
 xr2n sumn fbn vss sky130_fd_pr__res_high_po w=0.35 l=25.55
-xc2n sumn fbn sky130_fd_pr__cap_mim_m3_1 w=7.82 l=7.82
+xc2n sumn fbn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * input pair and tail
 xmip foldp sump tail vss sky130_fd_pr__nfet_01v8 w=100 l=0.3 nf=20 ad=29 as=29 pd=211.6 ps=211.6 $ 200 uA near weak inversion
 xmin foldn sumn tail vss sky130_fd_pr__nfet_01v8 w=100 l=0.3 nf=20 ad=29 as=29 pd=211.6 ps=211.6
-xmt tail vbnf vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=40 ad=34.8 as=34.8 pd=263.2 ps=263.2 $ 400 uA, 0.25 V headroom
+xmt tail vbnf vss vss sky130_fd_pr__nfet_01v8 w=180 l=0.5 nf=60 ad=52.2 as=52.2 pd=394.8 ps=394.8 $ 400 uA, 0.25 V headroom
 
 * folding sources
 xmsp foldp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=328 l=0.5 nf=41 ad=95.1 as=95.1 pd=679.8 ps=679.8 $ 350 uA at 0.3 V
@@ -55,8 +55,8 @@ xmcnp outp vcn botp vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 nf=4 ad=4.64 as=4.64 
 xmcnn outn vcn botn vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
 
 * bottom sinks, fixed and common-mode parts
-xmkp botp vbnf vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=4 ad=3.48 as=3.48 pd=26.3 ps=26.3 $ 45 uA
-xmkn botn vbnf vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=4 ad=3.48 as=3.48 pd=26.3 ps=26.3
+xmkp botp vbnf vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=6 ad=5.22 as=5.22 pd=39.5 ps=39.5 $ 45 uA
+xmkn botn vbnf vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=6 ad=5.22 as=5.22 pd=39.5 ps=39.5
 xmkcp botp vcmfb vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=5 ad=4.35 as=4.35 pd=32.9 ps=32.9 $ 5x the error amplifier, 0 to 180 uA
 xmkcn botn vcmfb vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=5 ad=4.35 as=4.35 pd=32.9 ps=32.9
 
@@ -70,14 +70,16 @@ xccn cms cmsn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * common-mode error amplifier
 * A PMOS pair keeps its tail out of triode with the sense near 0.81 V at 1.62 V.
 xmct cmt vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=9.28 as=9.28 pd=66.3 ps=66.3 $ 36 uA
-xmcs cmd cms cmt vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=68.6 ps=68.6 $ weak inversion for gm
-xmcr vcmfb vocm cmt vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=68.6 ps=68.6
+xmcs cmd cms cmt vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=24 ad=27.84 as=27.84 pd=205.8 ps=205.8 $ deep in weak inversion, for gm and a low V_SG that leaves room for xmct
+xmcr vcmfb vocm cmt vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=24 ad=27.84 as=27.84 pd=205.8 ps=205.8
 xmcd cmd cmd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.6 ps=6.6
 xmcf vcmfb vcmfb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.6 ps=6.6
 
 * output poles
 * C_o is the comparator's input pair (48 um^2 per side for matching) with the
-* threshold stage's drains and the wire, about 0.45 pF, so no MIM is added.
+* threshold stage's drains and the wire, about 0.45 pF. A MIM that dominates it
+* needs R_o near 3 kohm, which loads the amplifier and costs ENC, so none is
+* added and the peaking is measured on the drawn comparator instead.
 xrop outp cmpp vss sky130_fd_pr__res_high_po w=0.35 l=9.1 $ 10 k, 4.5 ns with C_o
 xron outn cmpn vss sky130_fd_pr__res_high_po w=0.35 l=9.1
 
