@@ -8,7 +8,8 @@
 * bench
 xsupply vdd 0 supply level={vdd}
 xbiassource ibias 0 bias_source
-xthreshold vth vthref 0 threshold_source reference={vdd/2} offset=0.1
+.param offset=0.1
+xthreshold vth vthref 0 threshold_source reference={vdd/2} offset={offset}
 xdetector in det detector
 iprobe det 0 dc 0 ac 1
 xq det stdpulse q=50f t0=100n
@@ -24,7 +25,10 @@ chold xchannel.xblr.vb 0 1
 .control
 save v(xchannel.cmpp) v(xchannel.cmpn) v(in) v(det)
 
-* G and peaking time from a 50 fC pulse
+* G and peaking time from a 50 fC pulse, with the threshold far above it so
+* that the comparator's hysteresis current stays out of the peak
+alterparam offset=0.6
+reset
 tran 0.05n 400n 0 0.1n
 let shaped = v(xchannel.cmpp) - v(xchannel.cmpn)
 meas tran baseline avg shaped from=50n to=99n
@@ -35,7 +39,10 @@ let peaking_ns = top_time * 1e9 - 100
 set g_mv_fc = "$&g_mv_fc"
 print g_mv_fc peaking_ns
 
-* input time constant from the input impedance at 5 MHz
+* input time constant from the input impedance at 5 MHz, and the noise, at
+* the nominal 10 fC threshold
+alterparam offset=0.1
+reset
 ac lin 1 5meg 5meg
 let zin = mag(v(in) / ((v(det) - v(in)) / 10))
 let tau_in_ns = (10 + zin) * 150e-12 * 1e9

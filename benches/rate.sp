@@ -8,7 +8,9 @@
 * bench
 xsupply vdd 0 supply level={vdd}
 xbiassource ibias 0 bias_source
-xthreshold vth vthref 0 threshold_source reference={vdd/2} offset=0.1
+* The threshold sits far above the 50 fC pulse, so G is read without the
+* comparator's hysteresis current in it.
+xthreshold vth vthref 0 threshold_source reference={vdd/2} offset=0.6
 xdetector in det detector
 
 * 50 fC for G, then twenty 1 pC pulses every 200 ns from 3 us

@@ -36,7 +36,10 @@ op
 let slope = ($rest_low - (v(xchannel.cmpp) - v(xchannel.cmpn))) / 0.1
 set slope = "$&slope"
 
-* G from a 50 fC pulse after 2 us of settling
+* G from a 50 fC pulse after 2 us of settling, with the threshold far above
+* it so that the comparator's hysteresis current stays out of the peak
+alterparam offset=0.6
+reset
 tran 0.1n 2.3u 0 1n
 let shaped = v(xchannel.cmpp) - v(xchannel.cmpn)
 meas tran baseline avg shaped from=1.9u to=1.99u

@@ -5,8 +5,6 @@
 * bias
 xmbias ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmtail tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64 $ 160 uA
-xmnbiasp nbias ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * resistor-loaded preamplifier in its own n-well
 * Its gain divides the offset of the stages behind it, and being linear it
@@ -28,14 +26,16 @@ xmloadb b b vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=5 ad=5.8 as=5.8 pd=43.
 xmcrossa a b vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=5 ad=3.48 as=3.48 pd=26.32 ps=26.32 $ below the diode, so gain without latching
 xmcrossb b a vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=5 ad=3.48 as=3.48 pd=26.32 ps=26.32
 
-* hysteresis current, steered by the output state
-* The hysteresis is an offset current moved between a and b, not a latching
-* load, because a latch swings a and b by 0.5 V and then needs 5 ns to flip at
-* 5 mV of overdrive. At the input it is divided by the preamplifier's gain, so
-* it spreads from 2.1 mV at ss to 3.5 mV at ff.
-xmhyst hyst nbias vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=3 nf=1 ad=0.464 as=0.464 pd=4.4 ps=4.4 $ about 2.6 uA, 2.5 mV at the input
-xmhysta a d2 hyst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmhystb b d1 hyst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* hysteresis, steered out of the input resistors by the output state
+* I_h leaves cmpn while hit is high and cmpp while it is low, so the
+* hysteresis is 2 I_h R_o at the input. It follows R_o and IBIAS only, not the
+* gain of the stages here, which spread it from 2.1 to 3.5 mV. Every step of
+* its 1:20 step uses identical fingers, so the ratio holds over corners.
+xmhystcopy hystref ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of xmbias, 2.5 uA
+xmhystdiode hystref hystref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=20 ad=5.8 as=5.8 pd=45.8 ps=45.8
+xmhyst hyst hystref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger, 0.125 uA
+xmhystp cmpn d2 hyst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmhystn cmpp d1 hyst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * second stage, differential
 xmcopya c a vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=5 ad=5.8 as=5.8 pd=43.16 ps=43.16
@@ -57,13 +57,22 @@ xmi2p d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4
 
 * bias timer
 * ok charges 2 pF from a small copy of ib, so hit is enabled about 3 us after
-* the bias is fully there (13.2 us into a 10 us ramp at tt). The shaper output
-* swings positive while the supply and bias come up, and the restorer can
-* hold it below threshold only once they are there.
+* the bias and the supply are both there. The shaper output swings positive
+* while they come up, because ref lags out, and the restorer can hold it below
+* threshold only once they are there.
 xmokp ok ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.3 uA
 xcok ok vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF to vss only, so ok starts at 0 V
 xmnokn nok ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmnokp nok ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* supply detector, re-arms the timer
+* low rises and empties ok whenever vdd falls below about 1.3 V, so a dip of
+* the supply starts the timer again rather than leaving hit enabled.
+xrdettop vdd sense vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 160 k
+xrdetbottom sense vss vss sky130_fd_pr__res_high_po w=0.35 l=180 $ 195 k, sense at 0.55 vdd
+xmdet low sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, for a steady threshold
+xmdetp low ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.3 uA
+xmokreset ok low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * output nor, held low while nok is high
 xmnorp1 nor1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16

@@ -35,9 +35,9 @@ xc1r sump fref sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 
 * feedback networks
 xr2p sump fbp vss sky130_fd_pr__res_high_po w=0.35 l=25.55 $ 26.3 k, sets G = 1.2 mV/fC
-xc2p sump fbp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.10 pF, 2.6 ns
+xc2p sump fbp sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ 0.11 pF, 3.0 ns
 xr2n sumn fbn vss sky130_fd_pr__res_high_po w=0.35 l=25.55
-xc2n sumn fbn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc2n sumn fbn sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 
 * input pair and tail
 xmip foldp sump tail vss sky130_fd_pr__nfet_01v8 w=100 l=0.3 nf=20 ad=29 as=29 pd=211.6 ps=211.6 $ 200 uA near weak inversion

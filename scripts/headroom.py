@@ -8,7 +8,8 @@ the bench writes to supply.txt. Devices are grouped by their instance under xcha
 The comparator's decision node and the logic behind it are left out by name,
 because at rest each of them sits at a rail by design: the two devices that
 drive the decision node (xmcopye, xmmiro), the inverters, the output NOR, the
-bias timer and the hysteresis switches. Every other MOSFET of the channel
+bias timer with its supply detector, and the hysteresis switches. The
+hysteresis source (xmhyst) counts. Every other MOSFET of the channel
 counts, the restorer's steering pair and the bias block's mirrors among them.
 ngspice cuts a device's model field to 21 characters, so a name that was cut
 is matched as a prefix; a prefix that fits a counted device as well is an
@@ -24,7 +25,7 @@ BLOCKS = {"xpa": "preamp", "xsh": "shaper", "xblr": "blr", "xth": "thresh", "xcm
 ROWS = ("device", "model", "vds", "vgs", "vdsat", "id")
 LOGIC = {
     "comp": {"xmcopye", "xmmiro", "xmi1n", "xmi1p", "xmi2n", "xmi2p", "xmnorp1", "xmnorp2", "xmnorn1", "xmnorn2",
-             "xmokp", "xmnokn", "xmnokp", "xmhysta", "xmhystb"},
+             "xmokp", "xmnokn", "xmnokp", "xmhystp", "xmhystn", "xmdet", "xmdetp", "xmokreset"},
 }
 
 

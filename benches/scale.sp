@@ -1,0 +1,99 @@
+* gasdpet scale: effective threshold against its setting, and the comparator's hysteresis
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/gasdpet_channel.spice
+.include detector.inc
+.include supply.inc
+.param vdd=1.8
+.param offset=0.1
+.param offset_mid={offset}
+.param offset_end={offset}
+.param gain_pulse=50f
+
+* bench
+xsupply vdd 0 supply level={vdd}
+xbiassource ibias 0 bias_source
+xdetector in det detector
+xg det stdpulse q={gain_pulse} t0=1u
+
+* threshold DAC through 1 kohm: VTH - VTHREF held, then swept down from 1 to
+* 7 us and back up from 7 to 13 us in the last run, slowly near the trip point
+* so that the comparator's delay does not widen the hysteresis
+vreference refsource 0 {vdd/2}
+voffset thsource refsource pwl(0 {offset} 1u {offset} 7u {offset_mid} 13u {offset_end})
+rreference refsource vthref 1k
+rthreshold thsource vth 1k
+cref vthref 0 1p
+cth vth 0 1p
+
+* channel and its loads
+.include loaded_channel.inc
+
+.control
+save v(xchannel.cmpp) v(xchannel.cmpn) v(hitbuf) v(vdd)
+
+* G with the threshold far above the pulse
+alterparam offset=0.6
+reset
+tran 0.1n 1.3u 0 1n
+let shaped = v(xchannel.cmpp) - v(xchannel.cmpn)
+meas tran baseline avg shaped from=0.9u to=0.99u
+meas tran top max shaped from=1u to=1.3u
+let g_mv_fc = (top - baseline) * 1000 / 50
+set g_mv_fc = "$&g_mv_fc"
+
+* settings where hit rises and where it falls again, at rest
+alterparam gain_pulse=0
+alterparam offset=0.1
+alterparam offset_mid=-0.1
+alterparam offset_end=0.1
+reset
+tran 0.1n 13u 0 1n
+let crossing = v(hitbuf) - 0.5 * v(vdd)
+meas tran rise_time when crossing=0 rise=1 from=1u to=7u
+meas tran fall_time when crossing=0 fall=1 from=7u to=13u
+let offset_trip = 0.1 - (rise_time - 1u) / 6u * 0.2
+let offset_release = -0.1 + (fall_time - 7u) / 6u * 0.2
+set offset_trip = "$&offset_trip"
+set offset_release = "$&offset_release"
+
+* comparator input at rest, with hit low, at each of those settings and at
+* 5 to 50 fC (10 mV of VTH - VTHREF per fC)
+* The hysteresis and each effective threshold are read as the signal that
+* takes the comparator input from one of these rest values to another.
+alterparam offset=$offset_trip
+reset
+op
+let rest = v(xchannel.cmpp) - v(xchannel.cmpn)
+set rest_trip = "$&rest"
+alterparam offset=$offset_release
+reset
+op
+let rest = v(xchannel.cmpp) - v(xchannel.cmpn)
+let hysteresis_mv = ($rest_trip - rest) * 1000
+let hysteresis_fc = hysteresis_mv / $g_mv_fc
+print hysteresis_mv hysteresis_fc
+alterparam offset=0.05
+reset
+op
+let thr_5fc_fc = ($rest_trip - (v(xchannel.cmpp) - v(xchannel.cmpn))) * 1000 / $g_mv_fc
+print thr_5fc_fc
+alterparam offset=0.1
+reset
+op
+let thr_10fc_fc = ($rest_trip - (v(xchannel.cmpp) - v(xchannel.cmpn))) * 1000 / $g_mv_fc
+print thr_10fc_fc
+alterparam offset=0.2
+reset
+op
+let thr_20fc_fc = ($rest_trip - (v(xchannel.cmpp) - v(xchannel.cmpn))) * 1000 / $g_mv_fc
+print thr_20fc_fc
+alterparam offset=0.5
+reset
+op
+let thr_50fc_fc = ($rest_trip - (v(xchannel.cmpp) - v(xchannel.cmpn))) * 1000 / $g_mv_fc
+print thr_50fc_fc
+echo "gain_mv_fc = $g_mv_fc"
+let trip_setting_mv = $offset_trip * 1000
+print trip_setting_mv
+.endc
+.end
