@@ -49,8 +49,11 @@ meas tran gain_base avg shaped from=0.9u to=0.99u
 meas tran gain_top max shaped from=1u to=1.3u
 let g_mv_fc = (gain_top - gain_base) * 1000 / 50
 
-* baseline at rest, and before each of the last five pulses
+* baseline and the restorer's ripple at rest, and the baseline before each of
+* the last five pulses
 meas tran rest avg shaped from=2.8u to=2.98u
+meas tran ripple pp shaped from=2u to=2.98u
+let ripple_mv = ripple * 1000
 meas tran before16 avg shaped from=5.985u to=5.998u
 meas tran before17 avg shaped from=6.185u to=6.198u
 meas tran before18 avg shaped from=6.385u to=6.398u
@@ -69,6 +72,6 @@ let shift_fc = shift_mv / g_mv_fc
 * share of the period with the shaper output above zero
 let positive = (v(xchannel.outp) - v(xchannel.outn)) gt 0
 meas tran positive_fraction avg positive from=6.6u to=6.8u
-print g_mv_fc shift_mv shift_fc positive_fraction
+print g_mv_fc shift_mv shift_fc positive_fraction ripple_mv
 .endc
 .end

@@ -19,9 +19,11 @@ xdetector in det detector
 
 * channel with the probe between out and fb
 xbias ibias ib_pa ib_sh ib_blr ib_th ib_cmp ib_mon vocm vdd 0 gasdpet_bias
-xpa in out fb ref ib_pa vdd 0 gasdpet_preamp
+xpa in out fb ref refout reffb ib_pa vdd 0 gasdpet_preamp
 vprobe fb out dc 0 ac 1
 iprobe 0 fb dc 0 ac 0
+vprobereplica reffb refout dc 0 ac 0
+iprobereplica 0 reffb dc 0 ac 0
 xmon out mon ib_mon vdd 0 gasdpet_monitor
 xsh out ref sump sumn outp outn outp outn outp outn cmpp cmpn vocm ib_sh vdd 0 gasdpet_shaper
 xblr outp outn sump sumn vocm ib_blr vdd 0 gasdpet_blr
@@ -37,7 +39,7 @@ cw_out out 0 40f
 cw_ref ref 0 20f
 
 .control
-save out fb vprobe#branch
+save out fb vprobe#branch refout reffb vprobereplica#branch
 
 * with the detector: voltage injection, then current injection
 op
@@ -55,6 +57,15 @@ alter vprobe acmag=0
 alter iprobe acmag=1
 ac dec 40 1k 10g
 
+* replica loop, probe between refout and reffb
+alter vprobe acmag=0
+alter iprobe acmag=0
+alter vprobereplica acmag=1
+ac dec 40 1k 10g
+alter vprobereplica acmag=0
+alter iprobereplica acmag=1
+ac dec 40 1k 10g
+
 * loop gain from both injections
 let tv = -ac1.v(out)/ac1.v(fb)
 let ti = ac2.i(vprobe)/(1-ac2.i(vprobe))
@@ -66,6 +77,11 @@ let tio = ac4.i(vprobe)/(1-ac4.i(vprobe))
 let loopo = (tvo*tio-1)/(tvo+tio+2)
 let loopo_db = db(loopo)
 let loopo_deg = 180/pi*cph(loopo)
+let tvr = -ac5.v(refout)/ac5.v(reffb)
+let tir = ac6.i(vprobereplica)/(1-ac6.i(vprobereplica))
+let loopr = (tvr*tir-1)/(tvr+tir+2)
+let loopr_db = db(loopr)
+let loopr_deg = 180/pi*cph(loopr)
 
 * crossover and margin
 * A failed meas leaves its sentinel in place, and the figure is then not printed.
@@ -95,6 +111,21 @@ if phaseo < 1e8
   echo "pm_open_deg = $&pmo"
 else
   echo "error: loop with the input open has no unity-gain crossover"
+end
+
+let ugfr = -1
+meas ac ugfr when loopr_db=0 fall=1
+let phaser = 1e9
+if ugfr > 0
+  meas ac phaser find loopr_deg at=$&ugfr
+end
+if phaser < 1e8
+  let pmr = 180+phaser
+  let ugf_replica_mhz = ugfr/1e6
+  echo "pm_replica_deg = $&pmr"
+  echo "ugf_replica_mhz = $&ugf_replica_mhz"
+else
+  echo "error: replica loop has no unity-gain crossover"
 end
 .endc
 .end

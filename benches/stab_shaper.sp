@@ -19,7 +19,7 @@ xdetector in det detector
 
 * channel with the shaper's loops opened at fbp/fbn and cmsp/cmsn
 xbias ibias ib_pa ib_sh ib_blr ib_th ib_cmp ib_mon vocm vdd 0 gasdpet_bias
-xpa in out out ref ib_pa vdd 0 gasdpet_preamp
+xpa in out out ref refout refout ib_pa vdd 0 gasdpet_preamp
 xmon out mon ib_mon vdd 0 gasdpet_monitor
 xsh out ref sump sumn outp outn fbp fbn cmsp cmsn cmpp cmpn vocm ib_sh vdd 0 gasdpet_shaper
 xblr outp outn sump sumn vocm ib_blr vdd 0 gasdpet_blr

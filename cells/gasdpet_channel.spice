@@ -5,7 +5,7 @@
 xbias ibias ib_pa ib_sh ib_blr ib_th ib_cmp ib_mon vocm vdd vss gasdpet_bias
 
 * front end
-xpa in out out ref ib_pa vdd vss gasdpet_preamp
+xpa in out out ref refout refout ib_pa vdd vss gasdpet_preamp
 xmon out mon ib_mon vdd vss gasdpet_monitor
 
 * main amplifier, loops closed

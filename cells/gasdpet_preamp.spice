@@ -1,6 +1,6 @@
 * gasdpet charge-sensitive preamplifier
 
-.subckt gasdpet_preamp in out fb ref ib vdd vss
+.subckt gasdpet_preamp in out fb ref refout reffb ib vdd vss
 
 * bias reference
 xmref ib ib sref vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.6 ps=6.6 $ 10 uA unit, same finger as xmsource
@@ -13,7 +13,7 @@ xmcassink casbias nbias scas vss sky130_fd_pr__nfet_01v8 w=1.8 l=1.5 nf=1 ad=0.5
 * sits where casshift does, one resistor drop below vdd at any process, supply
 * and temperature. A plain weak diode tracked nothing and left xmcassink in
 * triode at ss_cold.
-xrcasshift vdd casshift vss sky130_fd_pr__res_high_po w=0.35 l=45 $ 49 k, 0.49 V at 10 uA
+xrcasshift vdd casshift vss sky130_fd_pr__res_high_po w=0.35 l=48 $ 53 k, 0.53 V at 10 uA, between the needs of xmsource with res low and xmcassink with res high
 xmcasdiode casbias casbias casshift vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=5 ad=8.7 as=8.7 pd=64.6 ps=64.6 $ 1/30 of xmcascode
 
 * source degeneration
@@ -48,16 +48,17 @@ xcf fb in sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 $ 3.0 pF
 xrf fb in vss sky130_fd_pr__res_high_po w=0.35 l=11.1 $ 12.0 kohm, 36 ns
 
 * output level replica
-* A 1/100 copy of the input branch in unity feedback, so refraw idles where out
-* does. xrref with xcref then keeps the replica's own noise out of the shaper.
-xmrin rfold refraw vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=7 ad=12.18 as=12.18 pd=88.1 ps=88.1
+* A 1/100 copy of the input branch in unity feedback (reffb tied to refout
+* outside, where a stability bench can open the loop), so refout idles where
+* out does. xrref with xcref then keeps the replica's own noise out of the shaper.
+xmrin rfold reffb vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=7 ad=12.18 as=12.18 pd=88.1 ps=88.1
 xmrsource rfold biasp srsource vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.5 nf=3 ad=2.78 as=2.78 pd=20.9 ps=20.9
-xmrcascode refraw biascas rfold vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=1 nf=2 ad=2.61 as=2.61 pd=19.2 ps=19.2
-xmrsink refraw biasn srsink vss sky130_fd_pr__nfet_01v8 w=0.54 l=1.5 nf=1 ad=0.16 as=0.16 pd=1.7 ps=1.7
+xmrcascode refout biascas rfold vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=1 nf=2 ad=2.61 as=2.61 pd=19.2 ps=19.2
+xmrsink refout biasn srsink vss sky130_fd_pr__nfet_01v8 w=0.54 l=1.5 nf=1 ad=0.16 as=0.16 pd=1.7 ps=1.7
 xrsrsource vdd srsource sky130_fd_pr__res_generic_po w=1 l=63 $ 3.1 kohm at 30 uA
 xrsrsink srsink vss sky130_fd_pr__res_generic_po w=1 l=619 $ 30 kohm at 3 uA
-xcrefraw refraw vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.3 pF keeps the replica loop overdamped
-xrref refraw ref vss sky130_fd_pr__res_high_po w=0.35 l=40
+xcrefout refout vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.3 pF keeps the replica loop overdamped
+xrref refout ref vss sky130_fd_pr__res_high_po w=0.35 l=40
 xcref ref vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 40 kohm with 10 pF, 0.4 us
 
 .ends gasdpet_preamp
