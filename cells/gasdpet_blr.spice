@@ -19,8 +19,8 @@ xmtailk tailk ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9
 * sense pair, each stage in its own n-well
 xmsenap an outp taila taila sky130_fd_pr__pfet_01v8_lvt w=192 l=0.5 nf=32 ad=55.68 as=55.68 pd=402.56 ps=402.56 $ 96 um2, wide and short for a low V_SG, which leaves room for xmtaila
 xmsenan ap outn taila taila sky130_fd_pr__pfet_01v8_lvt w=192 l=0.5 nf=32 ad=55.68 as=55.68 pd=402.56 ps=402.56
-xrloadap ap vss vss sky130_fd_pr__res_high_po w=0.7 l=90 $ about 50 kohm, wide for matching; gain 8, so later stages add little offset
-xrloadan an vss vss sky130_fd_pr__res_high_po w=0.7 l=90
+xrloadap ap vss vss sky130_fd_pr__res_high_po w=0.7 l=72 $ about 40 kohm, wide for matching; gain 6.5, so later stages add little offset, and low enough to leave the pair room at ff, hot and with res high
+xrloadan an vss vss sky130_fd_pr__res_high_po w=0.7 l=72
 
 * gain stages
 xmgainbp bn ap tailb tailb sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32

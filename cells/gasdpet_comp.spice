@@ -13,8 +13,8 @@ xmtail tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=18.56 as=18.56
 xmpretail ptail ib vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=27.84 as=27.84 pd=198.96 ps=198.96 $ 240 uA, for a pole near 0.5 ns
 xmprea pn cmpp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=136 l=0.35 nf=12 ad=39.44 as=39.44 pd=278.96 ps=278.96 $ 48 um2, 1.8 mV rms as a pair; regular vt has no headroom at 0.81 V
 xmpreb pp cmpn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=136 l=0.35 nf=12 ad=39.44 as=39.44 pd=278.96 ps=278.96
-xrprea pn vss vss sky130_fd_pr__res_high_po w=1 l=17.5 $ 6.1 kohm, gain 5.4, pp and pn near 0.65 V
-xrpreb pp vss vss sky130_fd_pr__res_high_po w=1 l=17.5
+xrprea pn vss vss sky130_fd_pr__res_high_po w=1 l=16.5 $ 5.8 kohm, 6.1 kohm as drawn in two segments; gain 5.4, pp and pn near 0.65 V
+xrpreb pp vss vss sky130_fd_pr__res_high_po w=1 l=16.5
 
 * second pair in its own n-well
 xmina a pp tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
