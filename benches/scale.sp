@@ -16,8 +16,7 @@ xdetector in det detector
 xg det stdpulse q={gain_pulse} t0=1u
 
 * threshold DAC through 1 kohm: VTH - VTHREF held, then swept down from 1 to
-* 7 us and back up from 7 to 13 us in the last run, slowly near the trip point
-* so that the comparator's delay does not widen the hysteresis
+* 7 us and back up from 7 to 13 us in the sweeps below
 vreference refsource 0 {vdd/2}
 voffset thsource refsource pwl(0 {offset} 1u {offset} 7u {offset_mid} 13u {offset_end})
 rreference refsource vthref 1k
@@ -41,36 +40,59 @@ meas tran top max shaped from=1u to=1.3u
 let g_mv_fc = (top - baseline) * 1000 / 50
 set g_mv_fc = "$&g_mv_fc"
 
-* settings where hit rises and where it falls again, at rest
+* settings where hit rises and where it falls again, at rest: a coarse sweep
+* of 200 mV, then 60 mV about its trip point, slowly enough that the
+* comparator's delay at small overdrive does not widen the hysteresis
 alterparam gain_pulse=0
 alterparam offset=0.1
 alterparam offset_mid=-0.1
 alterparam offset_end=0.1
 reset
+tran 0.1n 7u 0 1n
+let crossing = v(hitbuf) - 0.5 * v(vdd)
+meas tran coarse_time when crossing=0 rise=1 from=1u to=7u
+let coarse = 0.1 - (coarse_time - 1u) / 6u * 0.2
+let fine_top = coarse + 0.03
+let fine_bottom = coarse - 0.03
+set fine_top = "$&fine_top"
+set fine_bottom = "$&fine_bottom"
+alterparam offset=$fine_top
+alterparam offset_mid=$fine_bottom
+alterparam offset_end=$fine_top
+reset
 tran 0.1n 13u 0 1n
 let crossing = v(hitbuf) - 0.5 * v(vdd)
 meas tran rise_time when crossing=0 rise=1 from=1u to=7u
 meas tran fall_time when crossing=0 fall=1 from=7u to=13u
-let offset_trip = 0.1 - (rise_time - 1u) / 6u * 0.2
-let offset_release = -0.1 + (fall_time - 7u) / 6u * 0.2
+let offset_trip = $fine_top - (rise_time - 1u) / 6u * 0.06
+let offset_release = $fine_bottom + (fall_time - 7u) / 6u * 0.06
 set offset_trip = "$&offset_trip"
 set offset_release = "$&offset_release"
 
-* comparator input at rest, with hit low, at each of those settings and at
-* 5 to 50 fC (10 mV of VTH - VTHREF per fC)
-* The hysteresis and each effective threshold are read as the signal that
-* takes the comparator input from one of these rest values to another.
-alterparam offset=$offset_trip
+* comparator input at rest, with hit low, 50 and 100 mV above the trip
+* setting, and at 5 to 50 fC (10 mV of VTH - VTHREF per fC)
+* At the trip setting itself the operating point may leave hit high, so the
+* rest value there is extrapolated from the two settings above it. The
+* hysteresis and each effective threshold are read as the signal that takes
+* the comparator input from one rest value to another.
+let above = $offset_trip + 0.05
+set above = "$&above"
+alterparam offset=$above
 reset
 op
 let rest = v(xchannel.cmpp) - v(xchannel.cmpn)
-set rest_trip = "$&rest"
-alterparam offset=$offset_release
+set rest_above = "$&rest"
+let further = $offset_trip + 0.1
+set further = "$&further"
+alterparam offset=$further
 reset
 op
 let rest = v(xchannel.cmpp) - v(xchannel.cmpn)
-let hysteresis_mv = ($rest_trip - rest) * 1000
+let local_slope = ($rest_above - rest) / 0.05
+let rest_trip = $rest_above + local_slope * 0.05
+let hysteresis_mv = local_slope * ($offset_release - $offset_trip) * 1000
 let hysteresis_fc = hysteresis_mv / $g_mv_fc
+set rest_trip = "$&rest_trip"
 print hysteresis_mv hysteresis_fc
 alterparam offset=0.05
 reset

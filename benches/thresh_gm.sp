@@ -19,10 +19,10 @@ rthreshold thsource vth 1k
 cref vthref 0 1p
 cth vth 0 1p
 
-* shaper outputs at rest: VDD/2 behind the 10 kohm output resistors
+* shaper outputs at rest: VDD/2 behind the 8.8 kohm output resistors
 vshaper shaperout 0 {vdd/2}
-xrop shaperout cmpp 0 sky130_fd_pr__res_high_po w=0.35 l=9.1
-xron shaperout cmpn 0 sky130_fd_pr__res_high_po w=0.35 l=9.1
+xrop shaperout cmpp 0 sky130_fd_pr__res_high_po w=0.35 l=8.0
+xron shaperout cmpn 0 sky130_fd_pr__res_high_po w=0.35 l=8.0
 cwp cmpp 0 20f
 cwn cmpn 0 20f
 

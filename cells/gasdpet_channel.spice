@@ -16,9 +16,11 @@ xblr outp outn sump sumn vocm ib_blr vdd vss gasdpet_blr
 xth vth vthref cmpp cmpn ib_th vdd vss gasdpet_thresh
 xcmp cmpp cmpn hit ib_cmp vdd vss gasdpet_comp
 
-* wire loads
+* wire loads between blocks
 * estimates for a channel about 150 um by 400 um, at about 0.1 fF/um of
-* metal 2 to 3 over substrate; the input bus from the pad is longer
+* metal 2 to 3 over substrate; the input bus from the pad is longer. The
+* drawn cells' own wiring comes from their extraction, so these stay only for
+* the nets that run between blocks.
 cw_in in vss 150f
 cw_out out vss 40f
 cw_ref ref vss 20f

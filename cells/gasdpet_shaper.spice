@@ -35,9 +35,9 @@ xc1r sump fref sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 
 * feedback networks
 xr2p sump fbp vss sky130_fd_pr__res_high_po w=0.35 l=25.55 $ 26.3 k, sets G = 1.2 mV/fC
-xc2p sump fbp sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ 0.11 pF, 3.0 ns
+xc2p sump fbp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 0.08 pF, 2.1 ns
 xr2n sumn fbn vss sky130_fd_pr__res_high_po w=0.35 l=25.55
-xc2n sumn fbn sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+xc2n sumn fbn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * input pair and tail
 xmip foldp sump tail vss sky130_fd_pr__nfet_01v8 w=100 l=0.3 nf=20 ad=29 as=29 pd=211.6 ps=211.6 $ 200 uA near weak inversion
@@ -80,7 +80,7 @@ xmcf vcmfb vcmfb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 
 * threshold stage's drains and the wire, about 0.45 pF. A MIM that dominates it
 * needs R_o near 3 kohm, which loads the amplifier and costs ENC, so none is
 * added and the peaking is measured on the drawn comparator instead.
-xrop outp cmpp vss sky130_fd_pr__res_high_po w=0.35 l=9.1 $ 10 k, 4.5 ns with C_o
-xron outn cmpn vss sky130_fd_pr__res_high_po w=0.35 l=9.1
+xrop outp cmpp vss sky130_fd_pr__res_high_po w=0.35 l=8.0 $ 8.8 k, 4.5 ns with C_o once the discriminator is drawn
+xron outn cmpn vss sky130_fd_pr__res_high_po w=0.35 l=8.0
 
 .ends gasdpet_shaper

@@ -6,7 +6,8 @@ the requirements and the plan. Each finding below was worked as a concrete case,
 the plan was fixed, and no limit was eased. The last column names the bench or
 run that covers the finding. Benches run at tt, ss_cold and ff_hot in
 ``signoff run`` unless the row is typical only. The README gives the figures
-of the latest run. The figures in the failing cases are the review's own
+of the latest run. R13 to R19 come from a second review, of the first channel
+on transistors, which ran its benches at crossings that CI does not cover. The figures in the failing cases are the review's own
 calculations on the plan, not simulation results.
 
 .. list-table::
@@ -111,3 +112,72 @@ calculations on the plan, not simulation results.
      - blocks function
      - Fixed as R5.
      - as R5
+   * - R13
+     - The preamplifier's cascode bias came from a weak pfet_01v8 diode that
+       needed 1.46 V at ss_cold, so its sink sat in triode and xmsource was
+       left 11 mV from triode.
+     - margin
+     - The cascode and its bias diode are pfet_01v8_lvt at one current
+       density, and the diode hangs from a res_high_po drop below VDD, so the
+       folding node sits a fixed drop below VDD. The cascode is L = 1 um,
+       because a short lvt cascode lengthened the input time constant.
+     - ``oppoint`` bench, project row ``headroom`` (at least 50 mV at every
+       corner, 1.62 and 1.98 V, 0 and 70 C); xmsource keeps 150 mV at
+       ss_cold
+   * - R14
+     - The restorer's sense tail (pfet_01v8, L = 2 um) was in triode at
+       ss_cold and the two injection sources differed with supply.
+     - margin
+     - Every mirror of the restorer is pfet_01v8_lvt at L = 1 um near weak
+       inversion, and the sense pair is 192/0.5 um (the same area) for a lower
+       V_SG. The first-stage loads are 40 kohm rather than 50 kohm, which the
+       crossings run showed was needed at ff with resistors high.
+     - ``oppoint`` (``headroom_blr_mv``), ``blr`` and ``rate`` at every
+       corner, ``make crossings``
+   * - R15
+     - The comparator's second pair was 0.13 V into triode at ff, 1.62 V,
+       70 C, with nfet diode loads at 0.82 V.
+     - margin
+     - Loads and copies are 20/0.3 um, the first stage's load resistors are
+       6.1 kohm so pp and pn sit higher, and the pfet cross-coupled load of
+       the second stage, which latched at rest, is gone.
+     - ``oppoint`` (``headroom_comp_mv``), ``walk`` at every corner
+   * - R16
+     - The shaper's common-mode sinks kept 14 mV at ff, 1.62 V.
+     - margin
+     - The cascode gate diode is l = 4 um (vcn about 50 mV higher), the
+       vbnf mirrors run at a lower density, and the common-mode pair is three
+       times wider to leave room for its tail.
+     - ``oppoint`` (``headroom_shaper_mv``), ``stab_shaper``
+   * - R17
+     - C_o was the comparator's gate capacitance, so extraction and process
+       move the peaking.
+     - moves at extraction
+     - Not taken as proposed. A MIM that dominates C_o needs R_o near 3 kohm,
+       which loads the shaper (the peaking went to 19 to 20 ns), and a 0.2 pF
+       MIM with C_2 cut took the ENC at ff_hot to 11,005 e. The peaking is
+       measured on the extracted discriminator instead, and R_o and C_2 were
+       retuned there (16.65 ns at tt, see ``doc/failures/shaper.rst``).
+     - ``noise`` bench (``peaking_ns``, ``g_mv_fc``) with the drawn cells
+       extracted, at every corner
+   * - R18
+     - The hysteresis came from the comparator's own stages and spread from
+       2.1 to 3.5 mV over corners.
+     - threshold scale
+     - A 1:80 copy of IBIAS is steered out of cmpp or cmpn by the output
+       state, so the hysteresis is 2 I_h R_o and follows R_o only. On the
+       schematic the ``scale`` bench's spread went from 1.4 to 3.6 fC to 1.7
+       to 2.4 fC. The drawn comparator keeps only 1.0 to 1.6 fC; why it
+       keeps less has not been found yet.
+     - ``scale`` bench at every corner (``hysteresis_fc``, ``thr_5fc_fc`` to
+       ``thr_50fc_fc``)
+   * - R19
+     - During power-up v(cmpp,cmpn) swings positive and only the bias timer
+       keeps HIT low; the timer was never re-armed.
+     - margin
+     - The excursion comes from ref lagging out through its 0.4 us filter,
+       and is left. A supply detector (VDD below about 1.3 V) now empties the
+       timer capacitor, so a dip of the supply starts the timer again.
+     - ``function`` (``excursion_mv`` after VDD passes 1.62 V) and the
+       project row ``powerup`` (supply ramping alone with the bias, threshold
+       and dark current present), every corner

@@ -1,9 +1,11 @@
 Noise by block
 ==============
 
-The ENC at 150 pF and 16 ns peaking is 9,216 e rms at tt, 8,533 e at ss_cold
-and 10,519 e at ff_hot, against the specification's 11,000 e at every corner
-(``noise`` bench, schematic, ``signoff run`` of this revision).
+The ENC at 150 pF, with the channel peaking at 16.65 ns at tt (its top lies
+within 0.5 % of the peak from 16.0 to 17.3 ns), is 9,078 e rms at tt, 8,532 e at ss_cold and 10,522 e at ff_hot, against the specification's
+11,000 e at every corner (``noise`` bench, ``signoff run`` of this revision,
+with the discriminator as its extracted layout and the other blocks as
+schematics).
 
 The ``noise`` bench writes ngspice's per-device noise summary, integrated from
 1 kHz to 10 GHz, and ``scripts/noise_shares.py`` groups it by block instance
@@ -19,42 +21,43 @@ adds in quadrature to the ENC above it. The restorer's hold node is held by
      - ss_cold
      - ff_hot
    * - preamplifier
-     - 7,268
-     - 6,674
-     - 8,354
+     - 7,184
+     - 6,727
+     - 8,367
    * - detector source resistance (10 ohm, bench)
-     - 3,882
-     - 3,418
-     - 4,382
+     - 3,813
+     - 3,484
+     - 4,346
    * - main amplifier
-     - 3,700
-     - 3,627
-     - 4,217
+     - 3,734
+     - 3,633
+     - 4,351
    * - threshold stage
-     - 1,686
-     - 1,750
-     - 1,760
+     - 1,316
+     - 1,342
+     - 1,414
    * - baseline restorer
-     - 473
-     - 451
-     - 552
-   * - bias
      - 471
-     - 328
-     - 634
+     - 434
+     - 567
+   * - bias
+     - 544
+     - 430
+     - 684
    * - comparator, monitor, bench sources
-     - under 200 each
-     - under 210 each
-     - under 210 each
+     - under 220 each
+     - under 180 each
+     - under 270 each
 
-In the preamplifier at tt the input device gives 6,567 e (white and flicker),
-the PMOS source 1,781 e with 1,694 e from its degeneration resistor, the output
-sink 1,303 e with 794 e from its resistor, and the cascode 756 e. The RC
-filters on the bias gates work, since the bias block stays near 500 e.
+The split inside the preamplifier was read at tt on the first channel,
+before its cascode became pfet_01v8_lvt, and was not read again: the input
+device gave 6,567 e (white and flicker), the PMOS source 1,781 e with 1,694 e
+from its degeneration resistor, the output sink 1,303 e with 794 e from its
+resistor, and the cascode 756 e. The RC filters on the bias gates work, since
+the bias block stays near 550 e.
 
 Two terms are larger than the plan carried. The main amplifier's own devices
 give about 3,700 e at tt where the plan counted 1,400 e of resistor noise. Its
 input pair gives about 1,200 e per side and its follower current sources about
-930 e per side. The threshold stage gives 1,700 to 1,800 e, mostly from its two
-tail sources, whose current noise reaches cmpp and cmpn without degeneration
-and which have only about 0.18 V of headroom at ss_cold.
+930 e per side. The threshold stage gives 1,300 to 1,400 e, mostly from its two
+tail sources, whose current noise reaches cmpp and cmpn without degeneration.

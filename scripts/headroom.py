@@ -5,15 +5,21 @@ Reads devices.txt, which the oppoint bench writes with ngspice's `show m`, from
 $SIGNOFF_DIR (or the folder given as the only argument), with the supply that
 the bench writes to supply.txt. Devices are grouped by their instance under xchannel.
 
-The comparator's decision node and the logic behind it are left out by name,
-because at rest each of them sits at a rail by design: the two devices that
-drive the decision node (xmcopye, xmmiro), the inverters, the output NOR, the
-bias timer with its supply detector, and the hysteresis switches. The
-hysteresis source (xmhyst) counts. Every other MOSFET of the channel
-counts, the restorer's steering pair and the bias block's mirrors among them.
+The comparator's decision node and the logic behind it are left out, because
+at rest each of them sits at a rail by design. They are found by their nets in
+the netlist that was simulated (cells.spice in the same folder), so the same
+rule holds for a drawn cell, whose devices the extraction renumbers: every
+MOSFET of gasdpet_comp with a terminal on out2, d1, d2, nor1, hit, ok, nok or
+low. In the schematic these are the two devices that drive the decision node
+(xmcopye, xmmiro), the inverters, the output NOR, the bias timer with its
+supply detector, and the hysteresis switches; the hysteresis source (xmhyst)
+counts. Shorted dummies of a drawn cell (no current, and V_GS and V_DS both
+under 1 mV) are left out too. Every other MOSFET of the channel counts, the
+restorer's steering pair and the bias block's mirrors among them.
+
 ngspice cuts a device's model field to 21 characters, so a name that was cut
-is matched as a prefix; a prefix that fits a counted device as well is an
-error.
+is matched as a prefix; a prefix that fits both a logic device and a counted
+one is an error.
 """
 
 import os
@@ -23,10 +29,9 @@ from pathlib import Path
 
 BLOCKS = {"xpa": "preamp", "xsh": "shaper", "xblr": "blr", "xth": "thresh", "xcmp": "comp", "xbias": "bias", "xmon": "monitor"}
 ROWS = ("device", "model", "vds", "vgs", "vdsat", "id")
-LOGIC = {
-    "comp": {"xmcopye", "xmmiro", "xmi1n", "xmi1p", "xmi2n", "xmi2p", "xmnorp1", "xmnorp2", "xmnorn1", "xmnorn2",
-             "xmokp", "xmnokn", "xmnokp", "xmhystp", "xmhystn", "xmdet", "xmdetp", "xmokreset"},
-}
+LOGIC_NETS = {"gasdpet_comp": {"out2", "d1", "d2", "nor1", "hit", "ok", "nok", "low"}}
+CELLS = {"preamp": "gasdpet_preamp", "shaper": "gasdpet_shaper", "blr": "gasdpet_blr", "thresh": "gasdpet_thresh",
+         "comp": "gasdpet_comp", "bias": "gasdpet_bias", "monitor": "gasdpet_monitor"}
 
 
 def read(path):
@@ -92,6 +97,28 @@ def block(device):
     return BLOCKS[parts[2]]
 
 
+def netlist(path):
+    """{cell: {instance: is logic}} for the MOSFETs of each cell that has logic nets."""
+    found = {}
+    cell = None
+    for text in path.read_text().splitlines():
+        words = text.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            cell = words[1] if words[1] in LOGIC_NETS else None
+            if cell:
+                found[cell] = {}
+        elif words[0] == ".ends":
+            cell = None
+        elif cell and words[0].startswith("x") and len(words) > 5 and "fet" in words[5]:
+            found[cell][words[0]] = any(net in LOGIC_NETS[cell] for net in words[1:4])
+    missing = [name for name in LOGIC_NETS if not found.get(name)]
+    if missing:
+        raise ValueError(f"{path.name} has no MOSFET of {', '.join(missing)}")
+    return found
+
+
 def instance(device, name):
     """The device's own instance name inside its block, and whether ngspice cut it short."""
     field = device["model"]
@@ -102,18 +129,20 @@ def instance(device, name):
     return rest.split(":")[0], ":" not in rest
 
 
-def is_logic(device, name, names):
+def is_logic(device, name, cells):
+    instances = cells.get(CELLS[name])
+    if instances is None:
+        return False
     own, cut = instance(device, name)
-    if not cut:
-        return own in names
-    if any(logic.startswith(own) for logic in names):
-        if len(own) < 5:
-            raise ValueError(f"{device['model']}: the name is cut too short to tell logic from analog")
-        return True
-    return False
+    matches = {value for key, value in instances.items() if key == own or (cut and key.startswith(own))}
+    if not matches:
+        raise ValueError(f"{device['model']}: no such MOSFET in {CELLS[name]}")
+    if len(matches) > 1:
+        raise ValueError(f"{device['model']}: the name is cut too short to tell logic from analog")
+    return matches.pop()
 
 
-def margins(devices, vdd):
+def margins(devices, vdd, cells):
     """{block: (worst margin in V, model field of that device)} and the devices left out."""
     if not vdd > 0:
         raise ValueError(f"the supply {vdd} must be positive")
@@ -123,7 +152,8 @@ def margins(devices, vdd):
         name = block(device)
         if name is None:
             continue
-        if is_logic(device, name, LOGIC.get(name, set())):
+        dummy = abs(device["id"]) < 1e-12 and abs(device["vgs"]) < 1e-3 and abs(device["vds"]) < 1e-3
+        if dummy or is_logic(device, name, cells):
             left_out.append(device["model"])
             continue
         margin = abs(device["vds"]) - device["vdsat"]
@@ -138,7 +168,7 @@ def main(arguments):
     folder = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "."))
     try:
         vdd = supply(folder / "supply.txt")
-        worst, left_out = margins(read(folder / "devices.txt"), vdd)
+        worst, left_out = margins(read(folder / "devices.txt"), vdd, netlist(folder / "cells.spice"))
     except (OSError, ValueError) as error:
         print(f"error: headroom: {error}")
         return 1

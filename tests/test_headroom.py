@@ -31,8 +31,19 @@ LOGIC = [("m.xchannel.xcmp.xmnorn1", "xchannel.xcmp.xmnorn1", 0.0, 1.8, 0.32, 5e
 BENCH = [("m.xbuffer.x5.msky130_", "xbuffer.x5:nshort_mod", 1.8, 0.0, 0.04, 1e-14)]
 
 
-def run(devices, supply="1.8"):
+# the comparator as simulated: its NOR drives hit, its input pair does not
+CELLS = """.subckt gasdpet_comp cmpp cmpn hit ib vdd vss
+xmnorn1 hit d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xmprea pn cmpp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=136 l=0.35
+xrprea pn vss vss sky130_fd_pr__res_high_po w=1 l=17.5
+.ends gasdpet_comp
+"""
+
+
+def run(devices, supply="1.8", cells=CELLS):
     with tempfile.TemporaryDirectory() as folder:
+        if cells is not None:
+            Path(folder, "cells.spice").write_text(cells)
         if devices is not None:
             Path(folder, "devices.txt").write_text(devices)
         if supply is not None:
@@ -67,6 +78,21 @@ class KnownAnswers(unittest.TestCase):
         self.assertAlmostEqual(found["headroom_comp_mv"], 680.0, places=1)
         self.assertIn("xchannel.xcmp.xmnorn1", text)
 
+    def test_drawn_cell_found_by_its_nets(self):
+        drawn = CELLS.replace("xmnorn1", "X12").replace("xmprea", "X7")
+        renamed = [("m.xchannel.xcmp.x12.ms", "xchannel.xcmp.x12:nsho", 0.0, 1.8, 0.32, 5e-12),
+                   ("m.xchannel.xcmp.x7.msk", "xchannel.xcmp.x7:pshor", 0.75, 0.5, 0.07, 1e-4)]
+        code, found, text = run(table(renamed), cells=drawn)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(found["headroom_comp_mv"], 680.0, places=1)
+        self.assertIn("xchannel.xcmp.x12", text)
+
+    def test_shorted_dummy_left_out(self):
+        dummy = [("m.xchannel.xth.x7.msk", "xchannel.xth.x7:nshor", 0.0, 0.0, 0.045, 0.0)]
+        code, found, _ = run(table(PREAMP + dummy))
+        self.assertEqual(code, 0)
+        self.assertNotIn("headroom_thresh_mv", found)
+
     def test_bench_devices_do_not_count(self):
         self.assertEqual(run(table(BENCH))[0], 1)
 
@@ -91,6 +117,16 @@ class BadInputs(unittest.TestCase):
     def test_missing_row(self):
         text = "\n".join(line for line in table(PREAMP).splitlines() if not line.strip().startswith("vdsat"))
         self.assertEqual(run(text)[0], 1)
+
+    def test_missing_netlist(self):
+        self.assertEqual(run(table(PREAMP), cells=None)[0], 1)
+
+    def test_netlist_without_the_comparator(self):
+        self.assertEqual(run(table(PREAMP), cells=".subckt gasdpet_thresh a b\n.ends\n")[0], 1)
+
+    def test_device_missing_from_netlist(self):
+        stray = [("m.xchannel.xcmp.xmfoo:", "xchannel.xcmp.xmfoo:n", 0.3, 0.7, 0.1, 1e-5)]
+        self.assertEqual(run(table(stray))[0], 1)
 
     def test_unknown_block(self):
         self.assertEqual(run(table([("m.xchannel.xfoo.xm1", "xchannel.xfoo.xm1:n", 0.3, 0.7, 0.1, 1e-5)]))[0], 1)

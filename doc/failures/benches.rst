@@ -29,3 +29,14 @@ Bench bias source counted as the channel's
   The bench's IBIAS source was also named xbias, so its 10 Mohm resistor was
   counted with the channel's bias block in the noise split. It is xbiassource
   now, and the split groups only instances inside xchannel.
+
+Device names cut by ngspice
+  ``show m`` cuts every device and model name to about 20 characters, so the
+  operating-point script cannot match the comparator's logic by full name.
+  It matches the cut name as a prefix and fails when a prefix fits both a
+  logic device and an analog one.
+
+Measures in an earlier plot
+  After ``op`` the threshold-scale bench could not read vectors made in the
+  transient before it, because each analysis opens a plot of its own. Values
+  that later steps need are kept as strings (``set name = "$&vector"``).

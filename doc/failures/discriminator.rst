@@ -105,3 +105,60 @@ Restorer offset
   first pair is now 96/1 um with loads of four times the area at 40 uA, for
   about 1.3 mV rms. A 192 um^2 pair gave 1.0 mV but its gate capacitance on
   outp and outn moved the peaking to 18.75 ns.
+
+Restorer tails in triode at ss_cold
+  pfet_01v8 mirrors at L = 2 um have 0.32 V of V_DSAT at ss_cold, and xmtaila
+  had 0.165 V. lvt mirrors at W/L = 20 per 10 uA still left 33 mV, because
+  the sense pair's V_SG sets the room. A 192/0.5 um sense pair (the same area
+  as 96/1 um) lowered its V_SG, and the tail now keeps 74 mV.
+
+Restorer pair at ff with resistors high
+  The first stage's 50 kohm loads put the sense pair's drains about 1 V up at
+  ff, 70 C, resistors high, 64 mV below its sources (``make crossings``). The
+  loads are 40 kohm; the decision width is still under 1.3 mV there.
+
+Comparator second stage latched at rest
+  The pfet cross-coupled load on c and e decided at rest and left one device
+  in triode. It was removed; the a and b loads, their cross-coupled pair and
+  the copies went from 3/0.3 to 20/0.3 um so a and b sit near 0.6 V, and the
+  first stage's loads went to 6.1 kohm, so the second pair keeps 79 mV at ff,
+  1.62 V, 70 C.
+
+Hysteresis copy with a different finger
+  The first hysteresis current came from a w = 0.42, l = 4 um pfet on the
+  comparator's 4/0.5 um diode, and the hysteresis read 0.5 mV at ff_hot and
+  5.5 mV at ss_cold. A quarter-width copy into a 20-finger nfet diode with a
+  one-finger output (the same finger) holds 2.8 to 3.9 mV (``scale`` bench).
+  Widening the comparator's bias diode into 1 um fingers instead changed the
+  currents of every copy and was undone.
+
+G read with the hysteresis in it
+  With the hysteresis current in R_o, a 50 fC pulse above the threshold adds
+  I_h R_o to the peak of v(cmpp,cmpn), so G read 8 % high in the noise and
+  walk benches. Both now read G with the threshold at 60 fC, and the rate
+  bench keeps its threshold there.
+
+Threshold scale with R_o shortened
+  Once the discriminator was drawn, R_o went from 10 to 8.8 kohm and C_2 from
+  7.5 to 6 um square to bring the peaking back toward 16 ns, and G rose to
+  1.27 mV/fC. The threshold stage's slope fell with R_o, so the nominal
+  100 mV setting gave 8.2 fC at tt (``scale`` bench), and 3 of 30 mismatch
+  samples fired on the 5 fC pulses of the ``function`` bench (function_mm,
+  first attempt). The degeneration resistor is now 105 um rather than 135 um,
+  which gives 9.3 to 9.6 fC over corners. 3 of 30 samples still miss (second
+  attempt): one fires on the 5 fC pulses with an effective threshold of
+  4.3 fC, 1.9 sigma low, and two fire again on the tail of the clipped 2 pC
+  pulse, because the drawn comparator keeps only 1.1 fC of hysteresis at tt
+  against 2.0 fC on its schematic. A 5 fC pulse at a 10 fC threshold holds in
+  every sample only with a dispersion near 1.7 fC or a per-channel trim, so
+  function_mm stays open.
+
+Comparator delay on its drawn layout
+  The first drawing gave 6.99 ns at 10 mV of overdrive at tt against 4.14 ns
+  on the schematic, because every net ran to one connector column. Rows
+  stacked in signal order, shared columns and source and drain strips in
+  local interconnect brought it to 5.5 ns. The first stage's load resistors,
+  drawn in two segments each, came out 5 % high and left the second tail
+  38 mV of margin at ss_cold, so the schematic's l is now 16.5 um, which draws
+  as the intended 6.1 kohm (``comp_delay`` in ``signoff/gasdpet_comp.toml``,
+  5.98 ns at ss_cold on the extracted cell against 6.3 ns).

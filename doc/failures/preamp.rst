@@ -61,3 +61,23 @@ ENC over the limit at ff_hot
   at ff_hot to 10,519 e and at tt from 9,801 to 9,216 e. The input time
   constant at tt went from 6.65 to 6.25 ns, and the power from 9.71 to
   9.95 mW.
+
+Cascode bias that tracked nothing
+  The weak pfet_01v8 diode (w = 2, l = 2 um) that set the cascode gate needed
+  1.46 V at ss_cold, which left its sink in triode and xmsource 11 mV from
+  triode (``oppoint`` bench, ``headroom_preamp_mv``). A pfet_01v8 cascode
+  needs about 1.13 V of V_SG there, so no diode of that type can serve. The
+  cascode and its diode are now pfet_01v8_lvt at one current density, and the
+  diode hangs from a res_high_po drop below VDD.
+
+Short lvt cascode
+  The first lvt cascode (360/0.35 um) had four times the output conductance of
+  the pfet_01v8 one. The input time constant at tt went from 6.2 to 7.6 ns, G
+  fell by 7 % and a 2 pC pulse fired the comparator twice. At L = 1 um
+  (900/1 um) the input time constant is 6.6 ns and the second hit is gone.
+
+Cascode shift resistor at the crossings
+  With a 0.49 V drop xmsource kept only 38 mV at ss with resistors low and
+  70 C, and with 0.57 V the cascode gate's sink kept 30 mV at ss_cold with
+  resistors high (``make crossings``). 0.53 V (l = 48 um) leaves at least
+  54 mV at every corner and crossing.

@@ -57,3 +57,29 @@ DC transimpedance
   plan's 27 kohm, and the area-to-peak ratio at 16 ns is about 21 ns, inside
   the plan's 20 to 24 ns. The amplifier's closed-loop pole (R_2 C_2, 3.2 ns)
   is part of the shaping.
+
+A MIM for C_o
+  A 1 pF MIM on each of cmpp and cmpn with R_o at 3.1 kohm moved the peaking
+  to 19 to 20 ns at tt whatever R_o was, because R_o then loads the folded
+  cascode's output and the amplifier's loop gain falls (``noise`` bench).
+  With R_o at 7.9 kohm, a 0.2 pF MIM and C_2 cut to about 8 fF the peaking
+  came back to 16.15 ns, but the two poles were then far apart and the ENC at
+  ff_hot was 11,005 e. The threshold stage's transconductance had to triple
+  with the smaller R_o too, which added 900 e at tt. No MIM is used. R_o is
+  10 kohm, C_2 is 7.5 um square, and the peaking is read on the extracted
+  discriminator.
+
+Peaking after the margin repairs
+  The preamplifier's lvt cascode lengthened the input time constant by
+  0.4 ns, which moved the peaking to 16.55 ns at tt. C_2 went from 7.82 to
+  7.5 um square (16.35 ns). A smaller C_2 reached 16.0 ns but took the ENC at
+  ff_hot to 10,924 e, too close to its limit.
+
+Peaking with the drawn discriminator
+  The extracted restorer, threshold stage and comparator add capacitance on
+  outp, outn, cmpp and cmpn, and the peaking at tt went from 16.35 to
+  17.0 ns. R_o is now 8.8 kohm and C_2 6 um square, which gives 16.65 ns at
+  tt, 17.95 ns at ss_cold and 15.55 ns at ff_hot. The top of the pulse is
+  within 0.5 % of its peak from 16.0 to 17.3 ns at tt, so small changes move
+  the peaking by a few tenths of a nanosecond. A C_2 of 5.5 um square gave
+  16.45 ns but took the ENC at ff_hot to 10,653 e, and was not kept.

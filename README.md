@@ -24,57 +24,96 @@ summing nodes. It servoes the median of the waveform rather than its mean, after
 the restorer of the ASD for the Thin Gap Chambers of ATLAS (Sasaki et al.,
 section II). The threshold stage injects VTH - VTHREF as a differential current
 into the shaper's output resistors, and the comparator fires when the pulse
-crosses it.
+crosses it. The comparator's hysteresis is a small copy of IBIAS that it
+steers into the same resistors by its output state.
+
+The discriminator (restorer, threshold stage and comparator) is drawn by
+`layout/disc.py` and simulated in every channel bench from its
+capacitance-only extraction. The preamplifier, shaper, bias and monitor are
+schematics with estimated wire loads.
 
 ## Results
 
-All figures come from `signoff run signoff/gasdpet.toml` on the schematic
-(transistors with estimated wire loads, no layout yet) at the revision that
-carries this README. The corners are tt
-(1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and MIM high) and ff_hot
-(ff, 1.98 V, 70 C, resistors and MIM low). The worst corner is given.
+All figures come from `signoff run signoff/gasdpet.toml` at the revision that
+carries this README, with the discriminator as its extracted layout and the
+other blocks as schematics. The corners are tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, 0 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 70 C, resistors
+and MIM low). The worst corner is given.
 
 | Row | Limit | Result | Worst corner | Bench |
 |---|---|---|---|---|
 | function_tt | 0 missed or false hits | 0 | tt | function |
 | function | 0 missed or false hits | 0 at every corner | all | function |
-| enc | 11,000 e rms | 10,519 e; 9,216 e at tt | ff_hot | noise |
-| walk | 4.0 ns | 2.94 ns; 2.79 ns at tt | ss_cold | walk |
-| thr_sigma | 4 fC | 2.73 fC, 30 samples | tt | threshold |
-| blr_shift | 3 fC | 0.10 fC | ss_cold | rate |
-| pa_linearity | 2 % | 1.00 % | ff_hot | linearity |
-| pm_preamp | 50 deg | 100.7 deg | ss_cold | stab_preamp |
-| pm_shaper_dm | 50 deg | 82.3 deg | ff_hot | stab_shaper |
-| pm_shaper_cm | 50 deg | 67.2 deg | ff_hot | stab_shaper |
-| power | 12 mW at tt | 9.95 mW | tt | function |
-| blr_decision (own row) | 2 mV | 1.01 mV | ff_hot | blr |
+| enc | 11,000 e rms | 10,522 e; 9,078 e at tt | ff_hot | noise |
+| walk | 4.0 ns | 3.32 ns; 3.06 ns at tt | ss_cold | walk |
+| thr_sigma | 4 fC | 2.93 fC, 30 samples | tt | threshold |
+| blr_shift | 3 fC | 0.11 fC | tt | rate |
+| pa_linearity | 2 % | 1.10 % | ff_hot | linearity |
+| pm_preamp | 50 deg | 96.6 deg | tt | stab_preamp |
+| pm_shaper_dm | 50 deg | 72.2 deg | ff_hot | stab_shaper |
+| pm_shaper_cm | 50 deg | 63.4 deg | ff_hot | stab_shaper |
+| power | 12 mW at tt | 10.08 mW | tt | function |
 | model_walk | 0.5 ns | model not built (open) | | |
-| walk_stretch | 2.5 ns | 2.94 ns (stretch, missed) | ss_cold | walk |
-| enc_stretch | 8,000 e at tt | 9,216 e (stretch, missed) | tt | noise |
+| walk_stretch | 2.5 ns | 3.32 ns (stretch, missed) | ss_cold | walk |
+| enc_stretch | 8,000 e at tt | 9,078 e (stretch, missed) | tt | noise |
 
-walk and thr_sigma are asked for with the discriminator extracted. It is not
-drawn yet, so both run on its schematic here and stay open on the pending list.
+The project's own rows, in the same run:
+
+| Row | Limit | Result | Worst corner | Bench |
+|---|---|---|---|---|
+| blr_decision | 2 mV | 0.97 mV | ff_hot | blr |
+| headroom | 50 mV | 54.2 mV over 1.62 and 1.98 V, 0 and 70 C | ss_cold, 1.62 V, 0 C | oppoint |
+| pm_replica | 50 deg | 87.2 deg | ff_hot | stab_preamp |
+| powerup | 0 missed or false hits | 0 at every corner | all | powerup |
+| function_mm | 0 in every sample | 3 of 30 samples miss (open) | tt | function |
+
+The drawn cells have configurations of their own, each with one row on the
+cell alone, DRC and LVS, from their last `signoff run`:
+
+| Cell | Size (um) | Row | Limit | Result (extracted, worst corner) |
+|---|---|---|---|---|
+| gasdpet_thresh | 61 x 52 | thresh_gm, slope into 8.8 kohm | 98 to 133 mV/V | 119.9 to 125.6 mV/V |
+| gasdpet_blr | 137 x 104 | blr_decision_drawn | 2 mV | 0.97 mV (ff_hot) |
+| gasdpet_comp | 79 x 111 | comp_delay at 10 mV overdrive | 6.3 ns | 5.98 ns (ss_cold) |
 
 Other figures of the same run:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| G (mV/fC) | 1.218 | 1.167 | 1.143 | noise |
-| peaking time (ns) | 15.95 | 17.45 | 14.95 | noise |
-| input time constant (ns) | 6.25 | 6.75 | 6.83 | noise |
-| hit time at 0.1 / 2 pC (ns) | 6.81 / 4.02 | 7.47 / 4.53 | 6.50 / 3.79 | walk |
-| restorer settled after power-up (us from the ramp start) | 17.2 | 17.4 | 16.3 | function |
-| V_b less VOCM, settled (mV) | -152 | -163 | -139 | function |
-| share of the period above zero, 1 pC at 5 MHz | 0.51 | 0.52 | 0.32 | rate |
-| MON / preamplifier swing at 2 pC (mV) | 410 / 452 | 355 / 411 | 428 / 475 | function |
-| preamplifier margin, input open (deg) | 56.7 | 54.7 | 60.3 | stab_preamp |
-| channel power at idle (mW) | 9.95 | 8.20 | 11.87 | function |
+| G (mV/fC) | 1.267 | 1.269 | 1.150 | noise |
+| peaking time (ns) | 16.65 | 17.95 | 15.55 | noise |
+| input time constant (ns) | 6.53 | 6.34 | 7.40 | noise |
+| hit time at 0.1 / 2 pC (ns) | 7.81 / 4.75 | 8.55 / 5.23 | 7.38 / 4.55 | walk |
+| restorer settled after power-up (us from the ramp start) | 16.8 | 18.4 | 15.6 | function |
+| V_b less VOCM, settled (mV) | -157 | -169 | -142 | function |
+| largest v(cmpp,cmpn) after VDD passes 1.62 V (mV) | 55 | -14 | 212 | function |
+| the same with only the supply ramping (mV) | 117 | -12 | 43 | powerup |
+| share of the period above zero, 1 pC at 5 MHz | 0.50 | 0.52 | 0.26 | rate |
+| restorer ripple at rest, peak to peak (mV) | 0.57 | 0.56 | 0.00 | rate |
+| MON / preamplifier swing at 2 pC (mV) | 408 / 449 | 350 / 405 | 424 / 470 | function |
+| preamplifier margin, input open (deg) | 45.8 | 45.1 | 47.2 | stab_preamp |
+| channel power at idle (mW) | 10.08 | 8.34 | 12.02 | function |
+
+The threshold scale and the hysteresis come from the `scale` bench, which no
+row uses, run by `make scale` at each corner at the same revision (extracted
+discriminator):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| effective threshold at 5 / 10 / 20 / 50 fC settings (fC) | 4.4 / 9.3 / 18.9 / 47.4 | 4.7 / 9.6 / 19.4 / 48.2 | 4.4 / 9.6 / 20.0 / 50.4 |
+| hysteresis (fC) | 1.12 | 1.64 | 0.96 |
+
+A setting of x fC is 10x mV of VTH - VTHREF. The effective threshold is the
+signal, in fC at that corner's G, that takes the comparator's input at rest
+to its trip point.
 
 The rows still open, with their reasons, are listed in
 [signoff/pending](signoff/pending). Design notes are in [doc/](doc/): the design
 review and its coverage in [doc/design_review.rst](doc/design_review.rst), the
-noise split by block in [doc/noise.rst](doc/noise.rst), and the failures met
-while sizing each block in [doc/failures/](doc/failures/).
+noise split by block in [doc/noise.rst](doc/noise.rst), the crossings of the
+corners in [doc/crossings.rst](doc/crossings.rst), the failures met while
+sizing and drawing each block in [doc/failures/](doc/failures/), and pictures
+of the drawn cells in [doc/layout/](doc/layout/).
 
 ## Ports
 
@@ -83,27 +122,34 @@ while sizing each block in [doc/failures/](doc/failures/).
 | IN | input | detector, through the array's source resistance |
 | MON | output | preamplifier monitor, drives 5 pF |
 | HIT | output | CMOS timing hit, drives one sky130_fd_sc_hd__buf_2 |
-| VTH, VTHREF | input | threshold, 10 mV of VTH - VTHREF per fC at G = 1.2 mV/fC |
+| VTH, VTHREF | input | threshold, about 10 mV of VTH - VTHREF per fC |
 | IBIAS | input | 20 uA into the pin |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
-HIT is held low for about 3 us after the bias has fully arrived, so the
-restorer's start from the bottom of its range never produces a hit.
+HIT is held low for about 3 us after the bias has fully arrived and the
+supply has passed about 1.3 V, so the restorer's start from the bottom of its
+range never produces a hit. A dip of the supply below about 1.3 V starts that
+wait again. 10 mV of VTH - VTHREF moves the threshold by about 0.95 fC (see
+the scale table above).
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and `gasdpet_channel.spice`, which joins them |
+| layout/ | `disc.py`, which draws the restorer, threshold stage and comparator into build/gds/ |
 | benches/ | ngspice decks, one a row family, with the detector model and bench sources |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | known-answer decks for the bench parts, and the planted faults |
-| doc/ | design review, noise split and design failures |
+| scripts/ | post scripts of the benches (noise split, operating-point headroom) and the layout pictures' generator |
+| signoff/ | the sign-off configurations (the channel, and one for each drawn cell), the locked limits and the pending list |
+| crossings/ | a configuration that adds the crossing corners, for `make crossings` |
+| tests/ | known-answer decks and unit tests for the bench parts, and the planted faults |
+| doc/ | design review, noise split, crossings, design failures and layout pictures |
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on this machine, and
-ngspice with the SKY130 PDK under `PDK_ROOT`. Only a last line of SIGNOFF PASS
+The project needs `signoff`, the sign-off command installed on this machine,
+ngspice with the SKY130 PDK under `PDK_ROOT`, and a Python with the klayout
+module (`PYTHON_EXE`) to draw the discriminator. Only a last line of SIGNOFF PASS
 from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed
 is on the pending list.
 
@@ -116,7 +162,9 @@ Run the tests and the whole sign-off, as CI does:
     make check
 
 Every bench has its own target (`make walk CORNER=ss_cold`, `make noise`,
-`make threshold`, `make rate`, `make linearity`, `make stab_preamp`,
-`make stab_shaper`, `make blr`), which prints every figure the bench makes.
-`.ci/run` installs what is missing, runs `make check` and prints the pending
-list.
+`make threshold`, `make scale`, `make rate`, `make linearity`, `make oppoint`,
+`make powerup`, `make stab_preamp`, `make stab_shaper`, `make blr`), which
+prints every figure the bench makes. `make layout` draws the discriminator,
+and `make crossings` runs the benches once at the crossing corners (not part
+of CI). `.ci/run` installs what is missing, runs `make check` and prints the
+pending list.
