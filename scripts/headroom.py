@@ -23,7 +23,6 @@ one is an error.
 """
 
 import os
-import re
 import sys
 from pathlib import Path
 
