@@ -30,10 +30,10 @@ xmcrossb b a vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=5 ad=3.48 as=3.48 pd=
 * I_h leaves cmpn while hit is high and cmpp while it is low, so the
 * hysteresis is 2 I_h R_o at the input. It follows R_o and IBIAS only, not the
 * gain of the stages here, which spread it from 2.1 to 3.5 mV. Every step of
-* its 1:20 step uses identical fingers, so the ratio holds over corners.
+* its 1:15 step uses identical fingers, so the ratio holds over corners.
 xmhystcopy hystref ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of xmbias, 2.5 uA
-xmhystdiode hystref hystref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=20 ad=5.8 as=5.8 pd=45.8 ps=45.8
-xmhyst hyst hystref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger, 0.125 uA
+xmhystdiode hystref hystref vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 nf=15 ad=4.35 as=4.35 pd=34.4 ps=34.4
+xmhyst hyst hystref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger, 0.17 uA
 xmhystp cmpn d2 hyst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmhystn cmpp d1 hyst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 

@@ -67,43 +67,43 @@ crossing, and the worst of those four is given.
      - 0
    * - ENC (e rms)
      - 11,000
-     - 9,583
-     - 9,222
-     - 9,561
-     - 10,349
+     - 9,616
+     - 9,195
+     - 9,607
+     - 10,360
    * - peaking time (ns)
      -
      - 15.07
-     - 18.35
+     - 18.95
      - 19.55
-     - 16.45
+     - 16.65
    * - G (mV/fC)
      -
-     - 1.086
-     - 1.309
-     - 1.188
+     - 1.083
+     - 1.314
+     - 1.183
      - 1.046
    * - walk (ns)
      - 4.0
-     - 2.85
-     - 3.32
-     - 3.60
-     - 2.97
+     - 2.87
+     - 3.35
+     - 3.69
+     - 3.03
    * - baseline shift (fC)
      - 3
      - 0.06
      - 0.23
-     - 0.15
+     - 0.14
      - 0.02
    * - preamplifier linearity (%)
      - 2
      - 0.15
      - 1.02
-     - 0.12
-     - 0.84
+     - 0.13
+     - 0.83
    * - preamplifier margin (deg)
      - 50
-     - 96.7
+     - 96.8
      - 97.3
      - 95.0
      - 97.0
@@ -115,13 +115,13 @@ crossing, and the worst of those four is given.
      - 88.2
    * - shaper differential margin (deg)
      - 50
-     - 73.9
+     - 74.0
      - 76.3
      - 76.8
      - 73.5
    * - shaper common-mode margin (deg)
      - 50
-     - 72.7
+     - 72.6
      - 60.2
      - 69.5
      - 75.6
@@ -139,21 +139,21 @@ crossing, and the worst of those four is given.
      - 75.1
    * - hysteresis (fC)
      -
-     - 1.69
-     - 1.62
-     - 1.72
-     - 0.69
+     - 2.45
+     - 2.65
+     - 2.72
+     - 1.34
    * - effective threshold at the 10 fC setting (fC)
      -
-     - 10.7
-     - 9.2
+     - 11.7
+     - 10.3
+     - 11.2
      - 10.1
-     - 9.3
 
-Every row holds at every crossing. The walk at ss_hot (3.60 ns) is the
+Every row holds at every crossing. The walk at ss_hot (3.69 ns) is the
 closest to its limit, because slow transistors at 70 C with high resistors
 and MIM stretch both the shaping and the comparator. The hysteresis at
-ff_low_hot (0.69 fC) is the smallest; no row holds it.
+ff_low_hot (1.34 fC) is the smallest; no row holds it.
 
 Two earlier runs of the same target found the cases that the ``headroom``
 row now keeps. The preamplifier's source kept 38 mV at ss_res_low, 70 C, and

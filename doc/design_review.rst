@@ -164,11 +164,10 @@ calculations on the plan, not simulation results.
      - The hysteresis came from the comparator's own stages and spread from
        2.1 to 3.5 mV over corners.
      - threshold scale
-     - A 1:80 copy of IBIAS is steered out of cmpp or cmpn by the output
+     - A 1:60 copy of IBIAS is steered out of cmpp or cmpn by the output
        state, so the hysteresis is 2 I_h R_o and follows R_o only. On the
-       schematic the ``scale`` bench's spread went from 1.4 to 3.6 fC to 1.7
-       to 2.4 fC. The drawn comparator keeps only 1.0 to 1.6 fC; why it
-       keeps less has not been found yet.
+       ``scale`` bench the spread went from 1.4 to 3.6 fC (first comparator,
+       schematic) to 1.8 to 2.6 fC (drawn comparator, extracted).
      - ``scale`` bench at every corner (``hysteresis_fc``, ``thr_5fc_fc`` to
        ``thr_50fc_fc``)
    * - R19

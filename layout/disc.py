@@ -297,7 +297,7 @@ def draw_thresh():
     SOURCE_W, SOURCE_L, SOURCE_NF = 12.0, 8.0, 2
     COPY_W, COPY_L, COPY_NF = 12.0, 8.0, 2
     BIAS_W, BIAS_L, BIAS_NF = 10.0, 4.0, 2
-    RDEG_L, RDEG_SEGMENTS = 105.0, 6
+    RDEG_L, RDEG_SEGMENTS = 98.0, 6
 
     # connectors, left of the rows
     CONNECTORS = ["vss", "nbias", "sp", "sn", "cmpp", "cmpn", "ib", "vdd"]
@@ -840,7 +840,7 @@ def draw_comp():
     LOAD = (20, 0.3, 5)
     CROSS = (12, 0.3, 5)
     COPY = (20, 0.3, 5)
-    HYSTDIODE = (20, 1, 20)
+    HYSTDIODE = (15, 1, 15)
     HYST = (1, 1, 1)
     HYST_SWITCH = (0.42, 0.15, 1)
     STAGE_LOAD = (8, 0.15, 2)

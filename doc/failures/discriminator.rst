@@ -144,14 +144,16 @@ Threshold scale with R_o shortened
   1.27 mV/fC. The threshold stage's slope fell with R_o, so the nominal
   100 mV setting gave 8.2 fC at tt (``scale`` bench), and 3 of 30 mismatch
   samples fired on the 5 fC pulses of the ``function`` bench (function_mm,
-  first attempt). The degeneration resistor is now 105 um rather than 135 um,
-  which gives 9.3 to 9.6 fC over corners. 3 of 30 samples still miss (second
-  attempt): one fires on the 5 fC pulses with an effective threshold of
-  4.3 fC, 1.9 sigma low, and two fire again on the tail of the clipped 2 pC
-  pulse, because the drawn comparator keeps only 1.1 fC of hysteresis at tt
-  against 2.0 fC on its schematic. A 5 fC pulse at a 10 fC threshold holds in
-  every sample only with a dispersion near 1.7 fC or a per-channel trim, so
-  function_mm stays open.
+  first attempt). With the degeneration resistor at 105 um rather than
+  135 um the setting gave 9.3 to 9.6 fC, and 3 of 30 samples still missed
+  (second attempt): one fired on the 5 fC pulses with an effective threshold
+  of 4.3 fC, and two fired again on the tail of the clipped 2 pC pulse,
+  because the drawn comparator kept only 1.0 to 1.6 fC of hysteresis. The
+  degeneration resistor is now 98 um, so the setting gives 10.3 to 10.7 fC,
+  and the hysteresis copy is 1:15 rather than 1:20 (1.8 to 2.6 fC drawn). All
+  30 samples then hold, and thr_sigma reads 2.14 fC (third attempt). The
+  threshold stage's own row (``signoff/gasdpet_thresh.toml``) was centred
+  again on the schematic's new slope.
 
 Comparator delay on its drawn layout
   The first drawing gave 6.99 ns at 10 mV of overdrive at tt against 4.14 ns
