@@ -163,6 +163,7 @@ the restorer's sense pair went 27 mV into triode at ff_res_high, 70 C,
 process corner through the row's supply and temperature ends. The first of
 those runs also took the function bench's 30 mismatch samples to each
 crossing, on an earlier design: at ff_low_hot 5 of the 30 samples fired on a
-5 fC pulse or twice on the 2 pC pulse (up to 3 errors in a sample), the same
-misses that keep function_mm open at tt. The mismatch samples are not part
-of this target.
+5 fC pulse or twice on the 2 pC pulse (up to 3 errors in a sample). Those
+are the misses that the function_mm row now holds at tt, after the threshold
+scale and hysteresis were mended; the crossings were not run with mismatch
+again. The mismatch samples are not part of this target.

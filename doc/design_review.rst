@@ -157,7 +157,7 @@ calculations on the plan, not simulation results.
        which loads the shaper (the peaking went to 19 to 20 ns), and a 0.2 pF
        MIM with C_2 cut took the ENC at ff_hot to 11,005 e. The peaking is
        measured on the extracted discriminator instead, and R_o and C_2 were
-       retuned there (16.65 ns at tt, see ``doc/failures/shaper.rst``).
+       retuned there (16.75 ns at tt, see ``doc/failures/shaper.rst``).
      - ``noise`` bench (``peaking_ns``, ``g_mv_fc``) with the drawn cells
        extracted, at every corner
    * - R18

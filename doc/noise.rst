@@ -1,8 +1,9 @@
 Noise by block
 ==============
 
-The ENC at 150 pF, with the channel peaking at 16.65 ns at tt (its top lies
-within 0.5 % of the peak from 16.0 to 17.3 ns), is 9,078 e rms at tt, 8,532 e at ss_cold and 10,522 e at ff_hot, against the specification's
+The ENC at 150 pF, with the channel peaking at 16.75 ns at tt (its top lies
+within 0.5 % of the peak from about 16.0 to 17.3 ns), is 9,126 e rms at tt,
+9,140 e at ss_cold and 10,508 e at ff_hot, against the specification's
 11,000 e at every corner (``noise`` bench, ``signoff run`` of this revision,
 with the discriminator as its extracted layout and the other blocks as
 schematics).
@@ -21,33 +22,33 @@ adds in quadrature to the ENC above it. The restorer's hold node is held by
      - ss_cold
      - ff_hot
    * - preamplifier
-     - 7,184
-     - 6,727
-     - 8,367
+     - 7,221
+     - 7,224
+     - 8,356
    * - detector source resistance (10 ohm, bench)
-     - 3,813
-     - 3,484
-     - 4,346
+     - 3,834
+     - 3,755
+     - 4,341
    * - main amplifier
-     - 3,734
-     - 3,633
-     - 4,351
+     - 3,755
+     - 3,856
+     - 4,345
    * - threshold stage
-     - 1,316
-     - 1,342
-     - 1,414
+     - 1,320
+     - 1,387
+     - 1,408
    * - baseline restorer
-     - 471
-     - 434
-     - 567
+     - 473
+     - 454
+     - 566
    * - bias
-     - 544
-     - 430
-     - 684
+     - 546
+     - 441
+     - 682
    * - comparator, monitor, bench sources
+     - under 240 each
      - under 220 each
-     - under 180 each
-     - under 270 each
+     - under 290 each
 
 The split inside the preamplifier was read at tt on the first channel,
 before its cascode became pfet_01v8_lvt, and was not read again: the input

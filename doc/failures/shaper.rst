@@ -78,8 +78,8 @@ Peaking after the margin repairs
 Peaking with the drawn discriminator
   The extracted restorer, threshold stage and comparator add capacitance on
   outp, outn, cmpp and cmpn, and the peaking at tt went from 16.35 to
-  17.0 ns. R_o is now 8.8 kohm and C_2 6 um square, which gives 16.65 ns at
-  tt, 17.95 ns at ss_cold and 15.55 ns at ff_hot. The top of the pulse is
+  17.0 ns. R_o is now 8.8 kohm and C_2 6 um square, which gives 16.75 ns at
+  tt, 17.85 ns at ss_cold and 15.75 ns at ff_hot. The top of the pulse is
   within 0.5 % of its peak from 16.0 to 17.3 ns at tt, so small changes move
   the peaking by a few tenths of a nanosecond. A C_2 of 5.5 um square gave
   16.45 ns but took the ENC at ff_hot to 10,653 e, and was not kept.

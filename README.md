@@ -44,18 +44,18 @@ and MIM low). The worst corner is given.
 |---|---|---|---|---|
 | function_tt | 0 missed or false hits | 0 | tt | function |
 | function | 0 missed or false hits | 0 at every corner | all | function |
-| enc | 11,000 e rms | 10,522 e; 9,078 e at tt | ff_hot | noise |
-| walk | 4.0 ns | 3.32 ns; 3.06 ns at tt | ss_cold | walk |
-| thr_sigma | 4 fC | 2.93 fC, 30 samples | tt | threshold |
+| enc | 11,000 e rms | 10,508 e; 9,126 e at tt | ff_hot | noise |
+| walk | 4.0 ns | 3.36 ns; 3.06 ns at tt | ss_cold | walk |
+| thr_sigma | 4 fC | 2.14 fC, 30 samples | tt | threshold |
 | blr_shift | 3 fC | 0.11 fC | tt | rate |
-| pa_linearity | 2 % | 1.10 % | ff_hot | linearity |
-| pm_preamp | 50 deg | 96.6 deg | tt | stab_preamp |
+| pa_linearity | 2 % | 1.09 % | ff_hot | linearity |
+| pm_preamp | 50 deg | 96.7 deg | tt | stab_preamp |
 | pm_shaper_dm | 50 deg | 72.2 deg | ff_hot | stab_shaper |
 | pm_shaper_cm | 50 deg | 63.4 deg | ff_hot | stab_shaper |
-| power | 12 mW at tt | 10.08 mW | tt | function |
+| power | 12 mW at tt | 10.07 mW | tt | function |
 | model_walk | 0.5 ns | model not built (open) | | |
-| walk_stretch | 2.5 ns | 3.32 ns (stretch, missed) | ss_cold | walk |
-| enc_stretch | 8,000 e at tt | 9,078 e (stretch, missed) | tt | noise |
+| walk_stretch | 2.5 ns | 3.36 ns (stretch, missed) | ss_cold | walk |
+| enc_stretch | 8,000 e at tt | 9,126 e (stretch, missed) | tt | noise |
 
 The project's own rows, in the same run:
 
@@ -65,43 +65,43 @@ The project's own rows, in the same run:
 | headroom | 50 mV | 54.2 mV over 1.62 and 1.98 V, 0 and 70 C | ss_cold, 1.62 V, 0 C | oppoint |
 | pm_replica | 50 deg | 87.2 deg | ff_hot | stab_preamp |
 | powerup | 0 missed or false hits | 0 at every corner | all | powerup |
-| function_mm | 0 in every sample | 3 of 30 samples miss (open) | tt | function |
+| function_mm | 0 in every sample | 0 in all 30 samples | tt | function |
 
 The drawn cells have configurations of their own, each with one row on the
 cell alone, DRC and LVS, from their last `signoff run`:
 
 | Cell | Size (um) | Row | Limit | Result (extracted, worst corner) |
 |---|---|---|---|---|
-| gasdpet_thresh | 61 x 52 | thresh_gm, slope into 8.8 kohm | 98 to 133 mV/V | 119.9 to 125.6 mV/V |
+| gasdpet_thresh | 61 x 52 | thresh_gm, slope into 8.8 kohm | 115 to 156 mV/V | 126.7 to 132.9 mV/V |
 | gasdpet_blr | 137 x 104 | blr_decision_drawn | 2 mV | 0.97 mV (ff_hot) |
-| gasdpet_comp | 79 x 111 | comp_delay at 10 mV overdrive | 6.3 ns | 5.98 ns (ss_cold) |
+| gasdpet_comp | 79 x 111 | comp_delay at 10 mV overdrive | 6.3 ns | 6.15 ns (ss_cold) |
 
 Other figures of the same run:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| G (mV/fC) | 1.267 | 1.269 | 1.150 | noise |
-| peaking time (ns) | 16.65 | 17.95 | 15.55 | noise |
-| input time constant (ns) | 6.53 | 6.34 | 7.40 | noise |
-| hit time at 0.1 / 2 pC (ns) | 7.81 / 4.75 | 8.55 / 5.23 | 7.38 / 4.55 | walk |
-| restorer settled after power-up (us from the ramp start) | 16.8 | 18.4 | 15.6 | function |
-| V_b less VOCM, settled (mV) | -157 | -169 | -142 | function |
-| largest v(cmpp,cmpn) after VDD passes 1.62 V (mV) | 55 | -14 | 212 | function |
-| the same with only the supply ramping (mV) | 117 | -12 | 43 | powerup |
-| share of the period above zero, 1 pC at 5 MHz | 0.50 | 0.52 | 0.26 | rate |
+| G (mV/fC) | 1.263 | 1.262 | 1.152 | noise |
+| peaking time (ns) | 16.75 | 17.85 | 15.75 | noise |
+| input time constant (ns) | 6.52 | 6.39 | 7.39 | noise |
+| hit time at 0.1 / 2 pC (ns) | 7.82 / 4.76 | 8.66 / 5.30 | 7.43 / 4.56 | walk |
+| restorer settled after power-up (us from the ramp start) | 16.8 | 18.3 | 15.6 | function |
+| V_b less VOCM, settled (mV) | -156 | -168 | -142 | function |
+| largest v(cmpp,cmpn) after VDD passes 1.62 V (mV) | 55 | -15 | 213 | function |
+| the same with only the supply ramping (mV) | 117 | -15 | 43 | powerup |
+| share of the period above zero, 1 pC at 5 MHz | 0.51 | 0.52 | 0.26 | rate |
 | restorer ripple at rest, peak to peak (mV) | 0.57 | 0.56 | 0.00 | rate |
 | MON / preamplifier swing at 2 pC (mV) | 408 / 449 | 350 / 405 | 424 / 470 | function |
 | preamplifier margin, input open (deg) | 45.8 | 45.1 | 47.2 | stab_preamp |
-| channel power at idle (mW) | 10.08 | 8.34 | 12.02 | function |
+| channel power at idle (mW) | 10.07 | 8.34 | 12.02 | function |
 
 The threshold scale and the hysteresis come from the `scale` bench, which no
-row uses, run by `make scale` at each corner at the same revision (extracted
+row uses, run with `signoff sim signoff/gasdpet.toml scale` at the three corners at the same revision (extracted
 discriminator):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| effective threshold at 5 / 10 / 20 / 50 fC settings (fC) | 4.4 / 9.3 / 18.9 / 47.4 | 4.7 / 9.6 / 19.4 / 48.2 | 4.4 / 9.6 / 20.0 / 50.4 |
-| hysteresis (fC) | 1.12 | 1.64 | 0.96 |
+| effective threshold at 5 / 10 / 20 / 50 fC settings (fC) | 5.1 / 10.3 / 20.5 / 50.6 | 5.5 / 10.7 / 21.1 / 51.6 | 5.1 / 10.6 / 21.6 / 53.3 |
+| hysteresis (fC) | 1.95 | 2.56 | 1.83 |
 
 A setting of x fC is 10x mV of VTH - VTHREF. The effective threshold is the
 signal, in fC at that corner's G, that takes the comparator's input at rest
@@ -129,7 +129,7 @@ of the drawn cells in [doc/layout/](doc/layout/).
 HIT is held low for about 3 us after the bias has fully arrived and the
 supply has passed about 1.3 V, so the restorer's start from the bottom of its
 range never produces a hit. A dip of the supply below about 1.3 V starts that
-wait again. 10 mV of VTH - VTHREF moves the threshold by about 0.95 fC (see
+wait again. 10 mV of VTH - VTHREF moves the threshold by about 1.0 fC (see
 the scale table above).
 
 ## Files
