@@ -95,8 +95,8 @@ Other figures of the same run:
 | channel power at idle (mW) | 10.07 | 8.34 | 12.02 | function |
 
 The threshold scale and the hysteresis come from the `scale` bench, which no
-row uses, run with `signoff sim signoff/gasdpet.toml scale` at the three corners at the same revision (extracted
-discriminator):
+row uses, run with `signoff sim signoff/gasdpet.toml scale` at the three
+corners at the same revision (extracted discriminator):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
