@@ -2,9 +2,13 @@ Discriminator design failures
 =============================
 
 Each entry is a failure met while sizing ``gasdpet_blr``, ``gasdpet_thresh``
-and ``gasdpet_comp``, with its cause and the fix now in the cell. The runs were
-hand decks at tt, ss_cold and ff_hot on the schematic (typical resistors and
-capacitors), and the channel benches at tt where named.
+and ``gasdpet_comp``, with its cause and the fix now in the cell. The first entries
+came from hand decks at tt, ss_cold and ff_hot on the schematic (typical
+resistors and capacitors), and the channel benches at tt where named. From
+"Restorer tails in triode at ss_cold" on, the runs are ``signoff sim`` of the
+named bench at the sign-off corners or ``make crossings``, on the schematic
+until "Comparator delay on its drawn layout" and on the extracted
+discriminator from the threshold-scale entry on.
 
 Latching comparator load
   A cross-coupled load sized above the diode, for hysteresis, swung its nodes

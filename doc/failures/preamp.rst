@@ -2,8 +2,11 @@ Preamplifier design failures
 ============================
 
 Each entry is a failure met while sizing ``gasdpet_preamp`` and
-``gasdpet_monitor``, with its cause and the fix now in the cell. The runs were
-hand decks at tt, ss_cold and ff_hot on the schematic.
+``gasdpet_monitor``, with its cause and the fix now in the cell. The first entries
+came from hand decks at tt, ss_cold and ff_hot on the schematic. The last
+three come from the ``oppoint``, ``noise`` and ``function`` benches and
+``make crossings`` on the whole channel, with the preamplifier on its
+schematic.
 
 Low open-loop gain
   With the PMOS cascode at L = 0.15 um and the sink at L = 1 um the output saw

@@ -2,9 +2,12 @@ Main amplifier design failures
 ==============================
 
 Each entry is a failure met while sizing ``gasdpet_shaper``, with its cause and
-the fix now in the cell. The runs were hand decks at tt, ss_cold and ff_hot on
-the schematic, with capacitors standing in for the restorer, threshold stage
-and comparator.
+the fix now in the cell. The first entries came from hand decks at tt, ss_cold and ff_hot
+on the schematic, with capacitors standing in for the restorer, threshold
+stage and comparator. "A MIM for C_o" and "Peaking after the margin repairs"
+come from the ``noise`` bench on the whole channel on its schematic, and
+"Peaking with the drawn discriminator" from the same bench with the
+discriminator extracted.
 
 No lvt model at L = 0.15 um
   pfet_01v8_lvt has no bin at that length. The followers and PMOS cascodes use
