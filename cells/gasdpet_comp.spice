@@ -29,8 +29,8 @@ xmcrossb b a vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=5 ad=3.48 as=3.48 pd=
 * hysteresis, steered out of the input resistors by the output state
 * I_h leaves cmpn while hit is high and cmpp while it is low, so the
 * hysteresis is 2 I_h R_o at the input. It follows R_o and IBIAS only, not the
-* gain of the stages here, which spread it from 2.1 to 3.5 mV. Every step of
-* its 1:15 step uses identical fingers, so the ratio holds over corners.
+* gain of the stages here, which spread it from 2.1 to 3.5 mV. Its 1:15 step
+* uses identical fingers, so the ratio holds over corners.
 xmhystcopy hystref ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of xmbias, 2.5 uA
 xmhystdiode hystref hystref vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 nf=15 ad=4.35 as=4.35 pd=34.4 ps=34.4
 xmhyst hyst hystref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger, 0.17 uA
@@ -66,8 +66,9 @@ xmnokn nok ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.1
 xmnokp nok ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * supply detector, re-arms the timer
-* low rises and empties ok whenever vdd falls below about 1.3 V, so a dip of
-* the supply starts the timer again rather than leaving hit enabled.
+* low rises and empties ok whenever vdd falls below 1.1 to 1.26 V (ff hot to
+* ss cold, DC sweep of this cell), so a dip of the supply starts the timer
+* again rather than leaving hit enabled.
 xrdettop vdd sense vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 160 k
 xrdetbottom sense vss vss sky130_fd_pr__res_high_po w=0.35 l=180 $ 195 k, sense at 0.55 vdd
 xmdet low sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, for a steady threshold

@@ -175,7 +175,7 @@ calculations on the plan, not simulation results.
        keeps HIT low; the timer was never re-armed.
      - margin
      - The excursion comes from ref lagging out through its 0.4 us filter,
-       and is left. A supply detector (VDD below about 1.3 V) now empties the
+       and is left. A supply detector (VDD below 1.1 to 1.26 V) now empties the
        timer capacitor, so a dip of the supply starts the timer again.
      - ``function`` (``excursion_mv`` after VDD passes 1.62 V) and the
        project row ``powerup`` (supply ramping alone with the bias, threshold

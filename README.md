@@ -127,8 +127,8 @@ of the drawn cells in [doc/layout/](doc/layout/).
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
 HIT is held low for about 3 us after the bias has fully arrived and the
-supply has passed about 1.3 V, so the restorer's start from the bottom of its
-range never produces a hit. A dip of the supply below about 1.3 V starts that
+supply has passed about 1.2 V, so the restorer's start from the bottom of its
+range never produces a hit. A dip of the supply below about 1.2 V starts that
 wait again. 10 mV of VTH - VTHREF moves the threshold by about 1.0 fC (see
 the scale table above).
 
