@@ -1,7 +1,7 @@
 # gasdpet benches and checks
 CORNER ?= tt
 CONFIG = signoff/gasdpet.toml
-BENCHES = function powerup noise walk threshold scale rate linearity stab_preamp stab_shaper blr oppoint
+BENCHES = function powerup noise walk threshold scale rate linearity stab_preamp stab_shaper blr oppoint model
 CROSSINGS = ss_res_low,ff_res_high,ss_hot,ff_low_hot
 PYTHON_EXE ?= python3
 CONFIGS = $(wildcard signoff/*.toml)
@@ -10,6 +10,11 @@ CONFIGS = $(wildcard signoff/*.toml)
 
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the configuration register's benches, which have no corner
+.PHONY: logic flow
+logic flow:
+	signoff sim $(CONFIG) $@
 
 test:
 	python3 tests/run_tests.py
@@ -26,3 +31,20 @@ check: test signoff
 # once, outside CI: every bench but the mismatch runs, at the crossings
 crossings:
 	signoff sim crossings/gasdpet_crossings.toml function powerup noise walk scale rate linearity stab_preamp stab_shaper blr oppoint --corner $(CROSSINGS) --samples 0 -j 8 | tee build/crossings.txt
+
+# once, outside CI: long records on the channel model with the committed tt parameters, in Icarus and Verilator
+.PHONY: trains histograms
+trains histograms:
+	python3 scripts/model_records.py $@
+
+# once, outside CI: the datasheet's data benches, the walk and model benches, then doc/datasheet/*.png
+# Each bench runs on its own, because the plots read its run folder by name.
+DATASHEET = datasheet/gasdpet_datasheet.toml
+DATASHEET_CORNERS = tt,ss_cold,ff_hot
+.PHONY: datasheet
+datasheet:
+	signoff sim $(DATASHEET) pulse_shape --corner tt --samples 0
+	for bench in enc_sweep threshold_sweep settling stab_sweep walk; do signoff sim $(DATASHEET) $$bench --corner $(DATASHEET_CORNERS) --samples 0 -j 2 || exit 1; done
+	python3 scripts/datasheet_plots.py pulse_shape enc threshold settling phase_margin
+	signoff sim $(CONFIG) model --corner $(DATASHEET_CORNERS) --samples 0 -j 2
+	python3 scripts/datasheet_plots.py hit_time

@@ -19,10 +19,13 @@ module gasdpet_config_tb;
   localparam real MASK_CHARGE_PC = 0.5;
   localparam logic [5:0] RESET_WORD = {1'b0, 5'd16};
 
-  // threshold setting per fC and the setting for 10 fC, from the model's own
+  // threshold setting per fC and the setting for 20 fC, from the model's own
   // scale, so the bench follows a refit of the parameters
+  // At 20 fC the lowest code still leaves 12 fC, well clear of the
+  // comparator's hysteresis (about 2 fC), so every code releases HIT after
+  // its pulse.
   localparam real SETTING_V_PER_FC = GAIN_MV_FC * 1.0e-3 / SLOPE_V_V;
-  localparam real THRESHOLD_V = 10.0 * SETTING_V_PER_FC + REST_V / SLOPE_V_V;
+  localparam real THRESHOLD_V = 20.0 * SETTING_V_PER_FC + REST_V / SLOPE_V_V;
 
   logic clk = 1'b0;
   logic clock_on = 1'b0;

@@ -1,0 +1,93 @@
+Model failures
+==============
+
+Each entry is a failure met while building the channel model, its bench and
+its long records, with its cause and the fix. The figures come from
+``signoff sim signoff/gasdpet.toml model`` at the corner named, with the
+discriminator extracted, unless an entry says otherwise.
+
+Comparator late in the channel
+  The first comparator bench rested at -20 mV of drive (-22.3 mV at the
+  comparator input). The model's hits then came 0.2 to 0.37 ns late at tt and
+  ss_cold (walk_err_ns 0.295 and 0.370) and 0.05 ns early at ff_hot, although
+  the fit on the bench's steps left 0.04 ns rms. Feeding the channel's own
+  v(cmpp,cmpn) into the fitted comparator left it 0.22 to 0.29 ns late, so the
+  shaper part was not the cause. Four suspects were cleared on saved tt and
+  ss_cold runs. A saturating first stage and two unequal poles converged to
+  the same prediction. The channel's bias block in place of the bench's ideal
+  10 uA moved the step delays by under 0.03 ns. A 0.05 ns maximum step in the
+  channel's transient moved its hit times by under 0.06 ns. With the
+  threshold stage and the 10 fF hit wire on the comparator bench, the fitted
+  comparator came out early rather than late. The cause was the rest level.
+  In the channel the comparator input rests at -15 mV at the walk threshold,
+  and its internal nodes recover faster from there than from -22 mV, which
+  two linear poles cannot express. With the bench at a -15 mV drive the same
+  check came within 0.07 ns. The bench now takes the rest from the channel
+  deck of the same corner and sets its drive so that the comparator input
+  idles there. walk_err_ns is now 0.103, 0.045 and 0.024 ns at tt, ss_cold and
+  ff_hot.
+
+Node shift taken as the hysteresis
+  The fit took HYST_V as the shift of v(cmpp,cmpn) between the comparator's
+  low and high states on the comparator bench at 50 mV of drive, 4.70 mV at
+  tt. The model's static hysteresis is HYST_V itself, 3.7 fC at tt, while the
+  scale bench gives 1.95 fC on the transistors. The comparator's own trip
+  point moves against that shift with its state, so the transistors release
+  sooner than the shift suggests. A slow
+  ramp of the drive on the comparator bench read 3.4 mV at tt (a hand run that
+  was not kept), so the comparator alone behind its ideal sources does not
+  give the channel's figure either. Whether the threshold stage's load on the
+  comparator input, which that bench leaves out, accounts for the rest was not
+  checked. ``hysteresis.sp`` now sweeps the channel's threshold setting slowly
+  down and back up, and HYST_V is SLOPE_V_V times the difference between the
+  settings at which HIT falls and rises. It is 2.52, 3.25 and 2.18 mV at tt,
+  ss_cold and ff_hot, or 1.99, 2.58 and 1.90 fC against the scale bench's
+  1.95, 2.56 and 1.83 fC. A first sweep at about 4 mV/us read 2.70 mV at
+  tt, so the sweep runs at 2 mV/us. walk_err_ns stayed at 0.103, 0.045 and 0.024 ns, because HYST_V
+  acts only once HIT is high. In the walk sequence at tt HIT now falls 0.9 to
+  1.1 ns sooner than with the node shift. It still falls 5.5 to 16.4 ns later
+  than on the transistors (``fall_err_ns`` 16.44, 16.00 and 15.02 ns), which
+  comes from the shaper's tail and is not fixed by this. The trains' hit
+  fractions at tt rose from 91.7, 86.5, 74.3 and 56.8 % to 92.0, 86.7, 74.7
+  and 57.4 % at 1, 2, 5 and 10 MHz (``make trains``). The width is now right,
+  but the sweep also showed that the model's static trip point lies about
+  2.5 mV above the transistors' (COMP_TRIP_V comes from the step delays). Its
+  static release point at tt therefore moved from -4.61 mV, 0.34 mV above the
+  transistors' -4.95 mV, to -2.44 mV. Matching both the width and the release
+  point would need a static trip that the step delays do not give. With the
+  trip held at the static -2.43 mV, a fit of the two poles and the fixed
+  delay on the tt run's comparator steps left 0.55 ns rms, against 0.024 ns
+  (a hand fit, not kept).
+
+Planted faults that failed no row
+  The shaper's feedback capacitors at 12 by 12 um (R_2 C_2 four times too
+  long) moved G to 0.878 mV/fC but left walk at 3.486 ns and blr_shift at
+  0.354 fC at tt. The comparator's tail copy at half its width left walk at
+  3.173 ns at tt. Neither failed a row, so neither is a fault entry. The
+  preamplifier's current source at half its fingers moves G and the peaking
+  time and fails enc (11,845 e at ff_hot), and it is the model's fault now.
+
+Baseline shift taken from the shaper output
+  The trains first gave the shaper output just before each signal pulse as
+  the baseline shift, and got 81.5 fC at 5 MHz. That level holds the tails of
+  the earlier pulses of a Poisson train, while its median stayed at zero. The
+  shift is now the restorer's correction against its value at rest, and the
+  level is printed beside it as a median.
+
+Dark counts not settled on
+  The trains started the dark counts and the signal pulses together, so the
+  restorer never settled on the dark counts alone. The dark counts now start
+  5 us ahead of the first signal pulse.
+
+Computed delays rejected by Verilator
+  ``records.sv`` waits for each Poisson arrival with ``#(next - $realtime)``.
+  Verilator treats a delay it cannot prove non-zero as a ZERODLY warning,
+  which stops the build. The waits are inside a ``lint_off ZERODLY`` block,
+  as the model's own step is, because every arrival lies strictly ahead.
+
+Restorer given as a slew
+  The first model stepped V_b by the hold node's measured slew, so its
+  steered current and hold capacitor did not appear. ``correction.sp`` now
+  also records the current into the hold node, and the fit derives the
+  capacitance from current and slew: 5.38 pF at tt, 5.93 pF at ss_cold and
+  4.84 pF at ff_hot, as the MIM corners expect.

@@ -1,0 +1,198 @@
+`timescale 1ns/1ps
+
+// Real-number model of one gasdpet channel, stepped on a fixed grid of STEP_NS.
+// The detector current runs through the input pole and the CR-RC^2 shaper as
+// first-order difference equations, and the restorer steers its hold capacitor
+// by the sign of the shaper output. The comparator passes its overdrive through
+// two poles and switches a fixed delay after they cross zero. While HIT is high
+// its input is raised by HYST_V, the channel's static hysteresis, so that it
+// releases HYST_V below the point where it trips. The parameters
+// come from gasdpet_channel_params.svh, which scripts/fit_model.py writes from
+// block simulations at one corner.
+module gasdpet_channel (
+  input  logic       strike,
+  input  real        charge_pc,
+  input  real        threshold_v,
+  input  logic [4:0] trim,
+  input  logic       mask,
+  output logic       hit
+);
+
+  `include "gasdpet_channel_params.svh"
+
+  localparam real PULSE_SLOW_NS = 3.0;
+  localparam real PULSE_FAST_NS = 0.3;
+  localparam real TRIM_STEP_FC = 0.5;
+  localparam int  PENDING = 16;
+
+  // per-step decay factors
+  localparam real DECAY_SLOW = $exp(-STEP_NS / PULSE_SLOW_NS);
+  localparam real DECAY_FAST = $exp(-STEP_NS / PULSE_FAST_NS);
+  localparam real DECAY_IN = $exp(-STEP_NS / TAU_IN_NS);
+  localparam real DECAY_DIFF = $exp(-STEP_NS / TAU_DIFF_NS);
+  localparam real DECAY_INT = $exp(-STEP_NS / TAU_INT_NS);
+  localparam real DECAY_OUT = $exp(-STEP_NS / TAU_OUT_NS);
+  localparam real DECAY_COMP = $exp(-STEP_NS / COMP_TAU_NS);
+
+  // detector pulse, two exponentials in pC/ns
+  real pulse_slow = 0.0;
+  real pulse_fast = 0.0;
+  real current = 0.0;
+
+  // shaper chain
+  real input_pole = 0.0;
+  real differentiated = 0.0;
+  real integrated = 0.0;
+  real volts_per_unit;
+  real shaper_out = 0.0;
+  real shaper_sense = 0.0;
+
+  // restorer
+  real hold_v = 0.0;
+  real baseline_v = 0.0;
+
+  // threshold and comparator
+  real threshold_at_input;
+  real comparator_in = 0.0;
+  real stage_1 = 0.0;
+  real stage_2 = 0.0;
+  real last_stage_2;
+  logic target = 1'b0;
+  logic decided = 1'b0;
+
+  // strikes waiting for the transit delay
+  real pending_time [PENDING];
+  real pending_charge [PENDING];
+  int  pending_count = 0;
+
+  // comparator output changes waiting for the fixed delay
+  real switch_time [4];
+  logic switch_value [4];
+  int  switch_count = 0;
+
+  real now_ns;
+  real next_ns;
+  real age_ns;
+  longint step_index = 0;
+
+  assign hit = (mask === 1'b1) ? 1'b0 :
+               (mask === 1'b0 && !$isunknown(trim)) ? decided : 1'bx;
+
+  // Record each strike with its own arrival time, so that the pulse lands
+  // between grid points where it should.
+  always @(posedge strike) begin
+    if (pending_count < PENDING) begin
+      pending_time[pending_count] = $realtime + DELAY_NS;
+      pending_charge[pending_count] = charge_pc;
+      pending_count = pending_count + 1;
+    end else
+      $error("gasdpet_channel: more than %0d strikes within %0.2f ns", PENDING, DELAY_NS);
+  end
+
+  // peak of the linear chain for 1 pC, for the gain
+  function automatic real unit_peak();
+    real slow, fast, y1, y2, y3, y4, peak;
+    slow = 1.0 / (PULSE_SLOW_NS - PULSE_FAST_NS);
+    fast = slow;
+    y1 = 0.0; y2 = 0.0; y3 = 0.0; y4 = 0.0; peak = 0.0;
+    for (int n = 0; n < $rtoi(400.0 / STEP_NS); n++) begin
+      y1 = DECAY_IN * y1 + (1.0 - DECAY_IN) * (slow - fast);
+      y2 = DECAY_DIFF * y2 + (1.0 - DECAY_DIFF) * y1;
+      y3 = DECAY_INT * y3 + (1.0 - DECAY_INT) * y2;
+      y4 = DECAY_OUT * y4 + (1.0 - DECAY_OUT) * y3;
+      if (y4 > peak) peak = y4;
+      slow = slow * DECAY_SLOW;
+      fast = fast * DECAY_FAST;
+    end
+    return peak;
+  endfunction
+
+  function automatic real clip(input real v);
+    return CLIP_V * $tanh(v / CLIP_V);
+  endfunction
+
+  initial begin
+    volts_per_unit = GAIN_MV_FC / unit_peak();
+
+    forever begin
+      now_ns = $realtime;
+
+      // pulses that have arrived
+      pulse_slow = pulse_slow * DECAY_SLOW;
+      pulse_fast = pulse_fast * DECAY_FAST;
+      for (int k = 0; k < pending_count; k++) begin
+        if (pending_time[k] <= now_ns) begin
+          age_ns = now_ns - pending_time[k];
+          pulse_slow = pulse_slow + pending_charge[k] / (PULSE_SLOW_NS - PULSE_FAST_NS) * $exp(-age_ns / PULSE_SLOW_NS);
+          pulse_fast = pulse_fast + pending_charge[k] / (PULSE_SLOW_NS - PULSE_FAST_NS) * $exp(-age_ns / PULSE_FAST_NS);
+          for (int j = k; j < pending_count - 1; j++) begin
+            pending_time[j] = pending_time[j + 1];
+            pending_charge[j] = pending_charge[j + 1];
+          end
+          pending_count = pending_count - 1;
+          k = k - 1;
+        end
+      end
+      current = pulse_slow - pulse_fast;
+
+      // Input pole, then CR-RC^2. The preamplifier's integration and the CR's
+      // differentiation cancel to one pole at TAU_DIFF_NS. The amplifier clips
+      // at outp/outn, ahead of the output resistors' pole at TAU_OUT_NS.
+      input_pole = DECAY_IN * input_pole + (1.0 - DECAY_IN) * current;
+      differentiated = DECAY_DIFF * differentiated + (1.0 - DECAY_DIFF) * input_pole;
+      integrated = DECAY_INT * integrated + (1.0 - DECAY_INT) * differentiated;
+      shaper_sense = clip(volts_per_unit * integrated) + baseline_v;
+      shaper_out = DECAY_OUT * shaper_out + (1.0 - DECAY_OUT) * shaper_sense;
+
+      // restorer: a fixed current into or out of the hold capacitor by the
+      // sign of the output, within the hold node's range
+      if (shaper_sense > 0.0)
+        hold_v = hold_v - BLR_DOWN_UA * STEP_NS / BLR_HOLD_PF * 1.0e-3;
+      else
+        hold_v = hold_v + BLR_UP_UA * STEP_NS / BLR_HOLD_PF * 1.0e-3;
+      if (hold_v > BLR_HIGH_V) hold_v = BLR_HIGH_V;
+      if (hold_v < BLR_LOW_V) hold_v = BLR_LOW_V;
+      baseline_v = BLR_GAIN * hold_v;
+
+      // threshold stage, and the static hysteresis while HIT is high
+      threshold_at_input = SLOPE_V_V * threshold_v - REST_V
+                         + TRIM_STEP_FC * ($itor(trim) - 16.0) * GAIN_MV_FC * 1.0e-3;
+      comparator_in = shaper_out - threshold_at_input + (decided ? HYST_V : 0.0);
+
+      // comparator, with its stages settled on the first step
+      if (step_index == 0) begin
+        stage_1 = comparator_in - COMP_TRIP_V;
+        stage_2 = stage_1;
+      end
+      last_stage_2 = stage_2;
+      stage_1 = DECAY_COMP * stage_1 + (1.0 - DECAY_COMP) * (comparator_in - COMP_TRIP_V);
+      stage_2 = DECAY_COMP * stage_2 + (1.0 - DECAY_COMP) * stage_1;
+      if ((stage_2 > 0.0) != target) begin
+        if (switch_count < 4) begin
+          switch_time[switch_count] = now_ns - STEP_NS * stage_2 / (stage_2 - last_stage_2) + COMP_DELAY_NS;
+          switch_value[switch_count] = !target;
+          switch_count = switch_count + 1;
+        end else
+          $error("gasdpet_channel: more than 4 output changes within %0.2f ns", COMP_DELAY_NS);
+        target = !target;
+      end
+
+      // next grid point, stopping for a scheduled output change on the way
+      // verilator lint_off ZERODLY
+      step_index = step_index + 1;
+      next_ns = step_index * STEP_NS;
+      while (switch_count > 0 && switch_time[0] < next_ns) begin
+        if (switch_time[0] > $realtime) #(switch_time[0] - $realtime);
+        decided = switch_value[0];
+        for (int j = 0; j < switch_count - 1; j++) begin
+          switch_time[j] = switch_time[j + 1];
+          switch_value[j] = switch_value[j + 1];
+        end
+        switch_count = switch_count - 1;
+      end
+      #(next_ns - $realtime);
+      // verilator lint_on ZERODLY
+    end
+  end
+
+endmodule

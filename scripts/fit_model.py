@@ -1,0 +1,489 @@
+#!/usr/bin/env python3
+"""Fits the channel model's parameters to block simulations and writes them as SystemVerilog."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+STEP_NS = 0.1
+PULSE_SLOW_NS = 3.0
+PULSE_FAST_NS = 0.3
+GAIN_CHARGE_FC = 50.0
+CLIP_CHARGE_PC = 2.0
+GAIN_START_NS = 2000.0
+CLIP_START_NS = 2500.0
+OVERDRIVES_MV = [2, 5, 10, 20, 50, 100, 200, 500]
+COMP_FIRST_NS = 1000.0
+COMP_PERIOD_NS = 400.0
+COMP_HIGH_NS = 200.0
+FIT_WINDOW_NS = 100.0
+SWEEP_LOW_V = -9e-3
+SWEEP_HIGH_V = 6e-3
+
+
+class FitError(Exception):
+    pass
+
+
+# reading
+
+def read_table(path, columns):
+    """Reads a wrdata file with a header line; returns {name: array}."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path}: missing")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise FitError(f"{path}: too short")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise FitError(f"{path}: unparsed line ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise FitError(f"{path}: {len(names)} names but rows of another width")
+    table = {}
+    for name in columns:
+        matches = [i for i, found in enumerate(names) if found == name or found.startswith(name + "#")]
+        if not matches:
+            raise FitError(f"{path}: no column {name}")
+        table[name] = data[:, matches[0]]
+    table["time"] = data[:, 0]
+    if not np.all(np.isfinite(data)):
+        raise FitError(f"{path}: values that are not finite")
+    return table
+
+
+def read_figures(text, names):
+    """Picks name = value lines out of ngspice output; every name must be there once."""
+    found = {}
+    for line in text.splitlines():
+        parts = line.split("=")
+        if len(parts) != 2:
+            continue
+        name = parts[0].strip()
+        if name in names:
+            if name in found:
+                raise FitError(f"{name} printed twice")
+            try:
+                found[name] = float(parts[1].split()[0])
+            except (ValueError, IndexError):
+                raise FitError(f"{name}: unparsed value {parts[1].strip()!r}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise FitError("missing figures: " + ", ".join(missing))
+    return found
+
+
+def resample(time_s, value, start_ns, stop_ns):
+    grid = np.arange(start_ns, stop_ns, STEP_NS)
+    return grid, np.interp(grid, time_s * 1e9, value)
+
+
+# the model's shaper, the same difference equations as model/gasdpet_channel.sv
+
+def pole(signal, tau_ns):
+    decay = math.exp(-STEP_NS / tau_ns)
+    length = min(len(signal), int(12 * tau_ns / STEP_NS) + 2)
+    kernel = (1 - decay) * decay ** np.arange(length)
+    return np.convolve(signal, kernel)[:len(signal)]
+
+
+def detector_current(charge_pc, delay_ns, length):
+    """Samples of the standard pulse (pC/ns) on the grid, arriving delay_ns after t = 0."""
+    time = np.arange(length) * STEP_NS - delay_ns
+    age = np.where(time >= 0, time, 0.0)
+    current = charge_pc / (PULSE_SLOW_NS - PULSE_FAST_NS) * (np.exp(-age / PULSE_SLOW_NS) - np.exp(-age / PULSE_FAST_NS))
+    return np.where(time >= 0, current, 0.0)
+
+
+def clip(value, clip_v):
+    return clip_v * np.tanh(value / clip_v)
+
+
+def shaper(charge_pc, shape, gain_mv_fc, clip_v, length):
+    """Comparator input (V) and restorer input for one pulse at t = 0, baseline at zero."""
+    tau_in, tau_diff, tau_int, tau_out, delay = shape
+    chain = pole(pole(pole(detector_current(charge_pc, delay, length), tau_in), tau_diff), tau_int)
+    unit = unit_peak(shape)
+    sense = clip(gain_mv_fc / unit * chain, clip_v)
+    return pole(sense, tau_out), sense
+
+
+def unit_peak(shape):
+    tau_in, tau_diff, tau_int, tau_out, _ = shape
+    length = int(400 / STEP_NS)
+    chain = pole(pole(pole(pole(detector_current(1.0, 0.0, length), tau_in), tau_diff), tau_int), tau_out)
+    return chain.max()
+
+
+def crossing_time(time, value, level):
+    """First upward crossing of level, linearly interpolated; None when there is none."""
+    above = np.nonzero(value >= level)[0]
+    if len(above) == 0:
+        return None
+    k = above[0]
+    if k == 0:
+        return time[0]
+    return time[k - 1] + (level - value[k - 1]) / (value[k] - value[k - 1]) * (time[k] - time[k - 1])
+
+
+# a plain Nelder-Mead, so that the fit needs numpy only
+
+def minimise(cost, start, scale, iterations=600):
+    points = [np.array(start, float)]
+    for i in range(len(start)):
+        point = np.array(start, float)
+        point[i] += scale[i]
+        points.append(point)
+    values = [cost(point) for point in points]
+    for _ in range(iterations):
+        order = np.argsort(values)
+        points = [points[i] for i in order]
+        values = [values[i] for i in order]
+        centre = np.mean(points[:-1], axis=0)
+        reflected = centre + (centre - points[-1])
+        value = cost(reflected)
+        if value < values[0]:
+            expanded = centre + 2 * (centre - points[-1])
+            expanded_value = cost(expanded)
+            points[-1], values[-1] = (expanded, expanded_value) if expanded_value < value else (reflected, value)
+        elif value < values[-2]:
+            points[-1], values[-1] = reflected, value
+        else:
+            contracted = centre + 0.5 * (points[-1] - centre)
+            contracted_value = cost(contracted)
+            if contracted_value < values[-1]:
+                points[-1], values[-1] = contracted, contracted_value
+            else:
+                points = [points[0] + 0.5 * (point - points[0]) for point in points]
+                values = [values[0]] + [cost(point) for point in points[1:]]
+    best = int(np.argmin(values))
+    return points[best], values[best]
+
+
+# fits
+
+def fit_shape(response, gain_mv_fc):
+    """Time constants and transit delay from the 50 fC and 2 pC responses.
+
+    The cost is the error in time at fixed levels of the leading edge, because
+    the hit time hangs on where the edge crosses a level, not on volts. The
+    restorer and the trains see the tail, which the poles then set alone."""
+    time = response["time"]
+    shaped = response["shaped"]
+    baseline = np.mean(shaped[(time > 1.9e-6) & (time < 1.99e-6)])
+    grid, small = resample(time, shaped - baseline, GAIN_START_NS, GAIN_START_NS + 300)
+    grid = grid - GAIN_START_NS
+    _, large = resample(time, shaped - baseline, CLIP_START_NS, CLIP_START_NS + 300)
+    top = small.max()
+    if top <= 0:
+        raise FitError("the 50 fC response has no positive peak")
+    peak_index = int(np.argmax(small))
+    peaking_ns = grid[peak_index]
+    linear_peak = gain_mv_fc * CLIP_CHARGE_PC
+    large_top = large.max()
+
+    # leading edge: 50 fC from 5 % to the peak, 2 pC from 0.3 % to a quarter of its clipped top
+    small_levels = top * np.array([0.05, 0.1, 0.2, 0.35, 0.5, 0.7, 0.85, 0.95])
+    large_levels = np.array([0.003, 0.005, 0.01, 0.02, 0.04, 0.1]) * linear_peak
+    large_levels = large_levels[large_levels < 0.25 * large_top]
+    small_times = [crossing_time(grid, small, level) for level in small_levels]
+    large_times = [crossing_time(grid, large, level) for level in large_levels]
+    if None in small_times or None in large_times:
+        raise FitError("a response never reaches its fitting levels")
+    length = int(FIT_WINDOW_NS / STEP_NS)
+    model_grid = np.arange(length) * STEP_NS
+
+    def cost(shape):
+        if min(shape[:4]) < 0.2 or shape[4] < 0 or shape[4] > 5:
+            return 1e9
+        model_small, _ = shaper(GAIN_CHARGE_FC * 1e-3, shape, gain_mv_fc, 10.0, length)
+        model_large, _ = shaper(CLIP_CHARGE_PC, shape, gain_mv_fc, 10.0, length)
+        error = 0.0
+        for levels, times, model in ((small_levels, small_times, model_small), (large_levels, large_times, model_large)):
+            for level, wanted in zip(levels, times):
+                got = crossing_time(model_grid, model, level)
+                error += 100.0 if got is None else (got - wanted) ** 2
+        return error
+
+    best, residual = minimise(cost, [5.0, 4.0, 4.0, 3.0, 1.0], [1.0, 1.0, 1.0, 1.0, 0.3], iterations=400)
+    best, residual = minimise(cost, best, [0.3, 0.3, 0.3, 0.3, 0.1], iterations=200)
+    return {"shape": [float(value) for value in best], "residual_ns": math.sqrt(residual / (len(small_levels) + len(large_levels))),
+            "peaking_ns": float(peaking_ns), "clip_top_v": float(large_top), "large": large, "grid": grid}
+
+
+def fit_clip(shape_fit, gain_mv_fc):
+    """CLIP_V that gives the 2 pC response its clipped top."""
+    shape = shape_fit["shape"]
+    wanted = shape_fit["clip_top_v"]
+    length = int(300 / STEP_NS)
+    low, high = 0.05, 5.0
+    for _ in range(50):
+        middle = 0.5 * (low + high)
+        model, _ = shaper(CLIP_CHARGE_PC, shape, gain_mv_fc, middle, length)
+        if model.max() > wanted:
+            high = middle
+        else:
+            low = middle
+    if high > 4.9:
+        raise FitError("the 2 pC response is not clipped")
+    return 0.5 * (low + high)
+
+
+def comparator_steps(table):
+    """Drive step times, hit times and the node waveforms around each step."""
+    time = table["time"] * 1e9
+    steps = []
+    for k, overdrive in enumerate(OVERDRIVES_MV):
+        start = COMP_FIRST_NS + k * COMP_PERIOD_NS
+        window = (time >= start - 20) & (time < start + COMP_HIGH_NS)
+        output = table["output"][window]
+        hit = crossing_time(time[window], output, 0.5)
+        if hit is None or hit < start:
+            raise FitError(f"no comparator output at {overdrive} mV")
+        if output[0] > 0.5:
+            raise FitError(f"comparator output high before the {overdrive} mV step")
+        # the drive crosses its midpoint half way up its 1 ns edge
+        steps.append({"overdrive_mv": overdrive, "start_ns": start, "delay_ns": hit - start - 0.5,
+                      "hit_ns": hit, "window": window})
+    return steps
+
+
+def comparator_fire(node_grid, node, trip_v, tau_ns):
+    """Time at which the overdrive through two poles of tau_ns first turns positive, as in
+    the model, from a state settled on the first sample; None if never."""
+    overdrive = node - trip_v
+    decision = pole(pole(overdrive - overdrive[0], tau_ns), tau_ns) + overdrive[0]
+    if decision[0] > 0:
+        return None
+    above = np.nonzero(decision > 0)[0]
+    if len(above) == 0:
+        return None
+    n = above[0]
+    return node_grid[n - 1] + (0.0 - decision[n - 1]) / (decision[n] - decision[n - 1]) * STEP_NS
+
+
+def fit_comparator(table):
+    steps = comparator_steps(table)
+    time = table["time"]
+    traces = []
+    for step in steps:
+        grid, node = resample(time, table["node"], step["start_ns"] - 30, step["start_ns"] + COMP_HIGH_NS)
+        traces.append((grid, node, step["hit_ns"]))
+
+    # The node's shift against the drive between the low and high states, at 50 mV. It is
+    # reported only: the comparator's own trip point moves with its state, so the static
+    # hysteresis comes from the channel's sweep instead.
+    step = steps[OVERDRIVES_MV.index(50)]
+    drive_grid, shift = resample(time, table["node"] - table["drive"], step["start_ns"] - 20, step["start_ns"] + COMP_HIGH_NS)
+    node_shift = float(np.mean(shift[drive_grid > step["start_ns"] + 150]) - np.mean(shift[drive_grid < step["start_ns"] - 5]))
+
+    def cost(parameters):
+        fixed, tau, trip = parameters
+        # The model can place an output change no earlier than one step after
+        # the decision, so the fixed delay stays at least a step.
+        if fixed < STEP_NS or tau < 0.05 or abs(trip) > 0.005:
+            return 1e9
+        error = 0.0
+        for grid, node, hit in traces:
+            fire = comparator_fire(grid, node, trip, tau)
+            error += 100.0 if fire is None else (fire + fixed - hit) ** 2
+        return error
+
+    best, residual = None, None
+    for start in ([1.0, 0.5, 0.0], [0.5, 1.0, -0.001], [1.5, 0.3, 0.001]):
+        point, value = minimise(cost, start, [0.3, 0.3, 0.001], iterations=300)
+        if residual is None or value < residual:
+            best, residual = point, value
+    fixed, tau, trip = best
+    return {"delay_ns": float(fixed), "tau_ns": float(tau), "trip_v": float(trip),
+            "node_shift_v": node_shift, "residual_ns": math.sqrt(residual / len(traces)), "steps": steps}
+
+
+def sweep_settings(channel):
+    """Threshold settings at which the channel's comparator input rests at SWEEP_LOW_V and SWEEP_HIGH_V,
+    from its rest at the walk threshold and the threshold stage's slope."""
+    slope = (channel["rest_low_v"] - channel["rest_high_v"]) / 0.1
+    if not slope > 0:
+        raise FitError(f"threshold slope {slope} V/V not positive")
+    low = channel["offset_v"] + (channel["rest_walk_v"] - SWEEP_LOW_V) / slope
+    high = channel["offset_v"] + (channel["rest_walk_v"] - SWEEP_HIGH_V) / slope
+    return low, high
+
+
+def single_crossing(setting, output, rising):
+    """Setting at the one crossing of HIT's 50 % level in the given direction. None or several fail."""
+    above = output >= 0.5
+    changes = np.nonzero(above[1:] != above[:-1])[0]
+    if len(changes) != 1:
+        raise FitError(f"HIT {'rises' if rising else 'falls'} {len(changes)} times in its half of the sweep")
+    k = changes[0]
+    if above[k + 1] != rising:
+        raise FitError("HIT crosses the wrong way in its half of the sweep")
+    return setting[k] + (0.5 - output[k]) / (output[k + 1] - output[k]) * (setting[k + 1] - setting[k])
+
+
+def fit_hysteresis(table, slope):
+    """Static hysteresis in the model's drive terms from the slow sweep of the threshold setting.
+
+    The setting falls through the trip point and rises back through the release point. The
+    model's comparator input moves by slope for each volt of setting, so the hysteresis is the
+    slope times the settings' difference."""
+    setting = table["setting"]
+    output = table["output"]
+    turn = int(np.argmin(setting))
+    if output[0] >= 0.5 or output[-1] >= 0.5:
+        raise FitError("HIT is not low at both ends of the sweep")
+    if output[turn] < 0.5:
+        raise FitError("HIT never rises in the sweep")
+    trip = single_crossing(setting[:turn + 1], output[:turn + 1], True)
+    release = single_crossing(setting[turn:], output[turn:], False)
+    hysteresis = slope * (release - trip)
+    if not hysteresis > 0:
+        raise FitError(f"HIT releases at {release * 1e3:.3g} mV, not above its trip setting {trip * 1e3:.3g} mV")
+    return {"hysteresis_v": float(hysteresis), "trip_setting_v": float(trip), "release_setting_v": float(release)}
+
+
+def fit_correction(table, hold_rest_v):
+    """Output shift per volt of hold voltage at rest, the hold range where it is at least half, and the
+    steered current either way, taken within 0.2 V of rest where the sense stage has clearly decided."""
+    hold = table["hold"]
+    sense = table["sense"]
+    steered = table["steered"]
+    slope = np.gradient(sense, hold)
+    rest = int(np.argmin(abs(hold - hold_rest_v)))
+    gain = float(slope[rest])
+    if not gain > 0:
+        raise FitError(f"restorer correction of the wrong sign or flat ({gain:.3g} V/V)")
+    strong = slope >= 0.5 * gain
+    low = rest
+    while low > 0 and strong[low - 1]:
+        low -= 1
+    high = rest
+    while high < len(hold) - 1 and strong[high + 1]:
+        high += 1
+
+    near = abs(hold - hold_rest_v) <= 0.2
+    below = near & (sense < -0.01)
+    above = near & (sense > 0.01)
+    if not below.any() or not above.any():
+        raise FitError("the restorer's sense does not change sign near rest")
+    up = float(np.mean(steered[below]))
+    down = float(-np.mean(steered[above]))
+    if not up > 0 or not down > 0:
+        raise FitError(f"steered current of the wrong sign (up {up:.3g} A, down {down:.3g} A)")
+    return {"gain": gain, "low_v": float(hold[low] - hold_rest_v), "high_v": float(hold[high] - hold_rest_v),
+            "up_a": up, "down_a": down}
+
+
+def walk_error(transistor, models):
+    """Worst difference of hit time over the charges and every simulator."""
+    errors = []
+    for name, times in models.items():
+        if len(times) != len(transistor):
+            raise FitError(f"{name}: {len(times)} hit times for {len(transistor)} charges")
+        errors += [abs(got - wanted) for got, wanted in zip(times, transistor)]
+    if not errors:
+        raise FitError("no model hit times")
+    return max(errors)
+
+
+PARAMETER_ORDER = ["STEP_NS", "GAIN_MV_FC", "TAU_IN_NS", "TAU_DIFF_NS", "TAU_INT_NS", "TAU_OUT_NS", "DELAY_NS",
+                   "CLIP_V", "SLOPE_V_V", "REST_V", "HYST_V", "BLR_UP_UA", "BLR_DOWN_UA", "BLR_HOLD_PF", "BLR_GAIN",
+                   "BLR_LOW_V", "BLR_HIGH_V", "COMP_TRIP_V", "COMP_TAU_NS", "COMP_DELAY_NS"]
+
+
+def write_parameters(path, parameters, corner, command):
+    missing = [name for name in PARAMETER_ORDER if name not in parameters]
+    if missing:
+        raise FitError("parameters not fitted: " + ", ".join(missing))
+    lines = [f"// Generated by scripts/fit_model.py from the block simulations at {corner} ({command}); do not edit"]
+    for name in PARAMETER_ORDER:
+        value = parameters[name]
+        if not math.isfinite(value):
+            raise FitError(f"{name} is not finite")
+        lines.append(f"localparam real {name} = {value:.6g};")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def fit(folder, corner):
+    """Reads the five decks' outputs in folder; returns (parameters, figures)."""
+    folder = Path(folder)
+    channel = read_figures((folder / "channel.log").read_text() if (folder / "channel.log").is_file() else "",
+                           ["rest_low_v", "rest_high_v", "hold_rest_v", "gain_mv_fc", "offset_v"])
+    restorer = read_figures((folder / "restorer.log").read_text() if (folder / "restorer.log").is_file() else "",
+                            ["up_v_us", "down_v_us"])
+    gain = channel["gain_mv_fc"]
+    slope = (channel["rest_low_v"] - channel["rest_high_v"]) / 0.1
+    if not gain > 0 or not slope > 0:
+        raise FitError(f"G {gain} mV/fC or threshold slope {slope} V/V not positive")
+    if not restorer["up_v_us"] > 0 or not restorer["down_v_us"] > 0:
+        raise FitError("the restorer does not slew both ways")
+
+    shape_fit = fit_shape(read_table(folder / "response.txt", ["shaped", "sense"]), gain)
+    clip_v = fit_clip(shape_fit, gain)
+    comparator = fit_comparator(read_table(folder / "comparator.txt", ["drive", "node", "output"]))
+    hysteresis = fit_hysteresis(read_table(folder / "sweep.txt", ["setting", "output"]), slope)
+    rest_v = channel["rest_low_v"] + slope * 0.1
+    correction = fit_correction(read_table(folder / "correction.txt", ["hold", "sense", "steered"]), channel["hold_rest_v"])
+
+    # one hold capacitance from the steered currents and the slews they give
+    hold_pf = 0.5 * (correction["up_a"] / restorer["up_v_us"] + correction["down_a"] / restorer["down_v_us"]) * 1e6
+
+    tau_in, tau_diff, tau_int, tau_out, delay = shape_fit["shape"]
+    parameters = {
+        "STEP_NS": STEP_NS, "GAIN_MV_FC": gain, "TAU_IN_NS": tau_in, "TAU_DIFF_NS": tau_diff,
+        "TAU_INT_NS": tau_int, "TAU_OUT_NS": tau_out, "DELAY_NS": delay, "CLIP_V": clip_v,
+        "SLOPE_V_V": slope, "REST_V": rest_v,
+        "HYST_V": hysteresis["hysteresis_v"],
+        "BLR_UP_UA": correction["up_a"] * 1e6, "BLR_DOWN_UA": correction["down_a"] * 1e6, "BLR_HOLD_PF": hold_pf,
+        "BLR_GAIN": correction["gain"], "BLR_LOW_V": correction["low_v"], "BLR_HIGH_V": correction["high_v"],
+        "COMP_TRIP_V": comparator["trip_v"], "COMP_DELAY_NS": comparator["delay_ns"], "COMP_TAU_NS": comparator["tau_ns"],
+    }
+    figures = {
+        "gain_mv_fc": gain,
+        "peaking_ns": shape_fit["peaking_ns"],
+        "shape_residual_ns": shape_fit["residual_ns"],
+        "clip_mv": shape_fit["clip_top_v"] * 1e3,
+        "slope_mv_per_v": slope * 1e3,
+        "hysteresis_mv": hysteresis["hysteresis_v"] * 1e3,
+        "static_trip_mv": (rest_v - slope * hysteresis["trip_setting_v"]) * 1e3,
+        "node_shift_mv": comparator["node_shift_v"] * 1e3,
+        "blr_up_mv_us": restorer["up_v_us"] * 1e3,
+        "blr_down_mv_us": restorer["down_v_us"] * 1e3,
+        "blr_up_ua": correction["up_a"] * 1e6,
+        "blr_down_ua": correction["down_a"] * 1e6,
+        "blr_hold_pf": hold_pf,
+        "blr_gain": correction["gain"],
+        "comp_residual_ns": comparator["residual_ns"],
+    }
+    for step in comparator["steps"]:
+        if step["overdrive_mv"] in (2, 10, 50, 500):
+            figures[f"delay_{step['overdrive_mv']}mv_ns"] = step["delay_ns"]
+    return parameters, figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", help="folder with the model bench's simulation outputs")
+    parser.add_argument("output", help="parameter file to write")
+    parser.add_argument("--corner", default="unknown")
+    args = parser.parse_args(argv)
+    try:
+        parameters, figures = fit(args.folder, args.corner)
+        command = f"python3 scripts/fit_model.py {args.folder} {args.output} --corner {args.corner}"
+        write_parameters(args.output, parameters, args.corner, command)
+    except FitError as error:
+        print(f"fit_model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,258 @@
+"""Known answers for the model's fitting script."""
+
+import math
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import fit_model  # noqa: E402
+
+
+def write_table(path, names, columns):
+    rows = [" ".join(f"{value:.9g}" for value in row) for row in zip(*columns)]
+    Path(path).write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+
+
+class Edges(unittest.TestCase):
+    def test_crossing_is_interpolated(self):
+        time = np.arange(0, 10, 1.0)
+        self.assertAlmostEqual(fit_model.crossing_time(time, time * 2.0, 5.0), 2.5)
+
+    def test_no_crossing(self):
+        time = np.arange(0, 10, 1.0)
+        self.assertIsNone(fit_model.crossing_time(time, -time, 1.0))
+
+    def test_pole_step_response(self):
+        step = np.ones(1000)
+        out = fit_model.pole(step, 5.0)
+        # 5 ns is 50 steps, so the response is 1 - e^-1 there
+        self.assertAlmostEqual(out[49], 1 - math.exp(-1), places=3)
+
+    def test_unit_peak_scales_with_nothing_but_shape(self):
+        shape = [5.0, 4.0, 4.0, 3.0, 0.5]
+        model, _ = fit_model.shaper(2.0, shape, 1.25, 100.0, 3000)
+        self.assertAlmostEqual(model.max(), 2.5, places=2)
+
+
+class Comparator(unittest.TestCase):
+    def synthesise(self, folder, fixed, tau, trip, falling=False):
+        step = 0.05
+        time = np.arange(0, 4200, step)
+        drive = np.full(len(time), -0.02)
+        node = np.full(len(time), -0.02)
+        output = np.zeros(len(time))
+        for k, overdrive in enumerate(fit_model.OVERDRIVES_MV):
+            start = fit_model.COMP_FIRST_NS + k * fit_model.COMP_PERIOD_NS
+            high = (time >= start) & (time < start + fit_model.COMP_HIGH_NS)
+            drive[high] = overdrive * 1e-3
+            age = time[high] - start
+            node[high] = -0.02 + (overdrive * 1e-3 + 0.02) * (1 - np.exp(-age / 0.8))
+            grid, sampled = fit_model.resample(time * 1e-9, node, start - 30, start + fit_model.COMP_HIGH_NS)
+            fire = fit_model.comparator_fire(grid, sampled, trip, tau) + fixed
+            after = (time >= fire) & (time < start + fit_model.COMP_HIGH_NS + 50)
+            output[after] = 1.0
+            node[(time >= fire) & high] += 0.003
+        if falling:
+            output = 1.0 - output
+        path = Path(folder) / "comparator.txt"
+        write_table(path, ["time", "drive", "node", "output"], [time * 1e-9, drive, node, output])
+        return fit_model.read_table(path, ["drive", "node", "output"])
+
+    def test_recovers_a_known_comparator(self):
+        with tempfile.TemporaryDirectory() as folder:
+            table = self.synthesise(folder, 1.2, 0.6, -0.001)
+            result = fit_model.fit_comparator(table)
+        self.assertAlmostEqual(result["delay_ns"], 1.2, delta=0.1)
+        self.assertAlmostEqual(result["tau_ns"], 0.6, delta=0.05)
+        self.assertAlmostEqual(result["trip_v"], -0.001, delta=0.0002)
+        self.assertAlmostEqual(result["node_shift_v"], 0.003, delta=0.0003)
+        self.assertLess(result["residual_ns"], 0.05)
+
+    def test_inverted_output_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            table = self.synthesise(folder, 1.2, 0.6, -0.001, falling=True)
+            with self.assertRaises(fit_model.FitError):
+                fit_model.fit_comparator(table)
+
+
+class Hysteresis(unittest.TestCase):
+    def sweep(self, trip, release, chatter=False):
+        """The sweep deck's setting from 50 down to -60 mV and back, with HIT a comparator of known points."""
+        time = np.arange(0, 8300, 1.0)
+        setting = np.interp(time, [0, 1000, 4500, 4700, 8200, 8300], [0.05, 0.05, -0.06, -0.06, 0.05, 0.05])
+        output = np.zeros(len(time))
+        state = 0.0
+        for k, level in enumerate(setting):
+            if state == 0.0 and level <= trip:
+                state = 1.0
+            elif state == 1.0 and level >= release:
+                state = 0.0
+            output[k] = state
+        if chatter:
+            output[3000:3010] = 1.0 - output[3000:3010]
+        return {"time": time * 1e-9, "setting": setting, "output": output}
+
+    def test_known_points(self):
+        result = fit_model.fit_hysteresis(self.sweep(-0.001, 0.02), 0.13)
+        self.assertAlmostEqual(result["trip_setting_v"], -0.001, delta=0.0001)
+        self.assertAlmostEqual(result["release_setting_v"], 0.02, delta=0.0001)
+        self.assertAlmostEqual(result["hysteresis_v"], 0.13 * 0.021, delta=2e-5)
+
+    def test_from_a_file(self):
+        table = self.sweep(0.0, 0.01)
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "sweep.txt"
+            write_table(path, ["time", "setting", "output"], [table["time"], table["setting"], table["output"]])
+            result = fit_model.fit_hysteresis(fit_model.read_table(path, ["setting", "output"]), 0.1)
+        self.assertAlmostEqual(result["hysteresis_v"], 0.001, delta=2e-5)
+
+    def test_chatter_fails(self):
+        with self.assertRaises(fit_model.FitError):
+            fit_model.fit_hysteresis(self.sweep(-0.001, 0.02, chatter=True), 0.13)
+
+    def test_no_trip_fails(self):
+        with self.assertRaises(fit_model.FitError):
+            fit_model.fit_hysteresis(self.sweep(-0.08, -0.07), 0.13)
+
+    def test_stuck_high_fails(self):
+        with self.assertRaises(fit_model.FitError):
+            fit_model.fit_hysteresis(self.sweep(-0.001, 0.08), 0.13)
+
+    def test_missing_or_garbled_sweep_fails(self):
+        with self.assertRaises(fit_model.FitError):
+            fit_model.read_table("/nonexistent/sweep.txt", ["setting", "output"])
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "sweep.txt"
+            path.write_text("time setting output\n0 0.05 0\n1e-9 0.05 nan\n2e-9 0.05 0\n")
+            with self.assertRaises(fit_model.FitError):
+                fit_model.read_table(path, ["setting", "output"])
+            path.write_text("time setting\n0 0.05\n1e-9 0.05\n2e-9 0.05\n")
+            with self.assertRaises(fit_model.FitError):
+                fit_model.read_table(path, ["setting", "output"])
+
+    def test_sweep_settings(self):
+        channel = {"rest_low_v": -0.015, "rest_high_v": -0.028, "offset_v": 0.1, "rest_walk_v": -0.015}
+        low, high = fit_model.sweep_settings(channel)
+        self.assertAlmostEqual(low, 0.1 + (-0.015 + 0.009) / 0.13, places=9)
+        self.assertAlmostEqual(high, 0.1 + (-0.015 - 0.006) / 0.13, places=9)
+        with self.assertRaises(fit_model.FitError):
+            fit_model.sweep_settings({**channel, "rest_high_v": -0.01})
+
+
+class Shape(unittest.TestCase):
+    def test_recovers_the_leading_edge(self):
+        shape = [6.0, 5.0, 3.0, 2.5, 0.8]
+        gain = 1.2
+        length = int(300 / fit_model.STEP_NS)
+        small, sense = fit_model.shaper(0.05, shape, gain, 0.6, length)
+        large, _ = fit_model.shaper(2.0, shape, gain, 0.6, length)
+        time = np.arange(0, 2900, fit_model.STEP_NS)
+        shaped = np.zeros(len(time))
+        for start, pulse in ((fit_model.GAIN_START_NS, small), (fit_model.CLIP_START_NS, large)):
+            index = int(round(start / fit_model.STEP_NS))
+            shaped[index:index + length] += pulse
+        result = fit_model.fit_shape({"time": time * 1e-9, "shaped": shaped, "sense": shaped}, gain)
+        clip_v = fit_model.fit_clip(result, gain)
+        self.assertLess(result["residual_ns"], 0.05)
+        self.assertAlmostEqual(clip_v, 0.6, delta=0.03)
+        fitted, _ = fit_model.shaper(2.0, result["shape"], gain, clip_v, length)
+        grid = np.arange(length) * fit_model.STEP_NS
+        for level in (0.012, 0.05, 0.2):
+            self.assertAlmostEqual(fit_model.crossing_time(grid, fitted, level),
+                                   fit_model.crossing_time(grid, large, level), delta=0.1)
+
+
+class Restorer(unittest.TestCase):
+    def test_gain_and_range(self):
+        hold = np.arange(-0.9, 0.7, 0.025)
+        sense = 0.3 * np.clip(hold, -0.5, 0.4)
+        steered = np.where(sense > 0, -0.6e-6, 0.5e-6)
+        result = fit_model.fit_correction({"hold": hold, "sense": sense, "steered": steered}, 0.0)
+        self.assertAlmostEqual(result["gain"], 0.3, places=3)
+        self.assertAlmostEqual(result["low_v"], -0.5, delta=0.03)
+        self.assertAlmostEqual(result["high_v"], 0.4, delta=0.03)
+        self.assertAlmostEqual(result["up_a"], 0.5e-6, delta=1e-9)
+        self.assertAlmostEqual(result["down_a"], 0.6e-6, delta=1e-9)
+
+    def test_steered_current_of_the_wrong_sign_fails(self):
+        hold = np.arange(-0.9, 0.7, 0.025)
+        sense = 0.3 * hold
+        steered = np.where(sense > 0, 0.6e-6, -0.5e-6)
+        with self.assertRaises(fit_model.FitError):
+            fit_model.fit_correction({"hold": hold, "sense": sense, "steered": steered}, 0.0)
+
+    def test_wrong_sign_fails(self):
+        hold = np.arange(-0.9, 0.7, 0.025)
+        with self.assertRaises(fit_model.FitError):
+            fit_model.fit_correction({"hold": hold, "sense": -0.3 * hold, "steered": 0.5e-6 * np.sign(hold)}, 0.0)
+
+
+class Worst(unittest.TestCase):
+    def test_worst_in_both_orders(self):
+        transistor = [8.0, 7.0, 6.0]
+        self.assertAlmostEqual(fit_model.walk_error(transistor, {"a": [8.1, 7.0, 6.0], "b": [8.0, 7.4, 6.0]}), 0.4)
+        self.assertAlmostEqual(fit_model.walk_error(transistor, {"a": [8.0, 7.4, 6.0], "b": [8.1, 7.0, 6.0]}), 0.4)
+        self.assertAlmostEqual(fit_model.walk_error(transistor, {"a": [8.0, 7.0, 5.3]}), 0.7)
+
+    def test_missing_time_fails(self):
+        with self.assertRaises(fit_model.FitError):
+            fit_model.walk_error([8.0, 7.0], {"a": [8.0]})
+
+
+class Parameters(unittest.TestCase):
+    def test_first_line_names_the_generator(self):
+        parameters = {name: 1.0 for name in fit_model.PARAMETER_ORDER}
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "params.svh"
+            fit_model.write_parameters(path, parameters, "tt", "make it")
+            lines = path.read_text().splitlines()
+        self.assertTrue(lines[0].startswith("// Generated by scripts/fit_model.py"))
+        self.assertIn("(make it)", lines[0])
+        self.assertEqual(len(lines), len(fit_model.PARAMETER_ORDER) + 1)
+
+    def test_missing_or_infinite_parameter_fails(self):
+        parameters = {name: 1.0 for name in fit_model.PARAMETER_ORDER}
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "params.svh"
+            with self.assertRaises(fit_model.FitError):
+                fit_model.write_parameters(path, {**parameters, "GAIN_MV_FC": math.inf}, "tt", "make it")
+            del parameters["HYST_V"]
+            with self.assertRaises(fit_model.FitError):
+                fit_model.write_parameters(path, parameters, "tt", "make it")
+
+
+class Inputs(unittest.TestCase):
+    def test_missing_file(self):
+        with self.assertRaises(fit_model.FitError):
+            fit_model.read_table("/nonexistent/response.txt", ["shaped"])
+
+    def test_garbled_line(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "t.txt"
+            path.write_text("time shaped\n0 1\n1 2\n2 x\n")
+            with self.assertRaises(fit_model.FitError):
+                fit_model.read_table(path, ["shaped"])
+
+    def test_missing_column(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "t.txt"
+            path.write_text("time shaped\n0 1\n1 2\n2 3\n")
+            with self.assertRaises(fit_model.FitError):
+                fit_model.read_table(path, ["sense"])
+
+    def test_missing_and_doubled_figures(self):
+        with self.assertRaises(fit_model.FitError):
+            fit_model.read_figures("gain_mv_fc = 1.2\n", ["gain_mv_fc", "offset_v"])
+        with self.assertRaises(fit_model.FitError):
+            fit_model.read_figures("gain_mv_fc = 1.2\ngain_mv_fc = 1.3\n", ["gain_mv_fc"])
+        with self.assertRaises(fit_model.FitError):
+            fit_model.read_figures("gain_mv_fc = nonsense\n", ["gain_mv_fc"])
+        self.assertEqual(fit_model.read_figures("gain_mv_fc = 1.25e+00\n", ["gain_mv_fc"]), {"gain_mv_fc": 1.25})
+
+
+if __name__ == "__main__":
+    unittest.main()
