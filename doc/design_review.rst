@@ -8,7 +8,11 @@ run that covers the finding. Benches run at tt, ss_cold and ff_hot in
 ``signoff run`` unless the row is typical only. The README gives the figures
 of the latest run. R13 to R19 come from a second review, of the first channel
 on transistors, which ran its benches at crossings that CI does not cover. The figures in the failing cases are the review's own
-calculations on the plan, not simulation results.
+calculations on the plan, not simulation results. R20 to R26 come from a
+third review, of the configuration register, by a reviewer who saw the
+requirements, the register and its document. Its cases are its own
+simulations of the RTL and the routed netlist and its own timing runs on the
+routed layout.
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +110,9 @@ calculations on the plan, not simulation results.
      - With the input open the preamplifier keeps only 25 to 35 degrees.
      - minor, outside the specification
      - No row. Reaching 50 degrees open costs walk margin at ss_cold.
-     - ``stab_preamp`` bench prints ``pm_open_deg``
+     - ``stab_preamp`` bench prints ``pm_open_deg``; the datasheet gives
+       the smallest detector capacitance that keeps 45 and 50 degrees, from
+       its ``stab_sweep`` data bench
    * - R12
      - Power-up start point, found again in the budget review.
      - blocks function
@@ -169,7 +175,8 @@ calculations on the plan, not simulation results.
        ``scale`` bench the spread went from 1.4 to 3.6 fC (first comparator,
        schematic) to 1.8 to 2.6 fC (drawn comparator, extracted).
      - ``scale`` bench at every corner (``hysteresis_fc``, ``thr_5fc_fc`` to
-       ``thr_50fc_fc``)
+       ``thr_50fc_fc``); the datasheet's effective threshold against its
+       setting, from its ``threshold_sweep`` data bench
    * - R19
      - During power-up v(cmpp,cmpn) swings positive and only the bias timer
        keeps HIT low; the timer was never re-armed.
@@ -180,3 +187,56 @@ calculations on the plan, not simulation results.
      - ``function`` (``excursion_mv`` after VDD passes 1.62 V) and the
        project row ``powerup`` (supply ramping alone with the bias, threshold
        and dark current present), every corner
+   * - R20
+     - A write reaches its channel whenever CSN rises, one channel a frame.
+       Unmasking a channel 31.6 ns after a 0.5 pC pulse gave a hit on the
+       write's clock edge, and trim 0 applied 8.2 ns into a 22 fC pulse at
+       trim 31 gave a hit that the pulse alone did not.
+     - margin
+     - Documented: trims and masks change with acquisition stopped or the
+       channels masked. Shadow registers with a common load strobe go with
+       the macro's trim DACs, which are not built.
+     - ``doc/logic.rst`` (Timing)
+   * - R21
+     - Nothing resets the register at power-up. Without an ``rst_n`` pulse
+       the routed netlist's masks and trims stayed unknown after 1000
+       clocks, so a chip that never writes the register does not work as
+       four plain channels.
+     - margin
+     - Documented: the chip's power-on reset must drive ``rst_n``.
+     - ``logic`` bench reset test (``reset_unknowns``) once reset is given;
+       ``doc/logic.rst`` (Register map)
+   * - R22
+     - At 1.60 V the cold ss library is slower than the hot one, so the slow
+       corner at 100 C missed the worst case: 4.205 ns of setup and
+       0.179 ns of removal slack at -40 C against 5.067 and 0.314 ns.
+     - margin
+     - The slow corner is now ``sky130_fd_sc_hd__ss_n40C_1v60``.
+     - ``flow`` bench (``setup_slack_ns``, ``hold_slack_ns``)
+   * - R23
+     - MISO is always driven (low when deselected), so it cannot share a
+       tristate MISO line.
+     - minor
+     - Documented: macros share MISO through an OR gate, each with its own
+       chip select.
+     - ``doc/logic.rst`` (Ports)
+   * - R24
+     - Frames under one chip select are all dropped, with no flag.
+     - minor
+     - Documented: CSN must rise after every 16 bits. A write also returns
+       the word it replaces, so a master can check every write.
+     - ``logic`` bench (frames of 15 and 17 bits are dropped)
+   * - R25
+     - The document's set-up of "3 bytes" a macro is four 16-bit frames,
+       and its bench threshold of 10 fC is 20 fC in the bench.
+     - minor
+     - Corrected in ``doc/logic.rst``.
+     - ``doc/logic.rst``
+   * - R26
+     - With SCK half periods of 2 to 3 clocks, writes are stored correctly
+       but readback is wrong (72 of 200 reads at 2.83 clocks).
+     - minor
+     - None needed: the documented minimum half period is 5 clocks, where
+       every read was right. Readback has no parity.
+     - ``logic`` bench at a 5.13-clock half period; ``doc/logic.rst``
+       (Timing)
