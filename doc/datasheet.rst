@@ -9,14 +9,15 @@ or configuration to run. A chip team tiles it.
 
 The charge-sensitive preamplifier integrates the detector charge on its
 feedback capacitor. The main amplifier cancels the preamplifier's decay and
-shapes the pulse to a unipolar CR-RC^2 form that peaks about 16 ns after the
-charge arrives. A baseline restorer servoes the median of the shaper's output
-to zero by steering a fixed 0.5 uA into or out of a 5 pF MIM capacitor, so
-the baseline holds under high rates without the shift of a mean servo. The
-threshold stage injects VTH - VTHREF as a differential current into the
-shaper's output resistors, and the comparator fires when the pulse crosses
-it. HIT is held low for about 3 us once the bias and the supply are up, so
-the restorer's start from the bottom of its range gives no hit.
+shapes the pulse to a CR-RC^2-like form that peaks about 16 ns after the
+charge arrives and dips about 5 % below the baseline on its tail. A baseline
+restorer servoes the median of the shaper's output to zero by steering a fixed
+0.5 uA into or out of a 5 pF MIM capacitor, so the baseline holds under high
+rates without the shift of a mean servo. The threshold stage injects VTH -
+VTHREF as a differential current into the shaper's output resistors, and the
+comparator fires when the pulse crosses it. HIT is held low for about 3 us
+once the bias and the supply are up, so the restorer's start from the bottom
+of its range gives no hit.
 
 Each figure below gives its corner, its source and the run that made it. The
 source is one of three:
@@ -417,46 +418,46 @@ one model column is given for each corner.
      - ff_hot, model
    * - 0.1
      - 7.816
-     - 7.786
+     - 7.824
      - 8.561
-     - 8.558
+     - 8.583
      - 7.432
-     - 7.408
+     - 7.482
    * - 0.2
      - 6.874
-     - 6.771
+     - 6.792
      - 7.498
-     - 7.453
+     - 7.472
      - 6.460
-     - 6.456
+     - 6.531
    * - 0.5
      - 5.800
-     - 5.785
+     - 5.784
      - 6.418
-     - 6.381
+     - 6.393
      - 5.533
-     - 5.532
+     - 5.602
    * - 1
      - 5.234
-     - 5.214
+     - 5.199
      - 5.761
-     - 5.761
+     - 5.769
      - 4.996
-     - 4.996
+     - 5.063
    * - 2
      - 4.759
-     - 4.747
+     - 4.720
      - 5.296
-     - 5.256
+     - 5.259
      - 4.556
-     - 4.561
+     - 4.622
 
-The model's walk is 3.039 ns at tt, 3.302 ns at ss_cold and 2.847 ns at
+The model's walk is 3.104 ns at tt, 3.324 ns at ss_cold and 2.860 ns at
 ff_hot, against 3.057, 3.265 and 2.876 ns on transistors. Its worst error at
-any charge is 0.103 ns (tt, 0.2 pC, model early) against the 0.5 ns that
-model_walk allows. The ss_cold error is 0.045 ns and the ff_hot error
-0.024 ns. These are figures of this bench run and not of a whole sign-off
-run, which has not yet included the model.
+any charge is 0.082 ns (tt, 0.2 pC, model early) against the 0.5 ns that
+model_walk allows. The ss_cold error is 0.037 ns and the ff_hot error
+0.071 ns. These are figures of this bench run; the README gives those of
+the whole sign-off run.
 
 Note that the model bench's transistor hit times at ss_cold are up to 0.1 ns
 earlier than the ``walk`` bench's (8.561 against 8.661 ns at 0.1 pC), so its

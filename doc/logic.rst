@@ -12,7 +12,8 @@ serial lines on the macro's system clock instead of clocking the register from
 SCK, so the whole block is one clock domain and the chip's own clock tree and
 timing constraints cover it. The price is an SCK rate of at most a tenth of
 the system clock. At the 100 MHz that the flow closes at, that is 10 MHz,
-which is plenty for 3 bytes of set-up per macro.
+which is plenty for the four 16-bit frames that set up a macro (6.4 us of
+SCK at that rate).
 
 The single channel has no trim DAC, so the register drives nothing in the
 channel's ngspice benches. It acts on the channel model here, and will drive
@@ -53,8 +54,9 @@ Ports
      - mask bit of channel c
 
 ``CHANNELS`` is a parameter (default 4). ``spi_miso`` is driven low whenever
-it carries no data rather than floated. Several macros on one SPI bus can
-therefore share the master's MISO line through an OR gate.
+it carries no data rather than floated, so it can never go onto a shared
+tristate MISO line. Several macros on one SPI bus, each with its own chip
+select, share the master's MISO line through an OR gate.
 
 Register map
 ------------
@@ -82,7 +84,10 @@ Each channel has one 6-bit register at the address of its number.
 
 After reset every channel is unmasked and untrimmed. The macro then behaves
 like four plain channels, and a chip that never writes the register still
-works, as the single channel does without any logic.
+works, as the single channel does without any logic. Note that this needs
+``rst_n`` to be asserted at power-up: the flip-flops come up in any state,
+and without a reset the masks and trims are random. The chip's power-on
+reset must drive ``rst_n``.
 
 Protocol
 --------
@@ -106,7 +111,9 @@ A frame is exactly 16 bits, framed by CSN low.
      - the addressed register before this frame
 
 A write takes effect when CSN rises, and only if exactly 16 rising edges of
-SCK were seen. A frame with fewer or more bits changes nothing. Because the
+SCK were seen. A frame with fewer or more bits changes nothing, and nothing
+flags it. A master that keeps CSN low across several words therefore loses
+all of them, so CSN must rise after every 16 bits. Because the
 data byte of every frame returns the old contents, a write also reads back
 the word it replaces. For example, the frame 0x8125 writes mask 1 and trim 5
 into channel 1 and returns 0x10 on MISO if the channel was still at its
@@ -138,6 +145,16 @@ and set-up. The trim and mask outputs change on a rising edge of ``clk``,
 every bit of a channel on the same edge, 2 to 3 clock periods after CSN
 rises.
 
+A write reaches its channel at whatever moment CSN rises, one channel a
+frame, and the bits of one channel reach the outputs a fraction of a
+nanosecond apart, so a changing code briefly passes through other codes. Unmasking a channel in the middle of a pulse that is above
+its threshold gives a hit on the clock edge of the write, and a trim
+lowered during a pulse can make a hit that the pulse alone would not. The
+trims and masks should therefore be changed with acquisition stopped, or
+with the channels masked while their trims change. Shadow registers with a
+common load strobe belong with the macro's trim DACs, which are further
+work.
+
 Reset
 -----
 
@@ -158,8 +175,10 @@ above, with an SCK half period of 51.3 ns against a 10 ns clock so that the
 edges drift across every clock phase. Each channel output drives its own
 instance of the channel model (``model/gasdpet_channel.sv``). The threshold
 setting is computed from the model's gain, threshold slope and rest offset
-in ``gasdpet_channel_params.svh`` for 10 fC equivalent, so the bench follows
-a refit of the parameters. ``benches/logic/figures.py`` reads both logs and
+in ``gasdpet_channel_params.svh`` for 20 fC equivalent, so the bench follows
+a refit of the parameters. At 20 fC the lowest code still leaves 12 fC, well
+above the comparator's hysteresis of about 2 fC, so HIT falls after every
+pulse at every code. ``benches/logic/figures.py`` reads both logs and
 prints the figures. A missing simulator, a failed compile, a run that stops
 early, a missing result line or an error line from either simulator makes
 the bench fail.
@@ -200,8 +219,8 @@ stopped, in reset with the clock running and after release, and again
 through a second reset after other values were written.
 
 Results of ``signoff sim signoff/gasdpet.toml logic`` (Icarus 13.0,
-Verilator 5.046), on the channel model with the parameter file in this
-revision, which still holds its placeholder values before the first fit:
+Verilator 5.046), on the channel model with the tt parameters in this
+revision:
 
 .. list-table::
    :header-rows: 1
@@ -219,8 +238,8 @@ revision, which still holds its placeholder values before the first fit:
      - 0
      - not run (two-state)
    * - charge threshold at trim 16 (fC, model)
-     - 10.411
-     - 10.411
+     - 20.570
+     - 20.570
    * - charge threshold step from trim 16 to 17 (fC, model)
      - 0.505
      - 0.505
@@ -228,7 +247,8 @@ revision, which still holds its placeholder values before the first fit:
      - 0.506
      - 0.506
 
-All four channels gave the same thresholds. The run takes about 1 minute
+The four channels' thresholds agree within 0.005 fC, two steps of the
+search. The run takes about 1 minute
 50 seconds on one core, nearly all of it in Icarus, because the four models
 step every 0.1 ns through the whole SPI traffic (Verilator needs 2 seconds).
 
@@ -284,14 +304,17 @@ hold margin:
    * - Corner
      - Liberty
    * - slow
-     - ``sky130_fd_sc_hd__ss_100C_1v60``
+     - ``sky130_fd_sc_hd__ss_n40C_1v60``
    * - fast
      - ``sky130_fd_sc_hd__ff_n40C_1v95``
 
 No library is characterised at the channel's 1.62 V and 1.98 V ends, so we
-take the nearest ones outside the range. The fast library stops at 1.95 V,
-which is 30 mV short of the top of the supply range. We accept that because
-its -40 C is well below the 0 C limit.
+take the nearest ones outside the range. At 1.60 V the cells are slower cold
+than hot (temperature inversion), so the slow corner is the -40 C library.
+On the layout routed for the hot library it gave 4.205 ns of setup slack
+against 5.067 ns at 100 C, and 0.179 ns against 0.314 ns of removal slack.
+The fast library stops at 1.95 V, which is 30 mV short of the top of the
+supply range. We accept that because its -40 C is well below the 0 C limit.
 
 After the flow, ``flow/timing.tcl`` reads the final database and OpenRCX's
 parasitics into a fresh OpenROAD session with both corners, the committed SDC
@@ -314,11 +337,11 @@ the routed layout:
      - slow
      - fast
    * - worst setup slack (ns), row flow_setup at least 0
-     - 5.067
-     - 7.030
+     - 4.350
+     - 7.039
    * - worst hold slack (ns), row flow_hold at least 0
-     - 0.314
-     - 0.106
+     - 0.150
+     - 0.087
 
 .. list-table::
    :header-rows: 1
@@ -330,21 +353,19 @@ the routed layout:
    * - routing and antenna violations (row flow_violations, at most 0)
      - 0
    * - logic cells (63 flip-flops), without taps and fill
-     - 218
+     - 219
    * - their area
-     - 3,253 um\ :sup:`2`
+     - 3,234 um\ :sup:`2`
    * - die
      - 7,825 um\ :sup:`2`
    * - core
      - 7,253 um\ :sup:`2`, 47 % of it placed with taps
 
-The setup path that binds at the slow corner runs from the synchronised chip
-select through the write decoder into a trim flip-flop's enable multiplexer.
-The tightest hold check is the removal of the synchronised reset at the fast
-corner (0.106 ns), with the tightest clocked hold, between the stages of the
-SCK synchroniser, at 0.144 ns. The detailed router needed three iterations
-to reach zero violations. The flow takes 50 seconds and the whole bench about
-1 minute 20 seconds on 2 threads. Two runs gave the same figures.
+The tightest hold check is the removal of the synchronised reset at the
+fast corner (0.087 ns), with the tightest clocked hold at 0.141 ns. The
+worst setup slack is in the clock group at the slow corner; the recovery of
+the reset has 7.373 ns there. The whole bench takes about 1 minute
+30 seconds on 2 threads.
 
 What was not run
 ----------------

@@ -53,9 +53,10 @@ The include path must contain ``model/`` (``-Imodel``).
 Equations
 ---------
 
-Every stage is a first-order section on the grid, y[n] = a y[n-1] + (1 - a) x[n]
+Most stages are first-order sections on the grid, y[n] = a y[n-1] + (1 - a) x[n]
 with a = exp(-STEP_NS / tau), so that the model reads like the block diagram
-and needs no solver.
+and needs no solver. The shaper's pole pair is one complex pole on the grid,
+z[n] = p z[n-1] + x[n], kept as two reals.
 
 Detector pulse
   Each strike adds Q (exp(-t/3 ns) - exp(-t/0.3 ns)) / 2.7 ns, the standard
@@ -64,16 +65,20 @@ Detector pulse
   should.
 
 Shaper
-  The current passes the input pole (TAU_IN_NS, the detector capacitance
-  against the preamplifier's input impedance), the CR (TAU_DIFF_NS, what is
-  left of the preamplifier's integration and the shaper's differentiation
-  after pole-zero cancellation) and the first RC (TAU_INT_NS). The result is
-  scaled so that the unclipped peak of the whole chain is GAIN_MV_FC times the
-  charge, then
-  clipped by CLIP_V tanh(v / CLIP_V), which stands for the amplifier's swing
-  at outp/outn. The output resistors' pole (TAU_OUT_NS) comes last, as R_o C_o
-  does in the cell. The peaking time is a result of these four time
-  constants, not a parameter.
+  The current passes the input pole (TAU_IN_NS) and a complex pole pair of
+  natural frequency 1/PAIR_TAU_NS and quality factor PAIR_Q. The pair's pole
+  per step is p = exp(-STEP_NS / (2 PAIR_Q PAIR_TAU_NS)) exp(i w STEP_NS),
+  with w = sqrt(1 - 1/(4 PAIR_Q^2)) / PAIR_TAU_NS, and its output is the
+  imaginary part of the state, scaled for unit gain at DC. A Q above 0.5 gives
+  the pulse the fast fall and the small undershoot that the transistors show.
+  The result is scaled so that the unclipped peak of the whole chain is
+  GAIN_MV_FC times the charge, then clipped by CLIP_V tanh(v / CLIP_V), which
+  stands for the amplifier's swing at outp/outn. The output resistors' pole
+  comes last, as R_o C_o does in the cell. Its time constant is
+  TAU_OUT_NS (1 + (v / SLOW_V)^2) at an output of v, so that a large pulse
+  falls late, as it does on the transistors. At tt it stays within 3 % of
+  TAU_OUT_NS below 0.1 V. The peaking time is a result of the time
+  constants and the pair, not a parameter.
 
 Restorer
   The hold voltage V_b moves up by BLR_UP_UA x STEP_NS / BLR_HOLD_PF each step
@@ -117,18 +122,18 @@ figures behind them (``model.gain_mv_fc``, ``model.blr_up_ua`` and so on).
    * - GAIN_MV_FC
      - 1.268 mV/fC
      - ``channel.sp``: peak of v(cmpp,cmpn) for a 50 fC standard pulse, as G is defined
-   * - TAU_IN_NS, TAU_DIFF_NS, TAU_INT_NS
-     - 4.12 ns each
-     - ``channel.sp``: leading edge of the 50 fC and 2 pC responses, fitted in time at fixed levels (0.029 ns rms)
-   * - TAU_OUT_NS
-     - 4.18 ns
+   * - TAU_IN_NS, TAU_OUT_NS
+     - 3.27 ns, 3.24 ns
+     - ``channel.sp``: both edges of the 50 fC response and the leading edge of the 2 pC one, in time at fixed levels (0.050 ns rms), with the voltage error over the whole 50 fC pulse (0.37 mV rms against a 63.4 mV peak)
+   * - PAIR_TAU_NS, PAIR_Q
+     - 5.12 ns, 0.765
      - as above
    * - DELAY_NS
-     - 1.31 ns
+     - 1.10 ns
      - as above (transit delay of the chain)
-   * - CLIP_V
-     - 1.69 V
-     - ``channel.sp``: clipped top of the 2 pC response (1.47 V)
+   * - CLIP_V, SLOW_V
+     - 3.48 V, 0.613 V
+     - ``channel.sp``: clipped top of the 2 pC response (1.47 V), and the times at which its fall crosses 70 to 3 % of that top (0.54 ns rms)
    * - SLOPE_V_V, REST_V
      - 0.1295, -2.37 mV
      - ``channel.sp``: rest of v(cmpp,cmpn) at two settings (0.1 and 0.2 V)
@@ -147,6 +152,12 @@ figures behind them (``model.gain_mv_fc``, ``model.blr_up_ua`` and so on).
    * - BLR_GAIN, BLR_LOW_V, BLR_HIGH_V
      - 0.262, -0.90 V, +0.48 V
      - ``correction.sp``: shaper output against the hold voltage, and where its slope halves
+
+The shape fit cannot tell TAU_IN_NS from TAU_OUT_NS. It takes the clip out
+while it fits the edges, and linear sections commute, so the two stay near
+their common start and come out within 1 % of each other at every corner.
+Which of them sits after the clip matters only for large pulses, where
+CLIP_V and SLOW_V are fitted on top of it.
 
 The decks are in ``benches/model/``. ``channel.sp``, ``correction.sp`` and
 ``hysteresis.sp`` run the whole channel (``cells/gasdpet_channel.spice`` with
@@ -244,7 +255,7 @@ discriminator extracted and the other blocks as schematics. Its figure
 simulators, against the specification's 0.5 ns (row model_walk).
 
 These come from ``signoff sim signoff/gasdpet.toml model --corner
-tt,ss_cold,ff_hot -j 2``. The run folders are
+tt,ss_cold,ff_hot -j 3``. The run folders are
 ``build/signoff/gasdpet.sim.model/spec/model/CORNER/``, each with its
 ``hit_times.csv``.
 
@@ -260,56 +271,56 @@ tt,ss_cold,ff_hot -j 2``. The run folders are
      - ff_hot model
    * - 0.1 pC
      - 7.816
-     - 7.786
+     - 7.824
      - 8.561
-     - 8.558
+     - 8.583
      - 7.432
-     - 7.408
+     - 7.482
    * - 0.2 pC
      - 6.874
-     - 6.771
+     - 6.792
      - 7.498
-     - 7.453
+     - 7.472
      - 6.460
-     - 6.456
+     - 6.531
    * - 0.5 pC
      - 5.800
-     - 5.785
+     - 5.784
      - 6.418
-     - 6.381
+     - 6.393
      - 5.533
-     - 5.532
+     - 5.602
    * - 1 pC
      - 5.234
-     - 5.214
+     - 5.199
      - 5.761
-     - 5.761
+     - 5.769
      - 4.996
-     - 4.996
+     - 5.063
    * - 2 pC
      - 4.759
-     - 4.747
+     - 4.720
      - 5.296
-     - 5.256
+     - 5.259
      - 4.556
-     - 4.561
+     - 4.622
    * - walk
      - 3.057
-     - 3.039
+     - 3.104
      - 3.265
-     - 3.302
+     - 3.324
      - 2.876
-     - 2.847
+     - 2.860
    * - walk_err_ns
-     - 0.103
+     - 0.082
      -
-     - 0.045
+     - 0.037
      -
-     - 0.024
+     - 0.071
      -
 
 Icarus and Verilator give the same hit times to the printed 1 ps at every
-corner. The worst error is at 0.2 pC at tt, where the model is 0.10 ns early.
+corner. The worst error is at 0.2 pC at tt, where the model is 0.082 ns early.
 The hit times did not move when HYST_V was taken from the sweep, because
 HYST_V acts only once HIT is high.
 
@@ -329,65 +340,72 @@ The bench also reads when HIT falls again after each pulse, writes
      - ff_hot model
    * - 0.1 pC
      - 36.02
-     - 42.12
+     - 34.61
      - 40.02
-     - 45.70
+     - 37.84
      - 34.02
-     - 39.56
+     - 32.57
    * - 0.2 pC
      - 37.52
-     - 46.54
+     - 36.29
      - 41.52
-     - 50.47
+     - 39.50
      - 35.52
-     - 43.70
+     - 34.31
    * - 0.5 pC
      - 38.47
-     - 52.02
+     - 38.00
      - 42.52
-     - 56.39
+     - 41.27
      - 36.52
-     - 48.84
+     - 35.98
    * - 1 pC
      - 39.52
-     - 55.96
+     - 40.12
      - 44.64
-     - 60.64
+     - 44.02
      - 37.52
-     - 52.54
+     - 37.47
    * - 2 pC
      - 45.64
-     - 59.75
+     - 44.99
      - 54.99
-     - 64.74
+     - 50.01
      - 41.47
-     - 56.11
+     - 41.02
    * - fall_err_ns
-     - 16.44
+     - 1.41
      -
-     - 16.00
+     - 4.98
      -
-     - 15.02
+     - 1.44
      -
 
-The model's HIT falls 5.5 to 16.4 ns late. The cause is the tail of the
-shaper, which the fit leaves to the poles of the leading edge, and not the
-hysteresis. With the node shift as HYST_V (4.70 mV) the model's HIT fell a
-further 0.9 to 1.1 ns later at tt (the same sequence in Icarus with the
-previous tt parameters). The transistors' fall times lie on a shallow tail
-and are good to about 0.5 ns: two runs of the same deck differed by that
-much at 0.2 pC.
+Up to 1 pC the model's HIT falls between 2.2 ns early and 0.6 ns late, and
+early in all but one case. Most of that is the comparator's release, not the
+shaper. On the transistors HIT falls 1.9 to 3.8 ns after the comparator input
+falls back through -2.4 mV, about its static trip point, while the model
+releases a fixed delay after its two poles cross, and its release point lies
+about 2.5 mV high (see the static trip above). At 2 pC the transistors' output
+recovers from the clip more slowly than the model at ss_cold, where the
+overload fit leaves 2.2 ns rms on the 2 pC fall against 0.54 ns at tt and 0.47 ns
+at ff_hot, and HIT falls 5.0 ns early there. The transistors' fall times
+lie on a shallow tail and are good to about 0.5 ns. Two runs of the same deck
+differed by that much at 0.2 pC.
 
-The bench takes about 3.0 CPU minutes a corner (9.0 for the three corners),
-nearly all of it in ngspice. The sweep adds about 0.6 of them.
+The bench takes about 3.0 CPU minutes a corner (8.9 for the three corners,
+3.1 minutes of wall time on three cores), nearly all of it in ngspice. The
+fit takes about 20 CPU seconds of it, most of them in the overload fit,
+which steps the output pole sample by sample.
 
 A planted fault checks that the model sees the blocks.
 ``tests/faults/preamp_source_half.patch`` draws the preamplifier's current
-source with half its fingers. On a patched copy at tt the model bench gave
-G = 1.159 mV/fC (1.268 clean) and a peaking time of 17.4 ns (16.8 clean), and
-the model still followed the transistors (``walk_err_ns`` 0.058). The row it
-fails is enc: 10,096 e at tt and 11,845 e at ff_hot on the patched copy
-(``signoff sim ... noise``), against 11,000 e.
+source with half its fingers. On a patched copy at tt the model bench gave G =
+1.159 mV/fC (1.268 clean) and a peaking time of 17.4 ns (16.8 clean), and the
+model still followed the transistors (``walk_err_ns`` 0.058). These figures
+come from the model before the pole pair, and the patched copy was not rerun
+with it. The row it fails is enc: 10,096 e at tt and 11,845 e at ff_hot on the
+patched copy (``signoff sim ... noise``), against 11,000 e.
 
 Long records
 ------------
@@ -418,43 +436,46 @@ HIT is still high from the one before is lost.
      - Median level
    * - 1 MHz
      - 1007
-     - 92.0 %
-     - -0.12 fC
-     - -2.5 fC
+     - 94.0 %
+     - -0.06 fC
+     - -1.3 fC
      - 0.000 fC
    * - 2 MHz
      - 1020
-     - 86.7 %
-     - -0.25 fC
-     - -3.0 fC
+     - 89.9 %
+     - -0.11 fC
+     - -1.4 fC
      - 0.000 fC
    * - 5 MHz
      - 990
-     - 74.7 %
-     - -0.72 fC
-     - -7.7 fC
+     - 82.3 %
+     - -0.29 fC
+     - -3.8 fC
      - 0.000 fC
    * - 10 MHz
      - 1008
-     - 57.4 %
-     - -2.6 fC
-     - -11.5 fC
+     - 67.4 %
+     - -0.74 fC
+     - -5.2 fC
      - 0.000 fC
 
 Both simulators gave the same rows. The hit fraction falls with rate because
-of pile-up. HIT stays high for 51 ns after a lone 1 pC pulse in the model at
-tt, against 34 ns on the transistors (the model bench's fall and hit times),
-so the model loses more pulses to pile-up than the channel would. With the
-node shift as HYST_V the hit fractions were 91.7, 86.5, 74.3 and 56.8 %. The
+of pile-up. HIT stays high for 34.9 ns after a lone 1 pC pulse in the model at
+tt, against 34.3 ns on the transistors (the model bench's fall and hit times).
+Before the shaper had its pole pair, HIT stayed high for 51 ns and the hit
+fractions were 92.0, 86.7, 74.7 and 57.4 %, with mean shifts of -0.12, -0.25,
+-0.72 and -2.6 fC, so the mean shifts are smaller now as well. With the node
+shift as HYST_V the hit fractions had been 91.7, 86.5, 74.3 and 56.8 %. The
 worst shift comes from bursts of a Poisson train, during which the output is
-positive for more than half the time and the restorer walks the baseline
-down. These are model figures for Poisson trains. The specification's baseline shift (row blr_shift)
-is judged on the transistors with a periodic train, in the rate bench.
+positive for more than half the time and the restorer walks the baseline down.
+These are model figures for Poisson trains. The specification's baseline shift
+(row blr_shift) is judged on the transistors with a periodic train, in the
+rate bench.
 
 ``make histograms`` strikes 1000 isolated pulses, 400 ns apart, with charges
 drawn log-uniformly from 0.1 to 2 pC, and plots the hit times into
-``doc/model/walk_histogram.png``. The hit times run from 4.749 to 7.780 ns
-(3.03 ns of walk, median 5.91 ns) in both simulators.
+``doc/model/walk_histogram.png``. The hit times run from 4.723 to 7.818 ns
+(3.10 ns of walk, median 5.91 ns) in both simulators.
 
 .. image:: model/walk_histogram.png
    :alt: Histogram of hit times from 4.7 to 7.8 ns, and hit time against charge
@@ -472,29 +493,32 @@ of the simulator run (build excluded), on one core:
      - Trains
      - Histograms
    * - Icarus 13.0
-     - 15.2 to 16.3 us per CPU second
-     - 15.8 us per CPU second
+     - 14.3 to 14.8 us per CPU second
+     - 14.5 us per CPU second
    * - Verilator 5.046
-     - 569 to 600 us per CPU second
-     - 603 us per CPU second
+     - 540 to 615 us per CPU second
+     - 598 us per CPU second
 
-The trains and the histograms ran at the same time, on one core each. The
-figures move between runs on the shared machine, and an earlier run of the
-trains gave Verilator 355 to 571 us per CPU second. A 1 ms record costs
+The trains and the histograms ran at the same time, on one core each, with the
+model that has the pole pair and the slowing output pole. The figures move
+between runs on the shared machine. The model before the pole pair gave Icarus
+15.2 to 16.3 and Verilator 569 to 603 us per CPU second, and an earlier run of
+its trains gave Verilator 355 to 571 us per CPU second. A 1 ms record costs
 about a minute in Icarus and 2 to 3 s in Verilator. Most of it is the fixed
 0.1 ns step, which the comparator's sub-nanosecond poles need.
 
 What was not run
 ----------------
 
-The model bench ran at the three sign-off corners only, not at the
-crossings. The trains and histograms ran with the tt parameters only. The
-planted fault's model figures come from the model bench at tt on a patched
-copy. Its enc figures come from the noise bench at tt and ff_hot, not ss_cold.
-The scale bench was not rerun for the hysteresis comparison, and the
-comparator bench's own static hysteresis is not measured by the model bench.
-The model's late HIT fall, which comes from the shaper's tail, is reported
-but not fixed. Mismatch is not modelled, and the model has no noise. The
-comparator is fitted at the rest it sees at the walk threshold, so at a much
-higher threshold setting, where it rests deeper, the model's hits may come
-early. That case was not run.
+The model bench ran at the three sign-off corners only, not at the crossings.
+The trains and histograms ran with the tt parameters only. The planted fault's
+model figures come from the model bench at tt on a patched copy. Its enc
+figures come from the noise bench at tt and ff_hot, not ss_cold. The scale
+bench was not rerun for the hysteresis comparison, and the comparator bench's
+own static hysteresis is not measured by the model bench. The model's HIT
+still falls up to 2.2 ns early below 2 pC and 5.0 ns early at 2 pC at ss_cold.
+A separate release delay for the comparator was not tried. The planted fault
+was not rerun with the pole pair. Mismatch is not modelled, and the model has
+no noise. The comparator is fitted at the rest it sees at the walk threshold,
+so at a much higher threshold setting, where it rests deeper, the model's hits
+may come early. That case was not run.

@@ -1,9 +1,9 @@
 `timescale 1ns/1ps
 
 // Real-number model of one gasdpet channel, stepped on a fixed grid of STEP_NS.
-// The detector current runs through the input pole and the CR-RC^2 shaper as
-// first-order difference equations, and the restorer steers its hold capacitor
-// by the sign of the shaper output. The comparator passes its overdrive through
+// The detector current runs through the input pole, a complex pole pair and
+// the output pole as difference equations, and the restorer steers its hold
+// capacitor by the sign of the shaper output. The comparator passes its overdrive through
 // two poles and switches a fixed delay after they cross zero. While HIT is high
 // its input is raised by HYST_V, the channel's static hysteresis, so that it
 // releases HYST_V below the point where it trips. The parameters
@@ -29,10 +29,17 @@ module gasdpet_channel (
   localparam real DECAY_SLOW = $exp(-STEP_NS / PULSE_SLOW_NS);
   localparam real DECAY_FAST = $exp(-STEP_NS / PULSE_FAST_NS);
   localparam real DECAY_IN = $exp(-STEP_NS / TAU_IN_NS);
-  localparam real DECAY_DIFF = $exp(-STEP_NS / TAU_DIFF_NS);
-  localparam real DECAY_INT = $exp(-STEP_NS / TAU_INT_NS);
   localparam real DECAY_OUT = $exp(-STEP_NS / TAU_OUT_NS);
   localparam real DECAY_COMP = $exp(-STEP_NS / COMP_TAU_NS);
+
+  // The pole pair is one complex pole z = PAIR_DECAY e^(i PAIR_ANGLE) per step.
+  // Its output is the imaginary part of the state, scaled for unit gain at DC.
+  localparam real PAIR_DAMPING = 0.5 / (PAIR_Q * PAIR_TAU_NS);
+  localparam real PAIR_ANGLE = STEP_NS * $sqrt(1.0 - 0.25 / (PAIR_Q * PAIR_Q)) / PAIR_TAU_NS;
+  localparam real PAIR_DECAY = $exp(-STEP_NS * PAIR_DAMPING);
+  localparam real PAIR_COS = PAIR_DECAY * $cos(PAIR_ANGLE);
+  localparam real PAIR_SIN = PAIR_DECAY * $sin(PAIR_ANGLE);
+  localparam real PAIR_SCALE = ((1.0 - PAIR_COS) * (1.0 - PAIR_COS) + PAIR_SIN * PAIR_SIN) / PAIR_SIN;
 
   // detector pulse, two exponentials in pC/ns
   real pulse_slow = 0.0;
@@ -41,11 +48,14 @@ module gasdpet_channel (
 
   // shaper chain
   real input_pole = 0.0;
-  real differentiated = 0.0;
-  real integrated = 0.0;
+  real pair_real = 0.0;
+  real pair_imaginary = 0.0;
+  real last_real;
+  real shaped = 0.0;
   real volts_per_unit;
   real shaper_out = 0.0;
   real shaper_sense = 0.0;
+  real decay_out;
 
   // restorer
   real hold_v = 0.0;
@@ -91,15 +101,16 @@ module gasdpet_channel (
 
   // peak of the linear chain for 1 pC, for the gain
   function automatic real unit_peak();
-    real slow, fast, y1, y2, y3, y4, peak;
+    real slow, fast, y1, real_part, imaginary_part, old_real, y4, peak;
     slow = 1.0 / (PULSE_SLOW_NS - PULSE_FAST_NS);
     fast = slow;
-    y1 = 0.0; y2 = 0.0; y3 = 0.0; y4 = 0.0; peak = 0.0;
+    y1 = 0.0; real_part = 0.0; imaginary_part = 0.0; y4 = 0.0; peak = 0.0;
     for (int n = 0; n < $rtoi(400.0 / STEP_NS); n++) begin
       y1 = DECAY_IN * y1 + (1.0 - DECAY_IN) * (slow - fast);
-      y2 = DECAY_DIFF * y2 + (1.0 - DECAY_DIFF) * y1;
-      y3 = DECAY_INT * y3 + (1.0 - DECAY_INT) * y2;
-      y4 = DECAY_OUT * y4 + (1.0 - DECAY_OUT) * y3;
+      old_real = real_part;
+      real_part = PAIR_COS * real_part - PAIR_SIN * imaginary_part + y1;
+      imaginary_part = PAIR_SIN * old_real + PAIR_COS * imaginary_part;
+      y4 = DECAY_OUT * y4 + (1.0 - DECAY_OUT) * PAIR_SCALE * imaginary_part;
       if (y4 > peak) peak = y4;
       slow = slow * DECAY_SLOW;
       fast = fast * DECAY_FAST;
@@ -135,14 +146,21 @@ module gasdpet_channel (
       end
       current = pulse_slow - pulse_fast;
 
-      // Input pole, then CR-RC^2. The preamplifier's integration and the CR's
-      // differentiation cancel to one pole at TAU_DIFF_NS. The amplifier clips
-      // at outp/outn, ahead of the output resistors' pole at TAU_OUT_NS.
+      // Input pole, then the pole pair, which gives the pulse its fast fall
+      // and its small undershoot. The amplifier clips at outp/outn, ahead of
+      // the output resistors' pole at TAU_OUT_NS.
       input_pole = DECAY_IN * input_pole + (1.0 - DECAY_IN) * current;
-      differentiated = DECAY_DIFF * differentiated + (1.0 - DECAY_DIFF) * input_pole;
-      integrated = DECAY_INT * integrated + (1.0 - DECAY_INT) * differentiated;
-      shaper_sense = clip(volts_per_unit * integrated) + baseline_v;
-      shaper_out = DECAY_OUT * shaper_out + (1.0 - DECAY_OUT) * shaper_sense;
+      last_real = pair_real;
+      pair_real = PAIR_COS * pair_real - PAIR_SIN * pair_imaginary + input_pole;
+      pair_imaginary = PAIR_SIN * last_real + PAIR_COS * pair_imaginary;
+      shaped = PAIR_SCALE * pair_imaginary;
+      shaper_sense = clip(volts_per_unit * shaped) + baseline_v;
+
+      // The output pole slows as TAU_OUT_NS (1 + (v / SLOW_V)^2) with the
+      // output's swing, which holds a large pulse's fall back as on the
+      // transistors. Below 0.1 V it stays within a few percent of TAU_OUT_NS.
+      decay_out = $exp(-STEP_NS / (TAU_OUT_NS * (1.0 + (shaper_out / SLOW_V) ** 2)));
+      shaper_out = decay_out * shaper_out + (1.0 - decay_out) * shaper_sense;
 
       // restorer: a fixed current into or out of the hold capacitor by the
       // sign of the output, within the hold node's range

@@ -20,6 +20,8 @@ COMP_FIRST_NS = 1000.0
 COMP_PERIOD_NS = 400.0
 COMP_HIGH_NS = 200.0
 FIT_WINDOW_NS = 100.0
+SHAPE_WEIGHT = 10.0
+OVERLOAD_WINDOW_NS = 150.0
 SWEEP_LOW_V = -9e-3
 SWEEP_HIGH_V = 6e-3
 
@@ -92,6 +94,26 @@ def pole(signal, tau_ns):
     return np.convolve(signal, kernel)[:len(signal)]
 
 
+def pair_coefficients(tau_ns, quality):
+    """Per-step rotation and decay of a complex pole pair of natural frequency 1/tau_ns and quality
+    factor quality, and the output scale that gives it unit gain at DC."""
+    if not quality > 0.5:
+        raise FitError(f"pole pair quality {quality} not above 0.5")
+    damping = 0.5 / (quality * tau_ns)
+    turn = math.sqrt(1.0 - 0.25 / quality ** 2) / tau_ns
+    pole_z = math.exp(-damping * STEP_NS) * complex(math.cos(turn * STEP_NS), math.sin(turn * STEP_NS))
+    scale = 1.0 / (1.0 / (1.0 - pole_z)).imag
+    return math.exp(-damping * STEP_NS), turn * STEP_NS, scale
+
+
+def pair(signal, tau_ns, quality):
+    """The model's resonant section: z[n] = p z[n-1] + x[n] on a complex state, output scale Im z."""
+    decay, angle, scale = pair_coefficients(tau_ns, quality)
+    steps = np.arange(min(len(signal), int(40 * quality * tau_ns / STEP_NS) + 2))
+    kernel = scale * decay ** steps * np.sin(angle * steps)
+    return np.convolve(signal, kernel)[:len(signal)]
+
+
 def detector_current(charge_pc, delay_ns, length):
     """Samples of the standard pulse (pC/ns) on the grid, arriving delay_ns after t = 0."""
     time = np.arange(length) * STEP_NS - delay_ns
@@ -104,20 +126,43 @@ def clip(value, clip_v):
     return clip_v * np.tanh(value / clip_v)
 
 
-def shaper(charge_pc, shape, gain_mv_fc, clip_v, length):
+def output_pole(signal, tau_ns, slow_v):
+    """The output pole, whose time constant grows as TAU_OUT_NS (1 + (v / SLOW_V)^2) with its own output."""
+    if math.isinf(slow_v):
+        return pole(signal, tau_ns)
+    out = np.empty(len(signal))
+    state = 0.0
+    for n, value in enumerate(signal):
+        decay = math.exp(-STEP_NS / (tau_ns * (1.0 + (state / slow_v) ** 2)))
+        state = decay * state + (1.0 - decay) * value
+        out[n] = state
+    return out
+
+
+def shaper(charge_pc, shape, gain_mv_fc, clip_v, length, slow_v=math.inf):
     """Comparator input (V) and restorer input for one pulse at t = 0, baseline at zero."""
-    tau_in, tau_diff, tau_int, tau_out, delay = shape
-    chain = pole(pole(pole(detector_current(charge_pc, delay, length), tau_in), tau_diff), tau_int)
+    tau_in, pair_tau, pair_q, tau_out, delay = shape
+    chain = pair(pole(detector_current(charge_pc, delay, length), tau_in), pair_tau, pair_q)
     unit = unit_peak(shape)
     sense = clip(gain_mv_fc / unit * chain, clip_v)
-    return pole(sense, tau_out), sense
+    return output_pole(sense, tau_out, slow_v), sense
 
 
 def unit_peak(shape):
-    tau_in, tau_diff, tau_int, tau_out, _ = shape
+    tau_in, pair_tau, pair_q, tau_out, _ = shape
     length = int(400 / STEP_NS)
-    chain = pole(pole(pole(pole(detector_current(1.0, 0.0, length), tau_in), tau_diff), tau_int), tau_out)
+    chain = pole(pair(pole(detector_current(1.0, 0.0, length), tau_in), pair_tau, pair_q), tau_out)
     return chain.max()
+
+
+def falling_time(time, value, level):
+    """First downward crossing of level after the peak, linearly interpolated; None when there is none."""
+    peak = int(np.argmax(value))
+    below = np.nonzero(value[peak:] < level)[0]
+    if len(below) == 0:
+        return None
+    k = peak + below[0]
+    return time[k - 1] + (level - value[k - 1]) / (value[k] - value[k - 1]) * (time[k] - time[k - 1])
 
 
 def crossing_time(time, value, level):
@@ -168,11 +213,15 @@ def minimise(cost, start, scale, iterations=600):
 # fits
 
 def fit_shape(response, gain_mv_fc):
-    """Time constants and transit delay from the 50 fC and 2 pC responses.
+    """Time constants, pole pair and transit delay from the 50 fC and 2 pC responses.
 
-    The cost is the error in time at fixed levels of the leading edge, because
-    the hit time hangs on where the edge crosses a level, not on volts. The
-    restorer and the trains see the tail, which the poles then set alone."""
+    The cost is the error in time at fixed levels of the leading edge of both
+    responses and of the falling edge of the 50 fC one, because the hit times
+    hang on where the edges cross a level, not on volts. The voltage error over
+    the whole 50 fC pulse, undershoot included, is added, so that the tail
+    that the restorer and the trains see follows the transistors too. The
+    output pole is linear here. SLOW_V, fitted afterwards, would lengthen it
+    by 1 to 2 % at the 50 fC peak."""
     time = response["time"]
     shaped = response["shaped"]
     baseline = np.mean(shaped[(time > 1.9e-6) & (time < 1.99e-6)])
@@ -187,44 +236,63 @@ def fit_shape(response, gain_mv_fc):
     linear_peak = gain_mv_fc * CLIP_CHARGE_PC
     large_top = large.max()
 
-    # leading edge: 50 fC from 5 % to the peak, 2 pC from 0.3 % to a quarter of its clipped top
+    # leading edges: 50 fC from 5 % to the peak, 2 pC from 0.3 % to a quarter of its clipped top
     small_levels = top * np.array([0.05, 0.1, 0.2, 0.35, 0.5, 0.7, 0.85, 0.95])
     large_levels = np.array([0.003, 0.005, 0.01, 0.02, 0.04, 0.1]) * linear_peak
     large_levels = large_levels[large_levels < 0.25 * large_top]
     small_times = [crossing_time(grid, small, level) for level in small_levels]
     large_times = [crossing_time(grid, large, level) for level in large_levels]
-    if None in small_times or None in large_times:
+
+    # falling edge of 50 fC, from 95 % down to 5 %
+    fall_levels = top * np.array([0.95, 0.85, 0.7, 0.5, 0.35, 0.2, 0.1, 0.05])
+    fall_times = [falling_time(grid, small, level) for level in fall_levels]
+    if None in small_times or None in large_times or None in fall_times:
         raise FitError("a response never reaches its fitting levels")
     length = int(FIT_WINDOW_NS / STEP_NS)
     model_grid = np.arange(length) * STEP_NS
+    wanted_pulse = small[:length]
 
-    def cost(shape):
-        if min(shape[:4]) < 0.2 or shape[4] < 0 or shape[4] > 5:
-            return 1e9
+    def edge_error(shape):
         model_small, _ = shaper(GAIN_CHARGE_FC * 1e-3, shape, gain_mv_fc, 10.0, length)
         model_large, _ = shaper(CLIP_CHARGE_PC, shape, gain_mv_fc, 10.0, length)
         error = 0.0
-        for levels, times, model in ((small_levels, small_times, model_small), (large_levels, large_times, model_large)):
+        edges = ((small_levels, small_times, model_small, crossing_time),
+                 (large_levels, large_times, model_large, crossing_time),
+                 (fall_levels, fall_times, model_small, falling_time))
+        for levels, times, model, find in edges:
             for level, wanted in zip(levels, times):
-                got = crossing_time(model_grid, model, level)
+                got = find(model_grid, model, level)
                 error += 100.0 if got is None else (got - wanted) ** 2
-        return error
+        return error, model_small
 
-    best, residual = minimise(cost, [5.0, 4.0, 4.0, 3.0, 1.0], [1.0, 1.0, 1.0, 1.0, 0.3], iterations=400)
-    best, residual = minimise(cost, best, [0.3, 0.3, 0.3, 0.3, 0.1], iterations=200)
-    return {"shape": [float(value) for value in best], "residual_ns": math.sqrt(residual / (len(small_levels) + len(large_levels))),
+    # The voltage term is the squared error integrated over the pulse in ns,
+    # relative to the peak, so that it weighs like a time error.
+    def cost(shape):
+        tau_in, pair_tau, pair_q, tau_out, delay = shape
+        if min(tau_in, pair_tau, tau_out) < 0.2 or not 0.51 < pair_q < 5 or not 0 <= delay <= 5:
+            return 1e9
+        error, model_small = edge_error(shape)
+        return error + SHAPE_WEIGHT * np.sum((model_small - wanted_pulse) ** 2) * STEP_NS / top ** 2
+
+    best, residual = minimise(cost, [3.0, 5.0, 0.8, 3.0, 1.0], [1.0, 1.0, 0.2, 1.0, 0.3], iterations=600)
+    best, residual = minimise(cost, best, [0.3, 0.3, 0.05, 0.3, 0.1], iterations=300)
+    edges, model_small = edge_error(best)
+    edge_count = len(small_levels) + len(large_levels) + len(fall_levels)
+    return {"shape": [float(value) for value in best], "residual_ns": math.sqrt(edges / edge_count),
+            "pulse_rms_mv": float(np.sqrt(np.mean((model_small - wanted_pulse) ** 2)) * 1e3),
+            "undershoot_mv": float(-small[peak_index:].min() * 1e3),
             "peaking_ns": float(peaking_ns), "clip_top_v": float(large_top), "large": large, "grid": grid}
 
 
-def fit_clip(shape_fit, gain_mv_fc):
-    """CLIP_V that gives the 2 pC response its clipped top."""
+def fit_clip(shape_fit, gain_mv_fc, slow_v=math.inf):
+    """CLIP_V that gives the 2 pC response its clipped top, for a given SLOW_V."""
     shape = shape_fit["shape"]
     wanted = shape_fit["clip_top_v"]
-    length = int(300 / STEP_NS)
+    length = int(OVERLOAD_WINDOW_NS / STEP_NS)
     low, high = 0.05, 5.0
-    for _ in range(50):
+    for _ in range(30):
         middle = 0.5 * (low + high)
-        model, _ = shaper(CLIP_CHARGE_PC, shape, gain_mv_fc, middle, length)
+        model, _ = shaper(CLIP_CHARGE_PC, shape, gain_mv_fc, middle, length, slow_v)
         if model.max() > wanted:
             high = middle
         else:
@@ -232,6 +300,56 @@ def fit_clip(shape_fit, gain_mv_fc):
     if high > 4.9:
         raise FitError("the 2 pC response is not clipped")
     return 0.5 * (low + high)
+
+
+def fit_overload(shape_fit, gain_mv_fc):
+    """CLIP_V and SLOW_V from the 2 pC response: its clipped top, and the times at which its
+    falling edge crosses fixed fractions of that top. SLOW_V is scanned on a log grid and refined
+    by golden section, with CLIP_V refitted to the top at each point."""
+    large = shape_fit["large"]
+    grid = shape_fit["grid"]
+    top = shape_fit["clip_top_v"]
+    levels = top * np.array([0.7, 0.5, 0.3, 0.1, 0.03])
+    wanted = [falling_time(grid, large, level) for level in levels]
+    if None in wanted:
+        raise FitError("the 2 pC response does not fall back through its fitting levels")
+    length = int(OVERLOAD_WINDOW_NS / STEP_NS)
+    model_grid = np.arange(length) * STEP_NS
+
+    def cost(log_slow):
+        slow_v = 10.0 ** log_slow
+        try:
+            clip_v = fit_clip(shape_fit, gain_mv_fc, slow_v)
+        except FitError:
+            return 1e9, None
+        model, _ = shaper(CLIP_CHARGE_PC, shape_fit["shape"], gain_mv_fc, clip_v, length, slow_v)
+        error = 0.0
+        for level, time in zip(levels, wanted):
+            got = falling_time(model_grid, model, level)
+            error += 100.0 if got is None else (got - time) ** 2
+        return error, clip_v
+
+    scan = np.linspace(-0.7, 1.0, 18)
+    values = [cost(point)[0] for point in scan]
+    best = int(np.argmin(values))
+    low, high = scan[max(best - 1, 0)], scan[min(best + 1, len(scan) - 1)]
+    ratio = (math.sqrt(5) - 1) / 2
+    left, right = high - ratio * (high - low), low + ratio * (high - low)
+    left_cost, right_cost = cost(left)[0], cost(right)[0]
+    for _ in range(16):
+        if left_cost < right_cost:
+            high, right, right_cost = right, left, left_cost
+            left = high - ratio * (high - low)
+            left_cost = cost(left)[0]
+        else:
+            low, left, left_cost = left, right, right_cost
+            right = low + ratio * (high - low)
+            right_cost = cost(right)[0]
+    log_slow = 0.5 * (low + high)
+    error, clip_v = cost(log_slow)
+    if clip_v is None:
+        raise FitError("no CLIP_V fits the 2 pC top")
+    return {"clip_v": clip_v, "slow_v": 10.0 ** log_slow, "residual_ns": math.sqrt(error / len(levels))}
 
 
 def comparator_steps(table):
@@ -392,8 +510,8 @@ def walk_error(transistor, models):
     return max(errors)
 
 
-PARAMETER_ORDER = ["STEP_NS", "GAIN_MV_FC", "TAU_IN_NS", "TAU_DIFF_NS", "TAU_INT_NS", "TAU_OUT_NS", "DELAY_NS",
-                   "CLIP_V", "SLOPE_V_V", "REST_V", "HYST_V", "BLR_UP_UA", "BLR_DOWN_UA", "BLR_HOLD_PF", "BLR_GAIN",
+PARAMETER_ORDER = ["STEP_NS", "GAIN_MV_FC", "TAU_IN_NS", "PAIR_TAU_NS", "PAIR_Q", "TAU_OUT_NS", "DELAY_NS",
+                   "CLIP_V", "SLOW_V", "SLOPE_V_V", "REST_V", "HYST_V", "BLR_UP_UA", "BLR_DOWN_UA", "BLR_HOLD_PF", "BLR_GAIN",
                    "BLR_LOW_V", "BLR_HIGH_V", "COMP_TRIP_V", "COMP_TAU_NS", "COMP_DELAY_NS"]
 
 
@@ -425,7 +543,7 @@ def fit(folder, corner):
         raise FitError("the restorer does not slew both ways")
 
     shape_fit = fit_shape(read_table(folder / "response.txt", ["shaped", "sense"]), gain)
-    clip_v = fit_clip(shape_fit, gain)
+    overload = fit_overload(shape_fit, gain)
     comparator = fit_comparator(read_table(folder / "comparator.txt", ["drive", "node", "output"]))
     hysteresis = fit_hysteresis(read_table(folder / "sweep.txt", ["setting", "output"]), slope)
     rest_v = channel["rest_low_v"] + slope * 0.1
@@ -434,10 +552,11 @@ def fit(folder, corner):
     # one hold capacitance from the steered currents and the slews they give
     hold_pf = 0.5 * (correction["up_a"] / restorer["up_v_us"] + correction["down_a"] / restorer["down_v_us"]) * 1e6
 
-    tau_in, tau_diff, tau_int, tau_out, delay = shape_fit["shape"]
+    tau_in, pair_tau, pair_q, tau_out, delay = shape_fit["shape"]
     parameters = {
-        "STEP_NS": STEP_NS, "GAIN_MV_FC": gain, "TAU_IN_NS": tau_in, "TAU_DIFF_NS": tau_diff,
-        "TAU_INT_NS": tau_int, "TAU_OUT_NS": tau_out, "DELAY_NS": delay, "CLIP_V": clip_v,
+        "STEP_NS": STEP_NS, "GAIN_MV_FC": gain, "TAU_IN_NS": tau_in, "PAIR_TAU_NS": pair_tau,
+        "PAIR_Q": pair_q, "TAU_OUT_NS": tau_out, "DELAY_NS": delay, "CLIP_V": overload["clip_v"],
+        "SLOW_V": overload["slow_v"],
         "SLOPE_V_V": slope, "REST_V": rest_v,
         "HYST_V": hysteresis["hysteresis_v"],
         "BLR_UP_UA": correction["up_a"] * 1e6, "BLR_DOWN_UA": correction["down_a"] * 1e6, "BLR_HOLD_PF": hold_pf,
@@ -448,7 +567,10 @@ def fit(folder, corner):
         "gain_mv_fc": gain,
         "peaking_ns": shape_fit["peaking_ns"],
         "shape_residual_ns": shape_fit["residual_ns"],
+        "pulse_rms_mv": shape_fit["pulse_rms_mv"],
+        "undershoot_mv": shape_fit["undershoot_mv"],
         "clip_mv": shape_fit["clip_top_v"] * 1e3,
+        "overload_residual_ns": overload["residual_ns"],
         "slope_mv_per_v": slope * 1e3,
         "hysteresis_mv": hysteresis["hysteresis_v"] * 1e3,
         "static_trip_mv": (rest_v - slope * hysteresis["trip_setting_v"]) * 1e3,

@@ -33,9 +33,56 @@ class Edges(unittest.TestCase):
         self.assertAlmostEqual(out[49], 1 - math.exp(-1), places=3)
 
     def test_unit_peak_scales_with_nothing_but_shape(self):
-        shape = [5.0, 4.0, 4.0, 3.0, 0.5]
+        shape = [3.0, 5.0, 0.8, 3.0, 0.5]
         model, _ = fit_model.shaper(2.0, shape, 1.25, 100.0, 3000)
         self.assertAlmostEqual(model.max(), 2.5, places=2)
+
+    def test_falling_crossing_after_the_peak(self):
+        time = np.arange(0, 10, 1.0)
+        value = np.array([0, 2, 4, 6, 8, 6, 4, 2, 0, -2], float)
+        self.assertAlmostEqual(fit_model.falling_time(time, value, 5.0), 5.5)
+        self.assertIsNone(fit_model.falling_time(time, value, -3.0))
+
+
+class Pair(unittest.TestCase):
+    def test_unit_gain_at_dc(self):
+        out = fit_model.pair(np.ones(3000), 5.0, 0.8)
+        self.assertAlmostEqual(out[-1], 1.0, places=6)
+
+    def test_impulse_follows_the_continuous_pair(self):
+        # h(t) = w^2 / w_d e^(-w t / 2Q) sin(w_d t), sampled, for a unit area impulse
+        tau, quality = 5.0, 0.8
+        impulse = np.zeros(1000)
+        impulse[0] = 1.0 / fit_model.STEP_NS
+        out = fit_model.pair(impulse, tau, quality)
+        time = np.arange(1000) * fit_model.STEP_NS
+        turn = np.sqrt(1 - 0.25 / quality ** 2) / tau
+        wanted = np.exp(-time / (2 * quality * tau)) * np.sin(turn * time) / (tau ** 2 * turn)
+        self.assertLess(np.max(np.abs(out - wanted)), 0.01 * wanted.max())
+        self.assertLess(out.min(), -0.01 * out.max())
+
+    def test_overdamped_pair_fails(self):
+        with self.assertRaises(fit_model.FitError):
+            fit_model.pair(np.ones(100), 5.0, 0.5)
+
+
+class OutputPole(unittest.TestCase):
+    def test_small_signal_is_the_plain_pole(self):
+        pulse = np.zeros(2000)
+        pulse[100:300] = 1e-3
+        plain = fit_model.pole(pulse, 3.0)
+        slowed = fit_model.output_pole(pulse, 3.0, 0.5)
+        self.assertLess(np.max(np.abs(plain - slowed)), 1e-8)
+
+    def test_large_signal_falls_later(self):
+        # dv/dt = -v / (tau (1 + 4 v^2)) takes tau (ln 2 + 1.5) from 1 V to 0.5 V
+        step = np.zeros(3000)
+        step[:1500] = 1.0
+        time = np.arange(3000) * fit_model.STEP_NS - 150.0
+        slowed = fit_model.output_pole(step, 3.0, 0.5)
+        plain = fit_model.pole(step, 3.0)
+        self.assertAlmostEqual(fit_model.falling_time(time, plain, 0.5), 3.0 * math.log(2), delta=0.1)
+        self.assertAlmostEqual(fit_model.falling_time(time, slowed, 0.5), 3.0 * (math.log(2) + 1.5), delta=0.1)
 
 
 class Comparator(unittest.TestCase):
@@ -144,26 +191,77 @@ class Hysteresis(unittest.TestCase):
 
 
 class Shape(unittest.TestCase):
-    def test_recovers_the_leading_edge(self):
-        shape = [6.0, 5.0, 3.0, 2.5, 0.8]
-        gain = 1.2
+    SHAPE = [3.0, 5.0, 0.8, 3.0, 1.0]
+    GAIN = 1.2
+    CLIP_V = 1.5
+    SLOW_V = 0.6
+
+    @classmethod
+    def response(cls, stuck=False):
+        """The channel deck's response trace for a model of known shape, clip and slowing."""
         length = int(300 / fit_model.STEP_NS)
-        small, sense = fit_model.shaper(0.05, shape, gain, 0.6, length)
-        large, _ = fit_model.shaper(2.0, shape, gain, 0.6, length)
+        small, _ = fit_model.shaper(0.05, cls.SHAPE, cls.GAIN, cls.CLIP_V, length, cls.SLOW_V)
+        large, _ = fit_model.shaper(2.0, cls.SHAPE, cls.GAIN, cls.CLIP_V, length, cls.SLOW_V)
+        if stuck:
+            large[int(20 / fit_model.STEP_NS):] = large.max()
         time = np.arange(0, 2900, fit_model.STEP_NS)
         shaped = np.zeros(len(time))
         for start, pulse in ((fit_model.GAIN_START_NS, small), (fit_model.CLIP_START_NS, large)):
             index = int(round(start / fit_model.STEP_NS))
             shaped[index:index + length] += pulse
-        result = fit_model.fit_shape({"time": time * 1e-9, "shaped": shaped, "sense": shaped}, gain)
-        clip_v = fit_model.fit_clip(result, gain)
-        self.assertLess(result["residual_ns"], 0.05)
-        self.assertAlmostEqual(clip_v, 0.6, delta=0.03)
-        fitted, _ = fit_model.shaper(2.0, result["shape"], gain, clip_v, length)
+        return {"time": time * 1e-9, "shaped": shaped, "sense": shaped}, small.max() / 50 * 1e3
+
+    @classmethod
+    def setUpClass(cls):
+        response, cls.gain = cls.response()
+        cls.result = fit_model.fit_shape(response, cls.gain)
+        cls.overload = fit_model.fit_overload(cls.result, cls.gain)
+
+    def test_recovers_the_pole_pair(self):
+        tau_in, pair_tau, pair_q, tau_out, delay = self.result["shape"]
+        self.assertAlmostEqual(pair_tau, 5.0, delta=0.15)
+        self.assertAlmostEqual(pair_q, 0.8, delta=0.02)
+        self.assertAlmostEqual(tau_in + tau_out, 6.0, delta=0.15)
+        self.assertAlmostEqual(delay, 1.0, delta=0.05)
+        self.assertLess(self.result["residual_ns"], 0.05)
+        self.assertLess(self.result["pulse_rms_mv"], 0.1)
+        self.assertGreater(self.result["undershoot_mv"], 1.0)
+
+    def test_recovers_clip_and_slowing(self):
+        self.assertAlmostEqual(self.overload["clip_v"], 1.5, delta=0.03)
+        self.assertAlmostEqual(self.overload["slow_v"], 0.6, delta=0.03)
+        self.assertLess(self.overload["residual_ns"], 0.1)
+
+    def test_fitted_large_pulse_falls_in_place(self):
+        length = int(300 / fit_model.STEP_NS)
+        wanted, _ = fit_model.shaper(2.0, self.SHAPE, self.GAIN, self.CLIP_V, length, self.SLOW_V)
+        fitted, _ = fit_model.shaper(2.0, self.result["shape"], self.gain, self.overload["clip_v"], length,
+                                     self.overload["slow_v"])
         grid = np.arange(length) * fit_model.STEP_NS
         for level in (0.012, 0.05, 0.2):
             self.assertAlmostEqual(fit_model.crossing_time(grid, fitted, level),
-                                   fit_model.crossing_time(grid, large, level), delta=0.1)
+                                   fit_model.crossing_time(grid, wanted, level), delta=0.1)
+        for level in (1.0, 0.3, 0.03):
+            self.assertAlmostEqual(fit_model.falling_time(grid, fitted, level),
+                                   fit_model.falling_time(grid, wanted, level), delta=0.2)
+
+    def test_large_pulse_that_never_falls_fails(self):
+        response, gain = self.response(stuck=True)
+        result = dict(self.result)
+        grid, large = fit_model.resample(response["time"], response["shaped"], fit_model.CLIP_START_NS,
+                                         fit_model.CLIP_START_NS + 300)
+        result.update(large=large, grid=grid - fit_model.CLIP_START_NS, clip_top_v=float(large.max()))
+        with self.assertRaises(fit_model.FitError):
+            fit_model.fit_overload(result, gain)
+
+    def test_small_pulse_that_never_falls_fails(self):
+        response, gain = self.response()
+        shaped = response["shaped"].copy()
+        time_ns = response["time"] * 1e9
+        late = (time_ns > fit_model.GAIN_START_NS + 20) & (time_ns < fit_model.CLIP_START_NS)
+        shaped[late] = shaped[(time_ns >= fit_model.GAIN_START_NS) & (time_ns < fit_model.CLIP_START_NS)].max()
+        with self.assertRaises(fit_model.FitError):
+            fit_model.fit_shape({**response, "shaped": shaped}, gain)
 
 
 class Restorer(unittest.TestCase):

@@ -6,6 +6,44 @@ its long records, with its cause and the fix. The figures come from
 ``signoff sim signoff/gasdpet.toml model`` at the corner named, with the
 discriminator extracted, unless an entry says otherwise.
 
+HIT falling late
+  The model's HIT fell 5.5 to 16.4 ns after the transistors' in the walk
+  sequence (``fall_err_ns`` 16.44, 16.00 and 15.02 ns at tt, ss_cold and
+  ff_hot), 6 ns late even at 0.1 pC, where nothing clips. Its shaper was
+  four real poles fitted to the leading edges only. On the channel deck's 50
+  fC response at tt the transistors' pulse crosses zero at 36.3 ns and
+  undershoots by 3.1 mV (4.8 % of its peak) at 42.7 ns, while the model's
+  was still at 13.8 mV at 35 ns and never undershot. The undershoot scales
+  with charge up to 0.5 pC and recovers within about 15 ns, far faster than
+  the restorer's 0.027 mV/ns, so it is neither the restorer nor a pole-zero
+  residual of the 36 ns preamplifier decay. A complex pole pair with a Q
+  near 0.77 gives it. Four real poles with a subtracted slow residual,
+  fitted outside the bench to the whole 50 fC pulse, left 0.5 to 2.4 mV rms,
+  against 0.3 to 0.4 mV for one real pole, the pair and the output pole. The
+  shaper is now the input pole, the pair and the output pole, fitted to both
+  edges of the 50 fC pulse and to its voltage over 100 ns. That brought the
+  falls within 2.2 ns up to 1 pC, but HIT still fell 7.6 ns early at 2 pC at
+  tt and 13.9 ns early at ss_cold (Icarus on copies of the earlier run
+  folders, refitted), because the transistors recover from the clip later
+  than a tanh followed by a linear pole (at tt the 2 pC response crosses
+  zero at 43.3 ns against the model's 36.1 ns). Three recoveries were tried
+  in scratch fits on the saved tt and ss_cold responses. A clamp on the
+  pair's state, so that it winds up, gained about 2 ns. A charge-conserving
+  limit on the current, after the pair or ahead of it, moved the top but not
+  the late, slow part of the fall. An output pole that slows with the
+  output's swing, TAU_OUT_NS (1 + (v / SLOW_V)^2), matched the 2 pC fall at
+  tt within 0.6 ns rms and is now in the model, with SLOW_V fitted to the 2
+  pC fall between 70 and 3 % of its top. Making the slowing follow an
+  envelope of the output with 5 to 20 ns of memory helped ss_cold and hurt
+  tt, so it was not taken. ``fall_err_ns`` is now 1.41, 4.98 and 1.44 ns,
+  and ``walk_err_ns`` 0.082, 0.037 and 0.071 ns (0.103, 0.045 and 0.024
+  before). The ss_cold figure comes from its 2 pC pulse, whose fall the
+  overload fit leaves 2.2 ns rms off. Below 2 pC the model now falls between
+  2.2 ns early and 0.6 ns late, which is mostly the comparator's release
+  (see doc/model.rst). In ``make trains`` the hit fractions at tt rose from
+  92.0, 86.7, 74.7 and 57.4 % to 94.0, 89.9, 82.3 and 67.4 % at 1, 2, 5 and
+  10 MHz.
+
 Comparator late in the channel
   The first comparator bench rested at -20 mV of drive (-22.3 mV at the
   comparator input). The model's hits then came 0.2 to 0.37 ns late at tt and

@@ -16,8 +16,8 @@ It is continuous-time throughout and needs no logic to run.
 
 The preamplifier integrates the detector charge on Cf. The shaper buffers its
 output and a replica reference with two source followers, cancels the Rf Cf
-decay in its pole-zero network and forms a unipolar pulse that peaks about 16 ns
-after the charge arrives. The baseline restorer watches the sign of the shaper's
+decay in its pole-zero network and forms a pulse that peaks about 16 ns
+after the charge arrives and dips about 5 % below the baseline on its tail. The baseline restorer watches the sign of the shaper's
 differential output and steers a fixed 0.5 uA into or out of a 5 pF MIM
 capacitor, whose voltage sets a small correction current into the shaper's
 summing nodes. It servoes the median of the waveform rather than its mean, after
@@ -31,6 +31,17 @@ The discriminator (restorer, threshold stage and comparator) is drawn by
 `layout/disc.py` and simulated in every channel bench from its
 capacitance-only extraction. The preamplifier, shaper, bias and monitor are
 schematics with estimated wire loads.
+
+For top-level simulations the channel has a real-number SystemVerilog model,
+`model/gasdpet_channel.sv`, which runs unchanged in Icarus and Verilator. The
+`model` bench fits its parameters from block simulations at each corner and
+holds its hit times to the transistors' ([doc/model.rst](doc/model.rst)). The
+four-channel macro's configuration register, `rtl/gasdpet_config.sv`, keeps a
+5-bit threshold trim and a mask bit for each channel, written and read back
+over SPI. It is checked around four channel models and taken through the
+kit's stock OpenROAD flow ([doc/logic.rst](doc/logic.rst)). The macro's analog
+part, with its shared threshold DAC and the trim DACs, is not built. The
+channel as a chip team reads it is in [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
@@ -138,18 +149,27 @@ the scale table above).
 |---|---|
 | cells/ | one SPICE subcircuit a block, and `gasdpet_channel.spice`, which joins them |
 | layout/ | `disc.py`, which draws the restorer, threshold stage and comparator into build/gds/ |
-| benches/ | ngspice decks, one a row family, with the detector model and bench sources |
-| scripts/ | post scripts of the benches (noise split, operating-point headroom) and the layout pictures' generator |
+| model/ | the channel's real-number SystemVerilog model and its tt parameters |
+| rtl/ | the four-channel configuration register and its testbench |
+| flow/ | the register's settings, constraints and script for the stock OpenROAD flow |
+| benches/ | ngspice decks, one a row family, with the detector model and bench sources; the model bench, the logic bench and the datasheet's data benches |
+| scripts/ | post scripts of the benches (noise split, operating-point headroom), the model's fit and long records, and the generators of the layout pictures and the datasheet's plots |
 | signoff/ | the sign-off configurations (the channel, and one for each drawn cell), the locked limits and the pending list |
 | crossings/ | a configuration that adds the crossing corners, for `make crossings` |
+| datasheet/ | a configuration of the datasheet's data benches, for `make datasheet` |
 | tests/ | known-answer decks and unit tests for the bench parts, and the planted faults |
-| doc/ | design review, noise split, crossings, design failures and layout pictures |
+| doc/ | datasheet, model, configuration logic, design review, noise split, crossings, design failures and layout pictures |
 
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on this machine,
-ngspice with the SKY130 PDK under `PDK_ROOT`, and a Python with the klayout
-module (`PYTHON_EXE`) to draw the discriminator. Only a last line of SIGNOFF PASS
+ngspice with the SKY130 PDK under `PDK_ROOT`, a Python with the klayout
+module (`PYTHON_EXE`) to draw the discriminator, Icarus Verilog and
+Verilator for the model and the register, and OpenROAD with
+OpenROAD-flow-scripts under `FLOW_HOME` (`/opt/orfs/flow` by default) for the
+register's flow. The plots of `make datasheet` and `make histograms`, and
+the unit test that draws one of them, need matplotlib (3.11.2 from PyPI,
+which `.ci/run` installs when it is missing). Only a last line of SIGNOFF PASS
 from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed
 is on the pending list.
 
@@ -163,8 +183,17 @@ Run the tests and the whole sign-off, as CI does:
 
 Every bench has its own target (`make walk CORNER=ss_cold`, `make noise`,
 `make threshold`, `make scale`, `make rate`, `make linearity`, `make oppoint`,
-`make powerup`, `make stab_preamp`, `make stab_shaper`, `make blr`), which
-prints every figure the bench makes. `make layout` draws the discriminator,
-and `make crossings` runs the benches once at the crossing corners (not part
-of CI). `.ci/run` installs what is missing, runs `make check` and prints the
+`make powerup`, `make stab_preamp`, `make stab_shaper`, `make blr`,
+`make model`), which prints every figure the bench makes. `make logic` and
+`make flow` run the register's testbench and its flow, which have no corner.
+`make layout` draws the discriminator.
+
+A few targets run once, outside CI, and record their results in doc/:
+`make crossings` runs the benches at the crossing corners
+([doc/crossings.rst](doc/crossings.rst)), `make trains` runs seeded Poisson
+trains of 1 pC pulses at 1, 2, 5 and 10 MHz on the model and prints the
+baseline shift and the fraction of pulses hit, `make histograms` draws the
+model's hit-time histogram over a seeded charge spectrum
+([doc/model.rst](doc/model.rst)), and `make datasheet` runs the datasheet's
+data benches and draws its plots ([doc/datasheet.rst](doc/datasheet.rst)). `.ci/run` installs what is missing, runs `make check` and prints the
 pending list.
