@@ -45,11 +45,13 @@ channel as a chip team reads it is in [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-All figures come from `signoff run signoff/gasdpet.toml` at the revision that
-carries this README, with the discriminator as its extracted layout and the
-other blocks as schematics. The corners are tt (1.8 V, 27 C), ss_cold (ss,
-1.62 V, 0 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 70 C, resistors
-and MIM low). The worst corner is given.
+All figures come from `signoff run signoff/gasdpet.toml` in CI on revision
+3153680 (later revisions change only documents), with the discriminator as its
+extracted layout and the other blocks as schematics. The model rows compare the
+real-number model with those transistors, and the logic rows come from the
+register's RTL and its routed layout. The corners are tt (1.8 V, 27 C), ss_cold
+(ss, 1.62 V, 0 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 70 C,
+resistors and MIM low). The worst corner is given.
 
 | Row | Limit | Result | Worst corner | Bench |
 |---|---|---|---|---|
@@ -64,7 +66,12 @@ and MIM low). The worst corner is given.
 | pm_shaper_dm | 50 deg | 72.2 deg | ff_hot | stab_shaper |
 | pm_shaper_cm | 50 deg | 63.4 deg | ff_hot | stab_shaper |
 | power | 12 mW at tt | 10.07 mW | tt | function |
-| model_walk | 0.5 ns | model not built (open) | | |
+| model_walk | 0.5 ns | 0.082 ns; 0.037 ns at ss_cold, 0.071 ns at ff_hot | tt | model |
+| logic_bench | 0 failures | 0 in 384 checks, each in Icarus and Verilator | once | logic |
+| logic_reset | 0 unknown outputs | 0 | once, Icarus | logic |
+| flow_violations | 0 | 0 routing DRC and antenna violations | once | flow |
+| flow_setup | 0 ns | 4.35 ns; 7.04 ns at fast | slow, 5 % derate | flow |
+| flow_hold | 0 ns | 0.087 ns; 0.150 ns at slow | fast, 5 % derate | flow |
 | walk_stretch | 2.5 ns | 3.36 ns (stretch, missed) | ss_cold | walk |
 | enc_stretch | 8,000 e at tt | 9,126 e (stretch, missed) | tt | noise |
 
@@ -104,6 +111,21 @@ Other figures of the same run:
 | MON / preamplifier swing at 2 pC (mV) | 408 / 449 | 350 / 405 | 424 / 470 | function |
 | preamplifier margin, input open (deg) | 45.8 | 45.1 | 47.2 | stab_preamp |
 | channel power at idle (mW) | 10.07 | 8.34 | 12.02 | function |
+
+The model bench of the same run refits the model at each corner and runs it
+in Icarus and Verilator, which give the same hit times at every point:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| walk from 0.1 to 2 pC, transistors / model (ns) | 3.057 / 3.104 | 3.265 / 3.324 | 2.876 / 2.860 |
+| worst hit-time error of the model (ns) | 0.082 | 0.037 | 0.071 |
+| worst error of the time HIT falls (ns) | 1.41 | 4.98 | 1.44 |
+| static hysteresis at the comparator input (mV) | 2.52 | 3.25 | 2.18 |
+
+The model bench's transistor runs use their own channel deck. Their hit times
+lie within 0.02 ns of the walk bench's at tt and ff_hot, and up to 0.1 ns
+earlier at ss_cold (see the datasheet). The register, in the same run, closes
+at a 10 ns clock with 219 cells (3,234 um2) on a die of 7,825 um2.
 
 The threshold scale and the hysteresis come from the `scale` bench, which no
 row uses, run with `signoff sim signoff/gasdpet.toml scale` at the three
