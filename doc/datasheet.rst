@@ -461,14 +461,21 @@ the whole sign-off run.
 
 Note that the model bench's transistor hit times at ss_cold are up to 0.1 ns
 earlier than the ``walk`` bench's (8.561 against 8.661 ns at 0.1 pC), so its
-transistor walk there is 3.265 ns against 3.357 ns. The two decks differ in
-their G (1.2567 against 1.2663 mV/fC, which sets the threshold at 95.8 mV
-instead of 96.5 mV) and in their time step, and which of the two moves the
-0.1 pC hit has not been isolated. At tt and ff_hot the two benches agree
-within 0.02 ns at every charge. The ``walk`` bench was rerun at this
-revision with ``signoff sim datasheet/gasdpet_datasheet.toml walk --corner
-tt,ss_cold,ff_hot`` and repeats the sign-off run's figures (3.056, 3.357 and
-2.877 ns).
+transistor walk there is 3.265 ns against 3.357 ns. The difference is
+numerical. The two decks measure G with different time steps (0.05 ns with a
+0.5 ns maximum in the model bench, 0.1 ns with a 1 ns maximum in the walk
+bench), which gives 1.2567 against 1.2663 mV/fC, and both then run the
+charges with a 1 ns maximum step, which moves the slow 0.1 pC crossing by
+several tens of picoseconds. Hand runs of the model bench's channel deck at
+ss_cold, outside CI, showed both effects: with the walk bench's G step it
+gave 8.661 ns at 0.1 pC, as the walk bench does, and with a 0.2 ns maximum
+step in G it gave 8.577 ns. With the walk bench's G step and a 0.2 ns maximum
+step for the charges the hits were 8.627 and 5.332 ns at 0.1 and 2 pC (walk
+3.295 ns). The sign-off walk of 3.357 ns therefore errs on the long side by
+about 0.06 ns. At tt and ff_hot the two benches agree within 0.02 ns at every
+charge. The ``walk`` bench was rerun at this revision with ``signoff sim
+datasheet/gasdpet_datasheet.toml walk --corner tt,ss_cold,ff_hot`` and
+repeats the sign-off run's figures (3.056, 3.357 and 2.877 ns).
 
 
 Noise
