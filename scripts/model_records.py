@@ -2,16 +2,15 @@
 """Long records on the channel model in Icarus and Verilator: Poisson trains and walk histograms."""
 
 import argparse
-import re
-import resource
 import statistics
-import subprocess
 import sys
 from pathlib import Path
 
+import model_simulators
+
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "benches/model/records.sv", ROOT / "model/gasdpet_channel.sv"]
-SIMULATORS = ["icarus", "verilator"]
+SIMULATORS = model_simulators.SIMULATORS
 QUIET_US = 2.0
 SETTLE_US = 5.0
 SPACING_US = 0.4
@@ -94,32 +93,13 @@ def parse_spectrum(text, pulses):
 
 # simulators
 
+def build(simulator, folder):
+    return model_simulators.build(simulator, folder / simulator, "records", SOURCES, ROOT / "model", RUN_MINUTES)
+
+
 def run(command, cwd):
     """Runs one command; returns its stdout and the CPU seconds it took."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        done = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=RUN_MINUTES * 60)
-    except FileNotFoundError:
-        raise RecordError(f"{command[0]} is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise RecordError(f"{command[0]} timed out") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if done.returncode != 0:
-        raise RecordError(f"{' '.join(map(str, command))} failed (exit {done.returncode}): {done.stderr.strip()[-400:]}")
-    return done.stdout, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-
-
-def build(simulator, folder):
-    work = folder / simulator
-    work.mkdir(parents=True, exist_ok=True)
-    include = str(ROOT / "model")
-    if simulator == "icarus":
-        run(["iverilog", "-g2012", "-I", include, "-s", "records", "-o", str(work / "records.vvp"),
-             *map(str, SOURCES)], work)
-        return ["vvp", "-n", str(work / "records.vvp")]
-    run(["verilator", "--binary", "--timing", "-I" + include, "--top-module", "records", "--Mdir", str(work),
-         "-o", "records", "-j", "1", *map(str, SOURCES)], work)
-    return [str(work / "records")]
+    return model_simulators.run(command, cwd, RUN_MINUTES)
 
 
 def trains(folder):
@@ -211,7 +191,7 @@ def main(argv=None):
             trains(folder)
         else:
             histograms(folder, Path(args.output).resolve())
-    except RecordError as error:
+    except (RecordError, model_simulators.SimulatorError) as error:
         log(f"model_records: {error}")
         return 1
     return 0

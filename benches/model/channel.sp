@@ -67,20 +67,27 @@ meas tran hit2 when crossing=0 rise=1 from=3u to=3.3u
 meas tran hit3 when crossing=0 rise=1 from=4u to=4.3u
 meas tran hit4 when crossing=0 rise=1 from=5u to=5.3u
 meas tran hit5 when crossing=0 rise=1 from=6u to=6.3u
+meas tran fall1 when crossing=0 fall=1 from=2u to=2.3u
+meas tran fall2 when crossing=0 fall=1 from=3u to=3.3u
+meas tran fall3 when crossing=0 fall=1 from=4u to=4.3u
+meas tran fall4 when crossing=0 fall=1 from=5u to=5.3u
+meas tran fall5 when crossing=0 fall=1 from=6u to=6.3u
 let t_0p1_ns = (hit1 - 2u) * 1e9
 let t_0p2_ns = (hit2 - 3u) * 1e9
 let t_0p5_ns = (hit3 - 4u) * 1e9
 let t_1p0_ns = (hit4 - 5u) * 1e9
 let t_2p0_ns = (hit5 - 6u) * 1e9
+let f_0p1_ns = (fall1 - 2u) * 1e9
+let f_0p2_ns = (fall2 - 3u) * 1e9
+let f_0p5_ns = (fall3 - 4u) * 1e9
+let f_1p0_ns = (fall4 - 5u) * 1e9
+let f_2p0_ns = (fall5 - 6u) * 1e9
 let rest_low_v = $rest_low
 let rest_high_v = $rest_high
 let hold_rest_v = $hold_rest
 let gain_mv_fc = $g_mv_fc
 let offset_v = $offset_set
 print rest_low_v rest_high_v hold_rest_v gain_mv_fc offset_v rest_walk_v t_0p1_ns t_0p2_ns t_0p5_ns t_1p0_ns t_2p0_ns
-let shaped = v(xchannel.cmpp) - v(xchannel.cmpn)
-let output = v(hitbuf) / v(vdd)
-linearize shaped output
-wrdata walk.txt shaped output
+print f_0p1_ns f_0p2_ns f_0p5_ns f_1p0_ns f_2p0_ns
 .endc
 .end

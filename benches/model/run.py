@@ -9,17 +9,15 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import fit_model  # noqa: E402
+import model_simulators  # noqa: E402
 
 CHARGES_PC = [0.1, 0.2, 0.5, 1.0, 2.0]
-PULSE_FIRST_NS = 2000.0
-PULSE_PERIOD_NS = 1000.0
 TRANSISTOR_NAMES = ["t_0p1_ns", "t_0p2_ns", "t_0p5_ns", "t_1p0_ns", "t_2p0_ns"]
+FALL_NAMES = ["f_0p1_ns", "f_0p2_ns", "f_0p5_ns", "f_1p0_ns", "f_2p0_ns"]
 DECKS = ["channel", "restorer", "correction", "comparator", "hysteresis"]
 SPICE_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                          r"Timestep too small|no such command|Unable to open input file|failed!?\s*$|"
@@ -83,30 +81,12 @@ def run_model(folder, simulator, threshold_v):
     work = folder / simulator
     if work.exists():
         shutil.rmtree(work)
-    work.mkdir()
-    sources = [str(HERE / "model_walk.sv"), str(ROOT / "model/gasdpet_channel.sv")]
-    include = str(folder / "model")
-    argument = f"+threshold_v={threshold_v:.9g}"
-    if simulator == "icarus":
-        build = ["iverilog", "-g2012", "-I", include, "-s", "model_walk", "-o", str(work / "model_walk.vvp"), *sources]
-        run = ["vvp", "-n", str(work / "model_walk.vvp"), argument]
-    else:
-        build = ["verilator", "--binary", "--timing", "-I" + include, "--top-module", "model_walk",
-                 "--Mdir", str(work), "-o", "model_walk", "-j", "1", *sources]
-        run = [str(work / "model_walk"), argument]
-    for command in (build, run):
-        log("model bench: " + " ".join(command))
-        try:
-            done = subprocess.run(command, cwd=work, capture_output=True, text=True, timeout=SIMULATOR_MINUTES * 60)
-        except FileNotFoundError:
-            raise BenchError(f"{command[0]} is not installed") from None
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{command[0]} timed out") from None
-        (work / (Path(command[0]).name + ".log")).write_text(done.stdout + done.stderr)
-        if done.returncode != 0:
-            raise BenchError(f"{command[0]} failed (exit {done.returncode}): {done.stderr.strip()[-400:]}")
+    sources = [HERE / "model_walk.sv", ROOT / "model/gasdpet_channel.sv"]
+    log(f"model bench: {simulator}")
+    command = model_simulators.build(simulator, work, "model_walk", sources, folder / "model", SIMULATOR_MINUTES)
+    output, _ = model_simulators.run([*command, f"+threshold_v={threshold_v:.9g}"], work, SIMULATOR_MINUTES)
     times = {"hit_time": {}, "hit_fall": {}}
-    for line in done.stdout.splitlines():
+    for line in output.splitlines():
         match = re.fullmatch(r"(hit_time|hit_fall) (\S+) (\S+)", line.strip())
         if match:
             times[match.group(1)][float(match.group(2))] = float(match.group(3))
@@ -115,25 +95,6 @@ def run_model(folder, simulator, threshold_v):
         if missing:
             raise BenchError(f"{simulator}: no {kind} at {missing} pC")
     return [times["hit_time"][charge] for charge in CHARGES_PC], [times["hit_fall"][charge] for charge in CHARGES_PC]
-
-
-def transistor_falls(folder):
-    """Fall of HIT after each of the walk bench's pulses, in ns from the pulse start."""
-    table = fit_model.read_table(folder / "walk.txt", ["output"])
-    time = table["time"] * 1e9
-    falls = []
-    for k, charge in enumerate(CHARGES_PC):
-        start = PULSE_FIRST_NS + k * PULSE_PERIOD_NS
-        window = (time >= start) & (time < start + 300)
-        high = table["output"][window] >= 0.5
-        drops = np.nonzero(high[:-1] & ~high[1:])[0]
-        if high[0] or len(drops) != 1:
-            raise BenchError(f"walk.txt: HIT does not rise and fall once after the {charge} pC pulse")
-        n = drops[0]
-        span = time[window][n:n + 2]
-        level = table["output"][window][n:n + 2]
-        falls.append(float(span[0] + (level[0] - 0.5) / (level[0] - level[1]) * (span[1] - span[0]) - start))
-    return falls
 
 
 def main():
@@ -154,14 +115,15 @@ def main():
     parameters, figures = fit_model.fit(folder, corner)
     fit_model.write_parameters(folder / "model/gasdpet_channel_params.svh", parameters, corner,
                                f"signoff sim signoff/gasdpet.toml model --corner {corner}")
-    channel = fit_model.read_figures((folder / "channel.log").read_text(), TRANSISTOR_NAMES + ["offset_v"])
+    channel = fit_model.read_figures((folder / "channel.log").read_text(),
+                                     TRANSISTOR_NAMES + FALL_NAMES + ["offset_v"])
     transistor = [channel[name] for name in TRANSISTOR_NAMES]
+    falls = [channel[name] for name in FALL_NAMES]
 
     runs = {simulator: run_model(folder, simulator, channel["offset_v"]) for simulator in ("icarus", "verilator")}
     model = {simulator: rises for simulator, (rises, _) in runs.items()}
     model_falls = {simulator: falls for simulator, (_, falls) in runs.items()}
     walk_error = fit_model.walk_error(transistor, model)
-    falls = transistor_falls(folder)
     fall_error = fit_model.walk_error(falls, model_falls)
 
     with open(folder / "hit_times.csv", "w", newline="") as handle:
@@ -190,6 +152,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, fit_model.FitError, OSError) as error:
+    except (BenchError, fit_model.FitError, model_simulators.SimulatorError, OSError) as error:
         log(f"model bench: {error}")
         sys.exit(1)
