@@ -319,7 +319,7 @@ tt,ss_cold,ff_hot -j 3``. The run folders are
      - 0.071
      -
 
-The whole ``signoff run signoff/gasdpet.toml`` in CI on revision 3153680 gave
+The whole ``signoff run signoff/gasdpet.toml`` in CI on revision ac765a0 gave
 the same hit times at every corner. Icarus and Verilator give the same hit
 times to the printed 1 ps at every corner. The worst error is at 0.2 pC at tt, where the model is 0.082 ns early.
 The hit times did not move when HYST_V was taken from the sweep, because

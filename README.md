@@ -46,7 +46,7 @@ channel as a chip team reads it is in [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 All figures come from `signoff run signoff/gasdpet.toml` in CI on revision
-3153680 (later revisions change only documents), with the discriminator as its
+ac765a0 (later revisions change only documents), with the discriminator as its
 extracted layout and the other blocks as schematics. The model rows compare the
 real-number model with those transistors, and the logic rows come from the
 register's RTL and its routed layout. The corners are tt (1.8 V, 27 C), ss_cold
