@@ -19,8 +19,10 @@ logic flow:
 test:
 	python3 tests/run_tests.py
 
+# one script a drawn block; layout/draw.py holds the primitives they share
+LAYOUTS = $(filter-out layout/draw.py,$(wildcard layout/*.py))
 layout:
-	$(PYTHON_EXE) layout/disc.py
+	for script in $(LAYOUTS); do $(PYTHON_EXE) $$script || exit 1; done
 
 # every configuration in signoff/, whole; the first failure stops the run
 signoff: layout

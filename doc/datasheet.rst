@@ -728,7 +728,7 @@ preamplifier's replica loop 87.2 degrees, each at its worst corner (ff_hot).
 Layout
 ------
 
-The discriminator is drawn by ``layout/disc.py``, and the pictures are made
+Each drawn block has its own script under ``layout/``, and the pictures are made
 from its GDS by ``scripts/layout_png.py``. Each drawn cell has a configuration
 of its own (``signoff/gasdpet_blr.toml``, ``signoff/gasdpet_thresh.toml`` and
 ``signoff/gasdpet_comp.toml``) with DRC, LVS and one row on the cell alone.
