@@ -86,3 +86,58 @@ Peaking with the drawn discriminator
   within 0.5 % of its peak from 16.0 to 17.3 ns at tt, so small changes move
   the peaking by a few tenths of a nanosecond. A C_2 of 5.5 um square gave
   16.45 ns but took the ENC at ff_hot to 10,653 e, and was not kept.
+
+Drawing
+-------
+
+The entries below come from drawing ``layout/shaper.py``, checked with
+``signoff extract`` and ``signoff run signoff/gasdpet_shaper.toml``, whose
+``shaper_peaking`` bench measures the peaking of the shaper alone from 50 % of
+a preamplifier step to the peak of v(cmpp,cmpn).
+
+vcn shorted to vss
+  LVS left vcn and vcmfb unmatched and one nfet short. The gate bus of the
+  xmdcn diode left its island through a via 0.3 um to the side, which sat on
+  the end tap of the bias island next to it. Side-by-side islands are now
+  0.8 um apart, so every bus stub lands in the gap.
+
+Vias under the filter capacitors
+  The bottom plates of the two 4 pF bias filter MIMs, drawn over the p and n
+  rows, were taken down to the vdd and vss taps by via stacks under capm, and
+  Magic reported capm.8 and via2.4 at each one. Each bottom plate now reaches
+  1.5 um past its capm on the far side, and the vias are there.
+
+Met3 near the MIMs
+  The via stacks that take the top plates of C1 and of the small capacitors
+  down to the channel sat within 1.34 um of capm and 1.2 um of the bottom
+  plates (capm.11 and capm.2b_a). The stacks now keep those distances, which
+  set the gaps between C1i and C1r and between the channel and the small
+  capacitors.
+
+Channel runs crossing
+  A met2 run from the left of the channel and one from the right at nearly the
+  same height overlapped wherever the left one's trunk lay right of the right
+  one's. The script now orders the trunks so that such a left net always lies
+  left of the right one, and fails on any overlap that is left.
+
+Peaking on the first extraction
+  The first drawing peaked 6.47 ns after the step at tt against 5.77 ns on the
+  schematic, 12 % late. Removing the extracted capacitors net by net showed no
+  single cause. The output side (outp, outn and the ports fbp, cmsp, fbn,
+  cmsn, which the channel ties to them) gave about 0.4 ns, and the MIM fringe
+  that Magic adds across C1 (130 fF) and C2 (4 fF), the bottom plates of C1 on
+  fin and fref, and the wiring of sump and sumn gave the rest. The resistor
+  ends escaped in met2 at 0.65 um pitch, so each p and n pair ran side by side
+  for 20 to 30 um. The escapes are now 1.3 um apart and start just above their
+  own resistor, R_o, R_pz and R_2 stand at 1.6 um pitch, R_c is no longer
+  interleaved, and the trunks of the pole-setting nets never take neighbouring
+  columns. The peaking is 6.29 ns at tt (9 % late), 6.97 ns at ss_cold and
+  5.68 ns at ff_hot.
+
+A 10 % band around the tt figure
+  On the schematic the corners alone move the peaking from 5.24 ns (ff_hot)
+  to 6.36 ns (ss_cold), 9 % below and 10 % above the 5.77 ns at tt, so no
+  drawing can hold a band of 10 % around the tt figure at all three corners.
+  The row's limits are 10 % below the schematic's tt figure (5.2 ns) and 10 %
+  above its ss_cold figure (7.0 ns). The extracted ss_cold figure is 0.03 ns
+  inside the upper limit.
