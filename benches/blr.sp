@@ -23,7 +23,7 @@ vsumn sumn 0 1.0
 * into C_b.
 vhold xblr.vb vocm 0
 
-xblr outp outn sump sumn vocm ib vdd 0 gasdpet_blr
+xblr outp outn sump sumn vocm ib vdd 0 0 gasdpet_blr
 
 .control
 save i(vhold) i(vsump) i(vsumn)

@@ -29,7 +29,7 @@ cwn cmpn 0 20f
 vfine fine 0 pulse(0 1 25u 0.05n 0.05n 0.05n 0.2n)
 rfine fine 0 1meg
 
-xcmp cmpp cmpn hit ib vdd 0 gasdpet_comp
+xcmp cmpp cmpn hit ib vdd 0 low gasdpet_comp
 xbuffer hit 0 0 vdd vdd hitbuf sky130_fd_sc_hd__buf_2
 cbuffer hitbuf 0 20f
 

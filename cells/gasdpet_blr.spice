@@ -1,6 +1,6 @@
 * gasdpet_blr: median baseline restorer
 
-.subckt gasdpet_blr outp outn sump sumn vocm ib vdd vss
+.subckt gasdpet_blr outp outn sump sumn vocm ib vdd vss low
 
 * bias
 * lvt near weak inversion keeps V_DSAT near 0.1 V, so the tails stay in
@@ -52,6 +52,9 @@ xmn4 n4 n4 vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.5 nf=1 ad=0.609 as=0.609 pd
 xmdown vb n4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.5 uA
 
 * hold capacitor, 5 pF to vss only so that vb starts at 0 V
+* The supply detector empties it while the supply is low, so that after a dip
+* vb again comes up from below, where the comparator input sits negative.
+xmvbreset vb low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ a second finger beside xmdown
 xcb1 vb vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcb2 vb vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcb3 vb vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25

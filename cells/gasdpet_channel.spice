@@ -12,9 +12,9 @@ xmon out mon ib_mon vdd vss gasdpet_monitor
 xsh out ref sump sumn outp outn outp outn outp outn cmpp cmpn vocm ib_sh vdd vss gasdpet_shaper
 
 * discriminator
-xblr outp outn sump sumn vocm ib_blr vdd vss gasdpet_blr
+xblr outp outn sump sumn vocm ib_blr vdd vss supply_low gasdpet_blr
 xth vth vthref cmpp cmpn ib_th vdd vss gasdpet_thresh
-xcmp cmpp cmpn hit ib_cmp vdd vss gasdpet_comp
+xcmp cmpp cmpn hit ib_cmp vdd vss supply_low gasdpet_comp
 
 * wire loads between blocks
 * estimates for a channel about 150 um by 400 um, at about 0.1 fF/um of

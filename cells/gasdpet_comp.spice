@@ -1,6 +1,6 @@
 * gasdpet_comp: continuous-time comparator with hysteresis
 
-.subckt gasdpet_comp cmpp cmpn hit ib vdd vss
+.subckt gasdpet_comp cmpp cmpn hit ib vdd vss low
 
 * bias
 xmbias ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -60,19 +60,19 @@ xmi2p d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4
 * the bias and the supply are both there. The shaper output swings positive
 * while they come up, because ref lags out, and the restorer can hold it below
 * threshold only once they are there.
-xmokp ok ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.3 uA
+xmokp ok ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.4 uA
 xcok ok vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF to vss only, so ok starts at 0 V
 xmnokn nok ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmnokp nok ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* supply detector, re-arms the timer
-* low rises and empties ok whenever vdd falls below 1.1 to 1.26 V (ff hot to
-* ss cold, DC sweep of this cell), so a dip of the supply starts the timer
-* again rather than leaving hit enabled.
+* supply detector, re-arms the timer and empties the restorer's hold node
+* low rises and empties ok whenever vdd falls below its trip. The pull-up is a
+* PMOS with its gate on vss, not a copy of ib, because ib is gone by the time
+* the supply is low enough to matter.
 xrdettop vdd sense vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 160 k
 xrdetbottom sense vss vss sky130_fd_pr__res_high_po w=0.35 l=180 $ 195 k, sense at 0.55 vdd
 xmdet low sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, for a steady threshold
-xmdetp low ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.3 uA
+xmdetp low vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=4 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ trips near 1.22 V at ff and 1.49 V at ss (DC sweep of the detector alone)
 xmokreset ok low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * output nor, held low while nok is high

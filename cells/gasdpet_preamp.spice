@@ -17,7 +17,7 @@ xmcopyc ncas ib scopyc vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.8
 xrscopyc vdd scopyc sky130_fd_pr__res_generic_po w=1 l=202
 xrncas ncas ncasd vss sky130_fd_pr__res_high_po w=0.35 l=45 $ 49 k, V_DS of about 0.45 V on xmin
 xmncas ncasd ncasd vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1/270 of xmincas, tracks its V_GS; lvt leaves xmcopyc its headroom at ss and 1.62 V
-xrncasf ncas ncasf vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrncasf ncas ncasf vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 2 us with xcncasf; at 4 us its settling after power-up reached the comparator
 xcncasf ncasf vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF, 50 times the cascode's C_gd
 
 * output cascode gate

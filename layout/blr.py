@@ -182,8 +182,8 @@ def draw_blr():
     bus_y = y - HEAD_GAP - HEAD / 2
     nb = mos(fr["x0"] + 10.1, y, MIRROR_N[0], MIRROR_N[1], [("n4", "bottom")], ["vss", "n4"], "vss",
              kind="n", tracks={"n4": 0.5}, extend={"vss": Y_RAIL, "n4": bus_y})
-    nd = mos(nb["x1"] + 1.0, y, DOWN[0], DOWN[1], [("n4", "bottom")], ["vss", "vb"], "vss",
-             kind="n", extend={"vss": Y_RAIL})
+    nd = mos(nb["x1"] + 1.0, y, DOWN[0], DOWN[1], [("n4", "bottom"), ("low", "bottom")], ["vss", "vb", "vss"],
+             "vss", kind="n", extend={"vss": Y_RAIL})
     na = mos(nd["x1"] + 1.0, y, MIRROR_N[0], MIRROR_N[1], [("n3", "bottom")] * 2, ["p3", "vss", "n3"], "vss",
              kind="n", tracks={"p3": 1.6, "n3": 0.5}, extend={"vss": Y_RAIL, "n3": bus_y})
     hline("met1", nb["buses"]["n4"][0], nd["buses"]["n4"][1], bus_y, M1)
@@ -249,6 +249,7 @@ def draw_blr():
     label("met1", mirror[0]["buses"]["ib"][0] + 1.0, ib_bus_y, "ib")
     label("met1", X0 + 1.0, Y_VDD, "vdd")
     label("met1", X0 + 10.0, Y_RAIL, "vss")
+    label("met1", nd["buses"]["low"][0], nd["buses"]["low"][2], "low")
     label("met4", vb_x, 70.0, "vb")
 
 

@@ -22,9 +22,9 @@ def draw_comp():
     MIRROR = (3, 0.3, 1)
     INV1_N, INV1_P = (1, 0.15, 1), (0.6, 0.15, 1)
     INV2_N, INV2_P = (1, 0.15, 1), (2, 0.15, 1)
-    TIMER_P = (1, 4, 1)
+    TIMER_P = (1, 3, 1)
     NOK_N, NOK_P = (0.42, 0.15, 1), (0.84, 0.15, 1)
-    DET_N, DET_P = (1, 4, 1), (1, 4, 1)
+    DET_N, DET_P = (1, 4, 1), (0.65, 4, 1)
     OK_RESET = (0.42, 0.15, 1)
     NOR_P, NOR_N = (4, 0.15, 2), (1, 0.15, 1)
     CAP_W, CAP_L = 32.0, 32.0
@@ -138,8 +138,8 @@ def draw_comp():
     high_well_tap_y = pre["next"] + WELL_SPACE
     source_row = [fingers(*BIAS, "vdd", "ib", "ib"), fingers(*TAIL, "vdd", "tail", "ib"),
                   fingers(*PRETAIL, "vdd", "ptail", "ib"), fingers(*HYSTCOPY, "vdd", "hystref", "ib"),
-                  fingers(*TIMER_P, "vdd", "ok", "ib"), fingers(*DET_P, "vdd", "low", "ib")]
-    sources = row(X0, high_well_tap_y + PITCH + 0.08, source_row, ["ib"],
+                  fingers(*TIMER_P, "vdd", "ok", "ib"), fingers(*DET_P, "vdd", "low", "vss")]
+    sources = row(X0, high_well_tap_y + PITCH + 0.08, source_row, ["ib", "vss"],
                   ["ib", "tail", "ptail", "hystref", "low", "ok", "vdd"], "psdm")
     high_well_top_y = sources["next"] + 0.1
     box("nwell", X0 - 0.6, high_well_tap_y - 0.6, sources["right"] + 0.6, high_well_top_y + 0.6)
@@ -180,7 +180,7 @@ def draw_comp():
 
     # connectors
     connector(connector_x["vss"], "vss", [bottom_tap, slow["strips"], fast_n["strips"], middle_tap, upper_tap,
-                                           loads["strips"], pre["strips"]])
+                                           loads["strips"], pre["strips"], sources["gates"]])
     connector(connector_x["vdd"], "vdd", [fast_n["strips"], low_well_tap, fast_p["strips"], low_well_top,
                                            high_well_tap, sources["strips"], high_well_top])
     connector(connector_x["hystref"], "hystref", [slow["gates"], slow["strips"], sources["strips"]])
@@ -210,7 +210,8 @@ def draw_comp():
 
     # ports
     for net, channel in [("cmpp", pre["gates"]), ("cmpn", pre["gates"]), ("hit", fast_n["strips"]),
-                         ("ib", sources["gates"]), ("vdd", high_well_top), ("vss", bottom_tap)]:
+                         ("ib", sources["gates"]), ("vdd", high_well_top), ("vss", bottom_tap),
+                         ("low", slow["strips"])]:
         y = channel[net]
         label("met2", buses[(y, net)][0], y, net)
 

@@ -359,7 +359,9 @@ def mos(x, y, w, l, gates, strips, tap, kind="p", tracks=None, extend=None):
     for net, side, members in groups:
         by = bar_y[side]
         first, last = gx[members[0]], gx[members[-1]]
-        box("poly", first - l / 2, by - HEAD / 2, last + l / 2, by + HEAD / 2)
+        # the bar must enclose the end contacts even on a short gate
+        reach_out = max(l / 2, 0.165)
+        box("poly", first - reach_out, by - HEAD / 2, last + reach_out, by + HEAD / 2)
         for i in members:
             box("licon", gx[i] - 0.085, by - 0.085, gx[i] + 0.085, by + 0.085)
         if net is None:

@@ -33,9 +33,9 @@ xbias ibias ib_pa ib_sh ib_blr ib_th ib_cmp ib_mon vocm vdd_bias 0 gasdpet_bias
 xpa in out out ref refout refout ib_pa vdd_pa 0 gasdpet_preamp
 xmon out mon ib_mon vdd_mon 0 gasdpet_monitor
 xsh out ref sump sumn outp outn outp outn outp outn cmpp cmpn vocm ib_sh vdd_sh 0 gasdpet_shaper
-xblr outp outn sump sumn vocm ib_blr vdd_blr 0 gasdpet_blr
+xblr outp outn sump sumn vocm ib_blr vdd_blr 0 0 gasdpet_blr
 xth vth vthref cmpp cmpn ib_th vdd_th 0 gasdpet_thresh
-xcmp cmpp cmpn hit ib_cmp vdd_cmp 0 gasdpet_comp
+xcmp cmpp cmpn hit ib_cmp vdd_cmp 0 low gasdpet_comp
 
 * wire loads as in the channel
 cw_in in 0 150f

@@ -26,9 +26,9 @@ vprobereplica reffb refout dc 0 ac 0
 iprobereplica 0 reffb dc 0 ac 0
 xmon out mon ib_mon vdd 0 gasdpet_monitor
 xsh out ref sump sumn outp outn outp outn outp outn cmpp cmpn vocm ib_sh vdd 0 gasdpet_shaper
-xblr outp outn sump sumn vocm ib_blr vdd 0 gasdpet_blr
+xblr outp outn sump sumn vocm ib_blr vdd 0 0 gasdpet_blr
 xth vth vthref cmpp cmpn ib_th vdd 0 gasdpet_thresh
-xcmp cmpp cmpn hit ib_cmp vdd 0 gasdpet_comp
+xcmp cmpp cmpn hit ib_cmp vdd 0 low gasdpet_comp
 cmon mon 0 5p
 xbuffer hit 0 0 vdd vdd hitbuf sky130_fd_sc_hd__buf_2
 cbuffer hitbuf 0 20f

@@ -168,3 +168,26 @@ Comparator delay on its drawn layout
   38 mV of margin at ss_cold, so the schematic's l is now 16.5 um, which draws
   as the intended 6.1 kohm (``comp_delay`` in ``signoff/gasdpet_comp.toml``,
   5.98 ns at ss_cold on the extracted cell against 6.3 ns).
+
+Supply detector that needed the bias it guards
+  The detector's pull-up was a copy of the comparator's ib, which is gone
+  below about 1.1 V of supply, so ``low`` stayed at 0 and HIT followed VDD
+  through a dip to 1.0 V. The ``supply_dip`` bench gave 13 errors at tt (nine
+  hits while VDD was below 1.5 V and four with no pulse, first attempt). A
+  PMOS pull-up with its gate on vss is independent of the bias, and ``low``
+  now also empties the restorer's hold node (xmvbreset), so after a dip the
+  comparator input comes back from below. At 1/4 um the pull-up overpowered
+  the 1/4 um detector device at every supply and ``low`` never fell (every
+  pulse missed, second attempt). At 0.6/4 um the detector trips at 1.19 to
+  1.44 V and the bench gave 2 to 4 errors: hits while VDD was between the
+  trip and 1.5 V, and at tt one pulse missed 5 us after the dip, because the
+  timer (0.3 uA into 2 pF) took 6 us to enable HIT (third attempt).
+  At 0.65/4 um the trip lies at 1.22 V (ff) to 1.49 V (ss) in a DC sweep of
+  the detector, and a 1/3 um timer source enables HIT about 4.5 us after the
+  supply returns. A 1/2 um timer source let the power-up excursion through at
+  10.8 us (``function``, one false hit at tt and at ss_cold). The bench now
+  gives 2, 0 and 2 errors at tt, ss_cold and ff_hot, all of them hits on
+  real pulses with VDD between the trip and 1.5 V (schematic discriminator).
+  A trip held between 1.5 and 1.62 V over the corners needs a reference
+  that does not follow the threshold voltages, such as a bandgap, and stays
+  open in ``signoff/pending``.

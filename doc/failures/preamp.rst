@@ -84,3 +84,120 @@ Cascode shift resistor at the crossings
   70 C, and with 0.57 V the cascode gate's sink kept 30 mV at ss_cold with
   resistors high (``make crossings``). 0.53 V (l = 48 um) leaves at least
   54 mV at every corner and crossing.
+
+Input following the supply
+  With the fold node a fixed drop below VDD, the input device's V_DS moved one
+  for one with the supply and V(IN) followed at about 29 mV/V. The detector's
+  150 pF then turned supply slew into signal: 10 mV of ripple at 10 MHz on the
+  regulator gave 34 fC peak at the comparator at tt (``psrr`` bench, the
+  schematic preamplifier before the repair), and a fall to 1.62 V in 1 us held
+  HIT high for about 0.6 us. An NMOS cascode on the input device with its gate
+  on a vss-referred diode and resistor (xmincas, xmncas, xrncas) fixes the
+  input device's V_DS. The first cut (1400/0.15 um, 3.2 pF on its gate) cut
+  the 10 MHz figure only 3 times, because the cascode's C_gd carried the fold
+  node's swing into the gate. A narrower, longer cascode (400/0.5 um) behind
+  20 pF leaves 0.9 to 1.9 fC at 10 MHz and 0.06 to 0.3 fC at 1 MHz over the
+  three corners (``psrr``, schematic). A regular-Vt cascode with 0.45 V on
+  the input device left xmcopyc in triode at ss, 70 C and 1.62 V
+  (``headroom``, -20 mV). The cascode and its diode are now nfet_01v8_lvt.
+
+ENC after the input cascode
+  The cascode raised the ENC at ff_hot from 10,508 to 11,401 e (``noise``,
+  schematic preamplifier), over the specification's 11,000 e. The loop was
+  faster (input time constant 7.4 to 6.1 ns at ff_hot), so the preamplifier
+  passed more series noise above the shaper's band, and the input device at
+  0.35 to 0.55 V of V_DS is noisier than at 1.3 V. A 2 pF MIM on the output
+  slows the loop back to 7.3 ns and gives 10,768 e at ff_hot. The same load
+  lowers G by about 10 % and leaves the input open with 11 to 14 degrees of
+  margin (``stab_preamp``, ``pm_open_deg``, which no row holds), against
+  45 degrees before.
+
+Drawing
+-------
+
+These came from drawing ``layout/preamp.py`` against
+``signoff/gasdpet_preamp.toml`` with ``signoff extract`` and ``signoff run``.
+The cell is 290 by 297 um and passes DRC, LVS and its ``preamp_tau`` row
+with the schematic unchanged.
+
+Latch-up distance in long rows
+  The first input device had 100 fingers a row with a tap at each end, and
+  Magic found 257 places more than 15 um from a substrate tap (LU.2). The
+  25-finger parts of the PMOS cascode at L = 1 um did the same later (LU.3).
+  Every long row is now split into parts with their own end taps, 35 fingers
+  for the input device, 27 for the source and 10 for the PMOS cascode, and
+  the tracks and the gate strap run on across the gaps. The tap implants of
+  neighbouring parts came 0.15 um apart (psdm.1), so the gap is filled with
+  the tie implant.
+
+Gate contacts on 0.15 um gates
+  ``mos`` in ``draw.py`` draws the head bar only as wide as the gates, so the
+  0.17 um contact of the first and last finger overhangs the poly by 0.01 um
+  at L = 0.15 um (Magic licon.1 and licon.8). The script adds a 0.27 um poly
+  pad under every head contact of a short gate.
+
+Dummies of the replica input device
+  A single dummy at each end of the replica input device had the same
+  overhang, and a dummy on its drain side would be a transistor from rdrain
+  to vss that LVS keeps. The replica now has four dummies on its source side,
+  gated from a top bar tied to vss, and ends in the row's tap on its drain
+  side.
+
+Vias crowding on shared columns
+  Tracks of two devices that land on one met3 column came 0.3 um apart in two
+  places (input and cascode drain, source and cascode fold), which broke
+  via2.2. The cascode's drain track moved to 2.5 um, and a fold track that
+  already overlaps another on met2 takes no via of its own. Via stacks put on
+  the vss rail over its own vias (via.1a_b) and two pins of one net landing
+  0.23 um apart on their met4 track (via3.2) had the same cause. Columns now
+  land on the rail's met3, and a column next to a landed one of its net joins
+  it on met3.
+
+nbias shorted to vss
+  The met1 ties from the bias mirrors' end taps down to the vss rail crossed
+  the strap that joins the gates of xmdiode and xmcassink, so LVS found nbias
+  on vss. The taps under that strap now reach vss through the substrate only.
+
+in open in two places
+  Rf's via stack stopped at met2 under a met3 run, and the gate trunk had no
+  met3 up to the column that feeds Cf, so LVS saw in in three pieces. A full
+  stack and a met3 column close both.
+
+MIM plates counted twice
+  Magic extracts a cap_mim_m3_1 as its device and also counts the met4 over
+  met3 inside it as wiring (84 aF/um2 and 71 aF/um of edge). A full met4 top
+  plate added about 4 % to every MIM, 130 fF between in and fb beside Cf and
+  0.9 pF on ncasf. The top plates are now met4 only along their bottom and
+  side edges, over via3 rows there, which leaves 17 fF between in and fb and
+  96 fF from ncasf to vss. The row's figure at tt rose by 0.05 ns with it,
+  since Cf had read 4 % high.
+
+Column clashes in the router
+  Pins rise on met3 to a channel of met4 tracks above the devices, and the
+  first layout put columns of different nets over each other in six places
+  (ncasf and rfold at the replica cascode, refout and biasn under cbiasn and
+  others). Each column now takes the first clear x after a check against
+  every column drawn or planned, the nets that reach a MIM take the upper
+  tracks so that columns coming down from the MIMs cross only the lower ones,
+  and the script stops if two columns still come closer than 0.3 um.
+
+Source current collected at one end
+  In the first cut the source resistor's straps reached only the 24 um under
+  it, so the far end of each 52 um source row fed its current through up to
+  27 um of met2, about 9 ohm against the 30 ohm of xrssource. A
+  capacitance-only extraction does not show this. Straps now come up every
+  6 um along the rows and meet on a met4 bar at the resistor's head.
+
+Block shape
+  The first floorplan stacked 7 input rows under 6 source rows and came out
+  248 by 319 um. Rows of 140 input fingers, 81 source fingers and 50 PMOS
+  cascode fingers, with the bias resistors in three rows, give 290 by 297 um.
+  Each resistor slides right until neither of its ends lies under a column
+  from the rows below. Shifting whole rows instead had cost up to 20 um.
+
+Row window
+  At 10 MHz the schematic gives 7.64, 6.95 and 8.81 ns at tt, ss_cold and
+  ff_hot, so a window of 15 % around tt would fail ff_hot on the schematic
+  already (15.3 % above). The row runs from tt less 15 % (6.50 ns) to ff_hot
+  plus 15 % (10.13 ns). The extraction gives 7.87, 7.12 and 9.14 ns, 2.4 to
+  3.8 % above the schematic.
