@@ -1,7 +1,7 @@
 # gasdpet benches and checks
 CORNER ?= tt
 CONFIG = signoff/gasdpet.toml
-BENCHES = function powerup noise walk threshold scale rate linearity stab_preamp stab_shaper blr oppoint model
+BENCHES = function powerup noise walk threshold scale rate linearity stab_preamp stab_shaper blr oppoint supply_step supply_dip psrr model
 CROSSINGS = ss_res_low,ff_res_high,ss_hot,ff_low_hot
 PYTHON_EXE ?= python3
 CONFIGS = $(wildcard signoff/*.toml)
@@ -20,9 +20,14 @@ test:
 	python3 tests/run_tests.py
 
 # one script a drawn block; layout/draw.py holds the primitives they share
+# The channel benches simulate each block's extraction with the fingers of
+# every device merged, which runs several times faster than finger by finger.
 LAYOUTS = $(filter-out layout/draw.py,$(wildcard layout/*.py))
+DRAWN = $(patsubst layout/%.py,gasdpet_%,$(LAYOUTS))
 layout:
 	for script in $(LAYOUTS); do $(PYTHON_EXE) $$script || exit 1; done
+	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell >/dev/null || exit 1; \
+	  python3 scripts/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 
 # every configuration in signoff/, whole; the first failure stops the run
 signoff: layout
@@ -32,7 +37,7 @@ check: test signoff
 
 # once, outside CI: every bench but the mismatch runs, at the crossings
 crossings:
-	signoff sim crossings/gasdpet_crossings.toml function powerup noise walk scale rate linearity stab_preamp stab_shaper blr oppoint --corner $(CROSSINGS) --samples 0 -j 8 | tee build/crossings.txt
+	signoff sim crossings/gasdpet_crossings.toml function powerup noise walk scale rate linearity stab_preamp stab_shaper blr oppoint supply_step supply_dip psrr --corner $(CROSSINGS) --samples 0 -j 8 | tee build/crossings.txt
 
 # once, outside CI: long records on the channel model with the committed tt parameters, in Icarus and Verilator
 .PHONY: trains histograms

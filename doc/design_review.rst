@@ -12,7 +12,9 @@ calculations on the plan, not simulation results. R20 to R26 come from a
 third review, of the configuration register, by a reviewer who saw the
 requirements, the register and its document. Its cases are its own
 simulations of the RTL and the routed netlist and its own timing runs on the
-routed layout.
+routed layout. R27 to R31 come from a fourth review, of the signed-off
+channel, whose cases are its own hand decks and held-out runs of the channel's
+configuration at tt, ss_cold and ff_hot, and its own model testbench.
 
 .. list-table::
    :header-rows: 1
@@ -240,3 +242,47 @@ routed layout.
        every read was right. Readback has no parity.
      - ``logic`` bench at a 5.13-clock half period; ``doc/logic.rst``
        (Timing)
+   * - R27
+     - A supply fall from 1.8 to 1.62 V in 1 us, inside the rated range,
+       held HIT high 0.4 to 1 us and lost a pulse at ff_hot. V(IN) followed
+       VDD at about 29 mV/V, and 10 mV of ripple at 10 MHz gave 36 fC peak
+       at the comparator.
+     - blocks use on a board
+     - An NMOS cascode on the input device, its gate referred to vss and held
+       by 20 pF, fixes the input device's V_DS against the supply. A 2 pF
+       load on the output keeps the ENC within its row.
+     - ``supply_step`` and ``psrr`` rows at every corner
+       (``doc/failures/preamp.rst``)
+   * - R28
+     - The supply detector's pull-up was a copy of the comparator's bias,
+       which is gone at a low supply, so HIT followed VDD through a dip to
+       1.0 V and a slow fall to 0.6 V.
+     - blocks use on a board
+     - The pull-up is a PMOS with its gate on vss, ``low`` also empties the
+       restorer's hold node, and the timer source is shorter. The trip still
+       follows the threshold voltages (1.22 to 1.49 V), so HIT answers real
+       pulses between the trip and 1.5 V. That part is open.
+     - ``supply_dip`` row at every corner, listed in ``signoff/pending``
+       (``doc/failures/discriminator.rst``)
+   * - R29
+     - One strike with a NaN charge left the model's state NaN for good, with
+       no message, and a negative charge gave a late hit.
+     - blocks the model's use
+     - The strike handler rejects a charge that is not finite or outside 0
+       to 1000 pC with ``$error`` and drops it.
+     - A model test in ``make test``, in Icarus and Verilator
+   * - R30
+     - The model gave two short hits for 100 pC where the transistors give
+       one of 0.66 to 1.17 us, and its HIT fell up to 5 ns off at 0.1 to
+       2 pC.
+     - blocks rate studies on the model
+     - The model's large-signal recovery is fitted at 10 and 100 pC as well.
+     - ``model`` bench: ``model_extra_hits``, ``model_width`` and
+       ``model_fall`` rows
+   * - R31
+     - For a real pulse the threshold sits about 10 % above the slow-ramp
+       scale: at the 15 fC setting 16.5 fC was missed at every corner.
+     - minor
+     - The datasheet gives the standard pulse's 50 % point against the
+       setting, on transistors and on the model.
+     - ``pulse_threshold`` data bench (``make datasheet``)
