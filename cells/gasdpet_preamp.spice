@@ -64,7 +64,13 @@ xcload out vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2.0 pF
 
 * feedback
 xcf fb in sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 $ 3.0 pF
-xrf fb in vss sky130_fd_pr__res_high_po w=0.35 l=11.1 $ 12.0 kohm, 36 ns
+* Rf is drawn in five segments, and each segment's heads add about 1 kohm, so
+* five of 1.445 um give the 12.0 kohm that one of 11.1 um would.
+xrf1 fb rf1 vss sky130_fd_pr__res_high_po w=0.35 l=1.445 $ 12.0 kohm in all, 36 ns
+xrf2 rf1 rf2 vss sky130_fd_pr__res_high_po w=0.35 l=1.445
+xrf3 rf2 rf3 vss sky130_fd_pr__res_high_po w=0.35 l=1.445
+xrf4 rf3 rf4 vss sky130_fd_pr__res_high_po w=0.35 l=1.445
+xrf5 rf4 in vss sky130_fd_pr__res_high_po w=0.35 l=1.445
 
 * output level replica
 * A 1/100 copy of the input branch in unity feedback (reffb tied to refout

@@ -457,6 +457,19 @@ def mim(x, y, w, l):
     cuts("via3", x + 0.2, y + 0.2, x + w - 0.2, y + l - 0.2, 0.2, 0.6)
 
 
+def mim_frame(x, y, w, l):
+    """cap_mim_m3_1 whose top plate is met4 only along its bottom and side edges, over via3
+    rows there. Magic counts met4 over met3 inside a MIM as wiring capacitance as well
+    (84 aF/um2 and 71 aF/um of edge, 4 % of the MIM under a full plate), so a full met4
+    plate or a mesh would add that much to every MIM in the extraction."""
+    box("capm", x, y, x + w, y + l)
+    for x0, y0, x1, y1 in ((x, y, x + w, y + 0.6), (x, y, x + 0.6, y + l), (x + w - 0.6, y, x + w, y + l)):
+        box("met4", x0, y0, x1, y1)
+    cuts("via3", x + 0.2, y + 0.2, x + w - 0.2, y + 0.4, 0.2, 0.6)
+    for cx in (x + 0.3, x + w - 0.3):
+        cuts("via3", cx - 0.1, y + 1.0, cx + 0.1, y + l - 0.2, 0.2, 0.6)
+
+
 # met2 to met4 wiring between devices
 def route(points):
     """Met3 for vertical runs and met2 for horizontal ones, with a via2 at each bend."""

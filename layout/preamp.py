@@ -338,7 +338,7 @@ def draw_preamp():
     UP = 1000.0
 
     # feedback resistor in the free corner of the top n row
-    rf = high_resistor(replica_cas["x1"] + 3.0, Y0 + IN_ROWS * IN_PITCH + 0.2, 11.1, 5)
+    rf = high_resistor(replica_cas["x1"] + 3.0, Y0 + IN_ROWS * IN_PITCH + 0.2, 7.225, 5)
     (rf_top_x, rf_top_y), (rf_bottom_x, rf_bottom_y) = rf["ends"]
 
     # in: up the left edge to Cf, and across to Rf over the top n row

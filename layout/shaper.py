@@ -284,7 +284,7 @@ def draw_shaper(channel_width):
     y = res_bottom + 0.5
     for size, top_net, bottom_net in small_caps:
         box("met3", small_x, y, small_x + size + 1.0, y + size + 1.0)
-        mim(small_x + 0.5, y + 0.5, size, size)
+        mim_frame(small_x + 0.5, y + 0.5, size, size)
         middle = y + 0.5 + size / 2
         hline("met4", stack_x, small_x + 1.5, middle - 1.2, 1.0)
         tongue_stack(top_net, stack_x, middle - 1.2, "right")
@@ -310,7 +310,7 @@ def draw_shaper(channel_width):
     c1i = (gap_x - 2.55 - MIM_C1, band_y + 0.5)
     for (cx, cy), bottom_net, k in ((c1r, "fref", 0), (c1i, "fin", 1)):
         box("met3", cx - 0.5, cy - 0.5, cx + MIM_C1 + 1.0, cy + MIM_C1 + 0.5)
-        mim(cx, cy, MIM_C1, MIM_C1)
+        mim_frame(cx, cy, MIM_C1, MIM_C1)
         via2(cx + MIM_C1 + 0.5, cy + 5.0 + 2.0 * k)
         pin(bottom_net, cx + MIM_C1 + 0.5, cy + 5.0 + 2.0 * k, "left")
     hline("met4", c1r[0] + MIM_C1 - 1.0, channel_left - 0.45, c1r[1] + 2.0, 1.0)

@@ -46,7 +46,7 @@ foreach setting 5 10 20 50
     end
   end
   let point = ($low + $high) / 2
-  echo "thr50_$setting"fc_fc = "$&point"
+  echo thr50_fc_at_$setting = $&point
 end
 .endc
 .end

@@ -201,3 +201,20 @@ Row window
   already (15.3 % above). The row runs from tt less 15 % (6.50 ns) to ff_hot
   plus 15 % (10.13 ns). The extraction gives 7.87, 7.12 and 9.14 ns, 2.4 to
   3.8 % above the schematic.
+
+Feedback resistor in segments
+  With every leaf extracted, the rate bench read 7 to 8 fC of baseline shift
+  and the function bench fired twice on 0.5 and 2 pC. The drawn Rf was five
+  segments of 2.22 um, and each segment's heads add about 1 kohm in the kit's
+  model, so Rf was 15.9 kohm rather than 12.0 kohm and the preamplifier decayed
+  with 46 ns rather than 34 ns against the shaper's pole-zero network (a probe
+  deck at tt, extracted against schematic preamplifier). LVS does not compare
+  resistor bodies, so it passed. The schematic now gives Rf as the five
+  segments it is drawn in, each 1.445 um, which makes 12.0 kohm, and the shift
+  is 0.2 to 1.6 fC.
+
+MIM plates counted twice
+  Magic counts a MIM's full met4 plate over its met3 plate as wiring as well as
+  the MIM, about 4 % more capacitance. Cf and the shaper's pole-zero and
+  feedback capacitors now have met4 only along three edges (``mim_frame`` in
+  ``layout/draw.py``), so the extraction adds about 0.6 % to them.
