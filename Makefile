@@ -24,13 +24,16 @@ test:
 # every device merged, which runs several times faster than finger by finger.
 LAYOUTS = $(filter-out layout/draw.py,$(wildcard layout/*.py))
 DRAWN = $(patsubst layout/%.py,gasdpet_%,$(LAYOUTS))
+.PHONY: extracted
 layout:
 	for script in $(LAYOUTS); do $(PYTHON_EXE) $$script || exit 1; done
+
+extracted: layout
 	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell >/dev/null || exit 1; \
 	  python3 scripts/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 
 # every configuration in signoff/, whole; the first failure stops the run
-signoff: layout
+signoff: extracted
 	for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
 
 check: test signoff
@@ -51,7 +54,8 @@ DATASHEET_CORNERS = tt,ss_cold,ff_hot
 .PHONY: datasheet
 datasheet:
 	signoff sim $(DATASHEET) pulse_shape --corner tt --samples 0
-	for bench in enc_sweep threshold_sweep settling stab_sweep walk; do signoff sim $(DATASHEET) $$bench --corner $(DATASHEET_CORNERS) --samples 0 -j 2 || exit 1; done
+	for bench in enc_sweep threshold_sweep pulse_threshold settling stab_sweep walk; do signoff sim $(DATASHEET) $$bench --corner $(DATASHEET_CORNERS) --samples 0 -j 2 || exit 1; done
 	python3 scripts/datasheet_plots.py pulse_shape enc threshold settling phase_margin
 	signoff sim $(CONFIG) model --corner $(DATASHEET_CORNERS) --samples 0 -j 2
-	python3 scripts/datasheet_plots.py hit_time
+	python3 scripts/model_threshold.py tt ss_cold ff_hot
+	python3 scripts/datasheet_plots.py hit_time pulse_threshold

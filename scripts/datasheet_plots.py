@@ -2,7 +2,7 @@
 """Generator of the plots in doc/datasheet/*.png, from the runs of `make datasheet`.
 
 Usage: datasheet_plots.py [PLOT ...], with PLOT among pulse_shape, hit_time, enc,
-threshold, settling and phase_margin (all of them by default). A plot whose run
+threshold, pulse_threshold, settling and phase_margin (all of them by default). A plot whose run
 is missing or incomplete fails on its own, the others are still drawn, and the
 script then exits non-zero.
 """
@@ -22,10 +22,11 @@ COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 CAPACITANCES_PF = (20, 50, 100, 150, 220, 330)
 STABILITY_PF = (0, 1, 2, 3, 5, 7, 10, 15, 20, 30, 50, 100, 150, 220, 330)
 SETTINGS_MV = (20, 50, 100, 150, 200, 300, 400, 500, 600)
+PULSE_SETTINGS_FC = (5, 10, 20, 50)
 MARGIN_DEG = 45.0
 SPECIFIED_MARGIN_DEG = 50.0
 MODEL_LIMIT_NS = 0.5
-SOURCE = "\n(discriminator extracted, other blocks schematic)"
+SOURCE = "\n(all leaves extracted)"
 HIT_TIME_COLUMNS = ("charge_pc", "transistor_ns", "icarus_ns", "verilator_ns")
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
@@ -265,6 +266,30 @@ def plot_threshold(plt):
     print(f"threshold -> {path}")
 
 
+def plot_pulse_threshold(plt):
+    figure, axes = new_figure(plt)
+    axes.plot([0, 55], [0, 55], color="0.6", linewidth=0.8, linestyle="--", label="setting")
+    sources = []
+    for corner in CORNERS:
+        log = run_folder("pulse_threshold", corner) / "run.log"
+        model_log = ROOT / "build/model_threshold" / f"{corner}.log"
+        sources += [log.parent, model_log]
+        names = [f"thr50_fc_at_{setting}" for setting in PULSE_SETTINGS_FC]
+        transistors = required(figures(log), names, log)
+        model = required(figures(model_log), names, model_log)
+        axes.plot(PULSE_SETTINGS_FC, transistors, "o-", color=COLOURS[corner], markersize=4,
+                  label=f"{corner}, transistors")
+        axes.plot(PULSE_SETTINGS_FC, model, "x--", color=COLOURS[corner], markersize=5, label=f"{corner}, model")
+        print(f"pulse_threshold {corner}: " + ", ".join(f"{s} -> {t:.2f} / {m:.2f} fC"
+                                                         for s, t, m in zip(PULSE_SETTINGS_FC, transistors, model)))
+    axes.set_xlabel("setting, (VTH - VTHREF) / 10 mV (fC)")
+    axes.set_ylabel("charge hit half the time (fC)")
+    axes.set_title(f"50 % point of the standard pulse{SOURCE}", fontsize=9)
+    axes.legend(fontsize=7, ncol=2)
+    path = save(figure, "pulse_threshold", "standard pulse's 50 % point against setting", sources)
+    print(f"pulse_threshold -> {path}")
+
+
 def plot_settling(plt):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.0, 4.4), dpi=100, sharex=True)
     for axes in (top, bottom):
@@ -323,6 +348,7 @@ PLOTS = {
     "hit_time": plot_hit_time,
     "enc": plot_enc,
     "threshold": plot_threshold,
+    "pulse_threshold": plot_pulse_threshold,
     "settling": plot_settling,
     "phase_margin": plot_phase_margin,
 }
