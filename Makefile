@@ -23,13 +23,13 @@ test:
 # The channel benches simulate each block's extraction with the fingers of
 # every device merged, which runs several times faster than finger by finger.
 LAYOUTS = $(filter-out layout/draw.py,$(wildcard layout/*.py))
-DRAWN = $(patsubst layout/%.py,gasdpet_%,$(LAYOUTS))
+MERGED = gasdpet_preamp gasdpet_shaper gasdpet_bias gasdpet_monitor
 .PHONY: extracted
 layout:
 	for script in $(LAYOUTS); do $(PYTHON_EXE) $$script || exit 1; done
 
 extracted: layout
-	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell >/dev/null || exit 1; \
+	for cell in $(MERGED); do signoff extract signoff/$$cell.toml $$cell >/dev/null || exit 1; \
 	  python3 scripts/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 
 # every configuration in signoff/, whole; the first failure stops the run

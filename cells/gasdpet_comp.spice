@@ -62,8 +62,15 @@ xmi2p d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4
 * threshold only once they are there.
 xmokp ok ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.4 uA
 xcok ok vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF to vss only, so ok starts at 0 V
-xmnokn nok ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmnokn nok ok nokx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmnokp nok ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* nok is also raised straight from low, so that hit is held low as soon as the
+* detector trips, before ok has been emptied (nok = not (ok and not low))
+xmnoklown nokx lowb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmnoklowp nok lowb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmlowbn lowb low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmlowbp lowb low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * supply detector, re-arms the timer and empties the restorer's hold node
 * low rises and empties ok whenever vdd falls below its trip. The pull-up is a
@@ -71,9 +78,9 @@ xmnokp nok ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.2
 * the supply is low enough to matter.
 xrdettop vdd sense vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 160 k
 xrdetbottom sense vss vss sky130_fd_pr__res_high_po w=0.35 l=180 $ 195 k, sense at 0.55 vdd
-xmdet low sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, for a steady threshold
-xmdetp low vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=4 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ trips near 1.22 V at ff and 1.49 V at ss (DC sweep of the detector alone)
-xmokreset ok low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdet low sense vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74 $ long, for a steady threshold
+xmdetp low vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.95 l=4 nf=3 ad=0.566 as=0.566 pd=5.64 ps=5.64 $ trips near 1.22 V at ff and 1.49 V at ss (DC sweep of the detector alone); three fingers a side, so low follows a 1 us fall
+xmokreset ok low vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ empties 2 pF within about 50 ns with low at 0.8 V, before the comparator's bias is gone
 
 * output nor, held low while nok is high
 xmnorp1 nor1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16

@@ -3,7 +3,7 @@ Channel model
 
 ``model/gasdpet_channel.sv`` is a real-number SystemVerilog model of one
 channel, for chip-level simulations that cannot afford the transistors. It
-steps the detector pulse, the shaper, the baseline restorer, the threshold
+steps the detector pulse, the preamplifier, the shaper, the baseline restorer, the threshold
 stage and the comparator as difference equations on a fixed 0.1 ns grid, and
 it turns a charge event into a HIT edge at the time the channel would give it.
 The same source runs unchanged in Icarus (13.0) and Verilator (5.046).
@@ -44,7 +44,12 @@ Ports
      - the HIT output as seen after the hd buffer (50 % crossing)
 
 An unknown ``mask`` or ``trim`` gives an unknown ``hit``, so a register that
-comes out of reset unknown shows up in a simulation. The walk bench sets
+comes out of reset unknown shows up in a simulation. A strike whose charge is
+not a number or lies outside 0 to 1000 pC is dropped with ``$error``, and the
+channel goes on working. Verilator stops at the first ``$error`` unless it is
+run with ``+verilator+error+limit+N``, which ``scripts/model_simulators.py``
+always passes, so both simulators report the strike and continue. ``make
+test`` checks this in both (``tests/test_model_input.py``). The walk bench sets
 10 fC equivalent as ``threshold_v = 10 x GAIN_MV_FC x 1e-3 / SLOPE_V_V``, and
 the model bench and the long records do the same. Adding
 ``REST_V / SLOPE_V_V`` puts the threshold exactly 10 fC above the baseline.
@@ -64,8 +69,21 @@ Detector pulse
   arrival times, so a pulse that lands between grid points starts where it
   should.
 
+Preamplifier
+  The charge lands on the input node, and the loop takes it onto Cf with the
+  input pole TAU_IN_NS, so the current it takes is a first-order section of
+  the detector current. The pole-zero network hands the shaper exactly that
+  current, whatever Rf does with Cf afterwards. The charge on Cf decays with
+  PA_TAU_NS (Rf Cf) and may not exceed PA_SAT_PC, the preamplifier's swing
+  times Cf. While Cf is full the loop takes only what Rf lets off it,
+  PA_SAT_PC / PA_TAU_NS, and the rest of the pulse waits on the input node,
+  which Rf now also drains with PA_DRAIN_NS. A 100 pC pulse therefore reaches
+  the shaper as a flat current of PA_SAT_PC / PA_TAU_NS (66 uA at tt) for
+  close to a microsecond, and HIT stays high until the input node is nearly
+  empty. Below PA_SAT_PC the section is the plain input pole.
+
 Shaper
-  The current passes the input pole (TAU_IN_NS) and a complex pole pair of
+  The preamplifier's current passes a complex pole pair of
   natural frequency 1/PAIR_TAU_NS and quality factor PAIR_Q. The pair's pole
   per step is p = exp(-STEP_NS / (2 PAIR_Q PAIR_TAU_NS)) exp(i w STEP_NS),
   with w = sqrt(1 - 1/(4 PAIR_Q^2)) / PAIR_TAU_NS, and its output is the
@@ -96,15 +114,18 @@ Threshold
   current in R_o).
 
 Comparator
-  The overdrive (shaper output minus threshold, minus COMP_TRIP_V, plus HYST_V
-  while HIT is high) passes two poles of COMP_TAU_NS each. HIT changes
-  COMP_DELAY_NS after the second pole crosses zero, with the crossing
-  interpolated between grid points. HIT therefore releases HYST_V below the
-  level at which it trips, and HYST_V is the channel's static hysteresis in
-  terms of the comparator input at rest. Two poles with a fixed delay give the
+  The overdrive (shaper output minus threshold, minus COMP_TRIP_V while HIT is
+  low and minus COMP_RELEASE_V while it is high) passes two poles of
+  COMP_TAU_NS each. HIT rises COMP_DELAY_NS after the second pole crosses zero
+  upwards, and falls COMP_RELEASE_NS after it crosses back, with the crossing
+  interpolated between grid points. Two poles with a fixed delay give the
   familiar fall of delay with overdrive. On the comparator bench at tt the
-  extracted comparator takes 9.4 ns at 2 mV and 1.2 ns at 500 mV, and the
-  fit follows its eight steps within 0.024 ns rms.
+  extracted comparator takes 9.3 ns at 2 mV and 1.2 ns at 500 mV, and the fit
+  follows its eight steps within 0.024 ns rms. COMP_RELEASE_V is the
+  channel's static release point, the comparator input at rest where HIT
+  falls in a slow sweep, so a slowly falling signal releases HIT where the
+  transistors do. COMP_TRIP_V comes from the step delays and lies about
+  2.5 mV above the static trip point (see below).
 
 Parameters
 ----------
@@ -120,37 +141,43 @@ figures behind them (``model.gain_mv_fc``, ``model.blr_up_ua`` and so on).
      - tt
      - Fitted from
    * - GAIN_MV_FC
-     - 1.268 mV/fC
+     - 1.257 mV/fC
      - ``channel.sp``: peak of v(cmpp,cmpn) for a 50 fC standard pulse, as G is defined
    * - TAU_IN_NS, TAU_OUT_NS
-     - 3.27 ns, 3.24 ns
-     - ``channel.sp``: both edges of the 50 fC response and the leading edge of the 2 pC one, in time at fixed levels (0.050 ns rms), with the voltage error over the whole 50 fC pulse (0.37 mV rms against a 63.4 mV peak)
+     - 3.19 ns, 3.20 ns
+     - ``channel.sp``: both edges of the 50 fC response and the leading edge of the 2 pC one, in time at fixed levels (0.069 ns rms), with the voltage error over the whole 50 fC pulse (1.11 mV rms against a 62.8 mV peak)
    * - PAIR_TAU_NS, PAIR_Q
-     - 5.12 ns, 0.765
+     - 5.99 ns, 0.788
      - as above
    * - DELAY_NS
-     - 1.10 ns
+     - 1.20 ns
      - as above (transit delay of the chain)
+   * - PA_SAT_PC, PA_TAU_NS, PA_DRAIN_NS
+     - 3.88 pC, 59.1 ns, 864 ns
+     - ``channel.sp``: charge left on the input node (150 pF times its drop) during 10 and 100 pC pulses, in time at 70 to 5 % of its top (1.6 % rms of the recovery time)
    * - CLIP_V, SLOW_V
-     - 3.48 V, 0.613 V
-     - ``channel.sp``: clipped top of the 2 pC response (1.47 V), and the times at which its fall crosses 70 to 3 % of that top (0.54 ns rms)
+     - 3.63 V, 0.585 V
+     - ``channel.sp``: clipped top of the 2 pC response (1.48 V), and the times at which its fall crosses 70 to 3 % of that top (0.63 ns rms)
    * - SLOPE_V_V, REST_V
-     - 0.1295, -2.37 mV
+     - 0.1294, -2.37 mV
      - ``channel.sp``: rest of v(cmpp,cmpn) at two settings (0.1 and 0.2 V)
-   * - HYST_V
-     - 2.52 mV
-     - ``hysteresis.sp``: SLOPE_V_V times the difference between the settings at which HIT falls and rises in a slow sweep
    * - COMP_TAU_NS, COMP_DELAY_NS, COMP_TRIP_V
-     - 0.740 ns, 0.706 ns, +0.09 mV
-     - ``comparator.sp``: hit times for steps of 2 to 500 mV from the channel's rest (0.024 ns rms)
+     - 0.741 ns, 0.704 ns, +0.09 mV
+     - ``comparator.sp``: hit times for steps of 2 to 500 mV from the channel's rest (0.023 ns rms)
+   * - COMP_RELEASE_V
+     - -4.85 mV
+     - ``hysteresis.sp``: comparator input at rest where HIT falls in a slow sweep
+   * - COMP_RELEASE_NS
+     - 1.58 ns
+     - ``channel.sp``: lags of HIT's fall times in the walk sequence behind the model's own release decisions, midway between the smallest and the largest (0.34 ns rms about it)
    * - BLR_UP_UA, BLR_DOWN_UA
-     - 0.548 uA, 0.575 uA
+     - 0.547 uA, 0.575 uA
      - ``correction.sp``: current into the hold node within 0.2 V of rest, either sign
    * - BLR_HOLD_PF
      - 5.38 pF
      - the steered currents over the slews of ``restorer.sp`` (101.5 and 107.2 mV/us)
    * - BLR_GAIN, BLR_LOW_V, BLR_HIGH_V
-     - 0.262, -0.90 V, +0.48 V
+     - 0.263, -0.90 V, +0.50 V
      - ``correction.sp``: shaper output against the hold voltage, and where its slope halves
 
 The shape fit cannot tell TAU_IN_NS from TAU_OUT_NS. It takes the clip out
@@ -176,22 +203,26 @@ model's hits came 0.2 to 0.37 ns late at tt and ss_cold. The comparator's
 internal nodes recover more slowly from a deeper rest, which two linear
 poles cannot follow, so we fit the comparator at the rest it will see.
 
-The hysteresis is taken from the channel, not from the comparator bench. The
-comparator steers its hysteresis current out of the input resistors, which
+The release point is taken from the channel, not from the comparator bench.
+The comparator steers its hysteresis current out of the input resistors, which
 shifts v(cmpp,cmpn) by 4.70 mV at tt between its two states
 (``model.node_shift_mv``). Its own trip point moves against that shift with
 its state, so HIT releases only about 2.5 mV below where it trips. ``hysteresis.sp``
 sweeps the threshold setting with no pulses, so that the comparator input at
 rest runs from -9 to +6 mV and back at about 2 mV/us, and reads the settings
-at which HIT rises and falls. Their difference times SLOPE_V_V is HYST_V,
-printed as ``model.hysteresis_mv``. The sweep's rate matters. At tt a sweep
-twice as fast read 2.70 mV and one half as fast 2.50 mV, against 2.52 mV.
+at which HIT rises and falls. The comparator input at rest at the falling
+setting is COMP_RELEASE_V (``model.static_release_mv``), and the difference of
+the two settings times SLOPE_V_V is the static hysteresis
+(``model.hysteresis_mv``). The sweep's rate matters. At tt a sweep twice as
+fast read 2.70 mV of hysteresis and one half as fast 2.50 mV, against 2.52 mV.
+The table below comes from the runs before the preamplifier's saturation was
+modelled. The hysteresis read 2.47 mV at tt in the last run.
 
 .. list-table:: Static hysteresis, ``hysteresis.sp`` against the scale bench
    :header-rows: 1
 
    * - Corner
-     - HYST_V
+     - Hysteresis
      - In charge
      - Scale bench
      - Node shift
@@ -211,20 +242,23 @@ twice as fast read 2.70 mV and one half as fast 2.50 mV, against 2.52 mV.
      - 1.83 fC
      - 4.52 mV
 
-The charge divides HYST_V by the corner's G. The scale bench's figures are
+The charge divides the hysteresis by the corner's G. The scale bench's figures are
 those of the datasheet (``hysteresis_fc`` of ``benches/scale.sp``), which
 sweeps the whole channel's threshold more slowly and converts with the local
 slope. It was not rerun here.
 
 The sweep also gives the static trip point, as the comparator input at rest
 where HIT rises (``model.static_trip_mv``): -2.43, -2.16 and -2.71 mV at tt,
-ss_cold and ff_hot. COMP_TRIP_V sits about 2.5 mV higher (+0.09 mV at tt),
-because it is fitted to the step delays and not to the static trip. With the
-trip held at the static level, a hand fit on the tt run's comparator steps
-left 0.55 ns rms against 0.024 ns, so the step delays keep it. A signal that
-creeps up to the threshold therefore trips the transistors about 2 fC earlier
-than the model, and the model's release point is as much too high. Detector
-pulses cross the threshold far faster, and the walk error covers them.
+ss_cold and ff_hot (-2.38 mV at tt in the last run). COMP_TRIP_V sits about
+2.5 mV higher (+0.09 mV at tt), because it is fitted to the step delays and
+not to the static trip. With the trip held at the static level, a hand fit on
+the tt run's comparator steps left 0.55 ns rms against 0.024 ns, so the step
+delays keep it. A signal that creeps up to the threshold therefore trips the
+transistors about 2 fC earlier than the model. Detector pulses cross the
+threshold far faster, and the walk error covers them. The release is not tied
+to the trip, so the model's static hysteresis is about 5 mV where the
+transistors' is 2.5 mV. We chose to get the release point right, because it
+sets HIT's width and with it the dead time.
 
 Parameters for another corner
 -----------------------------
@@ -248,16 +282,40 @@ Agreement with the transistors
 
 The model bench runs the walk bench's sequence on both: the threshold at
 10 fC equivalent from the measured G and slope, then 0.1, 0.2, 0.5, 1 and 2 pC
-one microsecond apart. The hit time is taken from the pulse start to the hd
-buffer's 50 % crossing. The transistor run is the whole channel with the
-discriminator extracted and the other blocks as schematics. Its figure
-``walk_err_ns`` is the worst difference over the five charges and both
-simulators, against the specification's 0.5 ns (row model_walk).
+one microsecond apart. It then strikes 10 pC and, 500 ns later, 100 pC at the
+same threshold, on the transistors in a run of their own and in the model
+after the walk sequence. The hit time is taken from the pulse start to the hd
+buffer's 50 % crossing, and HIT's width from that rise to its first fall. The
+transistor run is the whole channel as the sign-off configuration nets it.
 
-These come from ``signoff sim signoff/gasdpet.toml model --corner
-tt,ss_cold,ff_hot -j 3``. The run folders are
-``build/signoff/gasdpet.sim.model/spec/model/CORNER/``, each with its
-``hit_times.csv``.
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Figure
+     - Meaning
+   * - ``walk_err_ns``
+     - worst difference of hit time over the five walk charges and both simulators (row model_walk, 0.5 ns)
+   * - ``fall_err_ns``
+     - worst difference of HIT's fall time over the same pulses
+   * - ``width_err_pct``
+     - worst error of HIT's width at 10 and 100 pC, in percent of the transistors' width
+   * - ``extra_hits``
+     - hits beyond one a pulse over all seven pulses, in the worse simulator
+   * - ``transistor_extra_hits``
+     - the same on the transistors
+
+The bench writes ``hit_times.csv``, ``fall_times.csv`` and ``widths.csv`` in
+the run folder ``build/signoff/gasdpet.sim.model/spec/model/CORNER/``. Only
+``walk_err_ns`` has a row so far. The fit must hold ``fall_err_ns`` to 1.0 ns,
+``width_err_pct`` to 10 % and ``extra_hits`` to 0 at every corner.
+
+HIT falls on the slow tail of the pulse, where the simulator would take 1 ns
+steps and the fall times would come out up to 0.6 ns off. ``run.py`` therefore
+writes ``grid.inc``, a source on a node of its own whose corners lie 0.1 ns
+apart from 25 to 75 ns after each walk pulse, so that the walk run steps
+finely there and nowhere else. At tt it gave the same falls as a run with
+0.1 ns steps throughout, within 0.03 ns, in 86 s instead of about 5 minutes.
 
 .. list-table:: Hit times in ns, model against transistors
    :header-rows: 1
@@ -270,64 +328,47 @@ tt,ss_cold,ff_hot -j 3``. The run folders are
      - ff_hot transistors
      - ff_hot model
    * - 0.1 pC
-     - 7.816
-     - 7.824
-     - 8.561
-     - 8.583
-     - 7.432
-     - 7.482
+     - 8.251
+     - 8.232
+     - 9.037
+     - 9.031
+     - 7.876
+     - 7.923
    * - 0.2 pC
+     - 7.176
+     - 7.135
+     - 7.852
+     - 7.836
      - 6.874
-     - 6.792
-     - 7.498
-     - 7.472
-     - 6.460
-     - 6.531
+     - 6.888
    * - 0.5 pC
-     - 5.800
-     - 5.784
-     - 6.418
-     - 6.393
-     - 5.533
-     - 5.602
+     - 6.101
+     - 6.068
+     - 6.719
+     - 6.687
+     - 5.840
+     - 5.880
    * - 1 pC
-     - 5.234
-     - 5.199
-     - 5.761
-     - 5.769
-     - 4.996
-     - 5.063
-   * - 2 pC
-     - 4.759
-     - 4.720
+     - 5.510
+     - 5.451
+     - 6.060
+     - 6.026
+     - 5.222
      - 5.296
-     - 5.259
-     - 4.556
-     - 4.622
-   * - walk
-     - 3.057
-     - 3.104
-     - 3.265
-     - 3.324
-     - 2.876
-     - 2.860
+   * - 2 pC
+     - 4.983
+     - 4.947
+     - 5.560
+     - 5.491
+     - 4.788
+     - 4.820
    * - walk_err_ns
-     - 0.082
+     - 0.059
      -
-     - 0.037
+     - 0.069
      -
-     - 0.071
+     - 0.074
      -
-
-The whole ``signoff run signoff/gasdpet.toml`` in CI on revision ac765a0 gave
-the same hit times at every corner. Icarus and Verilator give the same hit
-times to the printed 1 ps at every corner. The worst error is at 0.2 pC at tt, where the model is 0.082 ns early.
-The hit times did not move when HYST_V was taken from the sweep, because
-HYST_V acts only once HIT is high.
-
-The bench also reads when HIT falls again after each pulse, writes
-``fall_times.csv`` beside ``hit_times.csv`` and prints the worst difference as
-``fall_err_ns``. No row judges it.
 
 .. list-table:: HIT fall times in ns from the pulse start, model against transistors
    :header-rows: 1
@@ -340,64 +381,118 @@ The bench also reads when HIT falls again after each pulse, writes
      - ff_hot transistors
      - ff_hot model
    * - 0.1 pC
-     - 36.02
-     - 34.61
-     - 40.02
-     - 37.84
-     - 34.02
-     - 32.57
+     - 38.87
+     - 38.37
+     - 46.05
+     - 45.97
+     - 37.62
+     - 36.67
    * - 0.2 pC
-     - 37.52
-     - 36.29
-     - 41.52
-     - 39.50
-     - 35.52
-     - 34.31
+     - 40.05
+     - 39.81
+     - 48.48
+     - 48.44
+     - 39.21
+     - 38.51
    * - 0.5 pC
-     - 38.47
-     - 38.00
-     - 42.52
-     - 41.27
-     - 36.52
-     - 35.98
+     - 41.19
+     - 41.22
+     - 50.81
+     - 50.97
+     - 40.49
+     - 40.28
    * - 1 pC
-     - 39.52
-     - 40.12
-     - 44.64
-     - 44.02
-     - 37.52
-     - 37.47
+     - 42.65
+     - 43.15
+     - 54.90
+     - 54.75
+     - 41.69
+     - 41.83
    * - 2 pC
-     - 45.64
-     - 44.99
-     - 54.99
-     - 50.01
-     - 41.47
-     - 41.02
+     - 47.96
+     - 47.79
+     - 173.31
+     - 81.11
+     - 44.63
+     - 45.58
    * - fall_err_ns
-     - 1.41
+     - 0.50
      -
-     - 4.98
+     - 92.19
      -
-     - 1.44
+     - 0.95
      -
 
-Up to 1 pC the model's HIT falls between 2.2 ns early and 0.6 ns late, and
-early in all but one case. Most of that is the comparator's release, not the
-shaper. On the transistors HIT falls 1.9 to 3.8 ns after the comparator input
-falls back through -2.4 mV, about its static trip point, while the model
-releases a fixed delay after its two poles cross, and its release point lies
-about 2.5 mV high (see the static trip above). At 2 pC the transistors' output
-recovers from the clip more slowly than the model at ss_cold, where the
-overload fit leaves 2.2 ns rms on the 2 pC fall against 0.54 ns at tt and 0.47 ns
-at ff_hot, and HIT falls 5.0 ns early there. The transistors' fall times
-lie on a shallow tail and are good to about 0.5 ns. Two runs of the same deck
-differed by that much at 0.2 pC.
+.. list-table:: HIT's width in ns after a large pulse, model against transistors
+   :header-rows: 1
 
-The bench takes about 3.0 CPU minutes a corner (8.9 for the three corners,
-3.1 minutes of wall time on three cores), nearly all of it in ngspice. The
-fit takes about 20 CPU seconds of it, most of them in the overload fit,
-which steps the output pole sample by sample.
+   * - Charge
+     - tt transistors
+     - tt model
+     - ss_cold transistors
+     - ss_cold model
+     - ff_hot transistors
+     - ff_hot model
+   * - 10 pC
+     - 120.3
+     - 118.5
+     - 332.8
+     - 202.5
+     - 90.0
+     - 94.3
+   * - 100 pC
+     - 874.8
+     - 885.5
+     - 1571.2
+     - 1519.9
+     - 672.7
+     - 685.4
+   * - width_err_pct
+     - 1.52
+     -
+     - 39.17
+     -
+     - 4.87
+     -
+   * - extra_hits
+     - 0
+     -
+     - 0
+     -
+     - 0
+     -
+
+The tt and ff_hot figures come from ``signoff sim signoff/gasdpet.toml model
+--corner tt`` and ``--corner ff_hot``. At tt the walk run still held 0.1 ns
+steps throughout, and its falls agree with the grid's within 0.03 ns. The
+ss_cold run passed the bench's 30 minutes in its last deck, so its
+``hysteresis.sp`` was completed by hand on the same netlist, and the fit and
+the model runs of ``run.py`` were run on that folder. After the release fit
+was last changed, the fit and the model runs were rerun on the saved folders
+of all three corners. The netlists differ between corners: at tt the
+preamplifier was still a schematic, and at ss_cold and ff_hot every block was
+extracted. Icarus and Verilator give the same times to the printed 1 ps at
+every corner.
+
+At tt and ff_hot the model meets every figure. At ss_cold the transistors'
+pulse carries a slow second hump about 3 % of its peak high, 80 ns after the
+pulse, which the model does not have (doc/failures/model.rst). It lifts the
+comparator input back over the threshold, so the transistors hit twice at 0.5
+and 1 pC (``transistor_extra_hits`` 2), keep HIT high 92 ns longer than the
+model at 2 pC and 130 ns longer at 10 pC. The model's other ss_cold falls
+lie within 0.15 ns of the transistors'.
+
+HIT's fall is fitted rather than predicted. COMP_RELEASE_NS comes from the
+same five falls that ``fall_err_ns`` judges, so the figure is half the spread
+of the lags between the model's release decisions and the transistors' falls.
+The widths at 10 and 100 pC are a true check, because the preamplifier's
+saturation is fitted to the input node and not to HIT.
+
+The bench takes about 9 minutes a corner at tt with the preamplifier as a
+schematic, and about 25 minutes at ss_cold with every block extracted and the
+machine shared, nearly all of it in ngspice. The fit takes about 30 CPU
+seconds, most of them in the overload and preamplifier fits, which step their
+sections sample by sample.
 
 A planted fault checks that the model sees the blocks.
 ``tests/faults/preamp_source_half.patch`` draws the preamplifier's current
@@ -437,36 +532,37 @@ HIT is still high from the one before is lost.
      - Median level
    * - 1 MHz
      - 1007
-     - 94.0 %
-     - -0.06 fC
-     - -1.3 fC
+     - 93.9 %
+     - -0.07 fC
+     - -1.5 fC
      - 0.000 fC
    * - 2 MHz
      - 1020
-     - 89.9 %
-     - -0.11 fC
-     - -1.4 fC
+     - 89.6 %
+     - -0.15 fC
+     - -1.7 fC
      - 0.000 fC
    * - 5 MHz
      - 990
-     - 82.3 %
-     - -0.29 fC
-     - -3.8 fC
+     - 81.8 %
+     - -0.39 fC
+     - -4.8 fC
      - 0.000 fC
    * - 10 MHz
      - 1008
-     - 67.4 %
-     - -0.74 fC
-     - -5.2 fC
+     - 66.1 %
+     - -1.04 fC
+     - -6.3 fC
      - 0.000 fC
 
 Both simulators gave the same rows. The hit fraction falls with rate because
-of pile-up. HIT stays high for 34.9 ns after a lone 1 pC pulse in the model at
-tt, against 34.3 ns on the transistors (the model bench's fall and hit times).
-Before the shaper had its pole pair, HIT stayed high for 51 ns and the hit
-fractions were 92.0, 86.7, 74.7 and 57.4 %, with mean shifts of -0.12, -0.25,
--0.72 and -2.6 fC, so the mean shifts are smaller now as well. With the node
-shift as HYST_V the hit fractions had been 91.7, 86.5, 74.3 and 56.8 %. The
+of pile-up. HIT stays high for 37.8 ns after a lone 1 pC pulse in the model at
+tt, against 37.1 ns on the transistors (the model bench's fall and hit times).
+With HIT released at the static release point and after COMP_RELEASE_NS, the
+hit fractions went down from 94.0, 89.9, 82.3 and 67.4 % and the mean shifts
+grew from -0.06, -0.11, -0.29 and -0.74 fC, because HIT stays high about
+3 ns longer. Before the shaper had its pole pair, HIT stayed high for 51 ns
+and the hit fractions were 92.0, 86.7, 74.7 and 57.4 %. The
 worst shift comes from bursts of a Poisson train, during which the output is
 positive for more than half the time and the restorer walks the baseline down.
 These are model figures for Poisson trains. The specification's baseline shift
@@ -475,8 +571,10 @@ rate bench.
 
 ``make histograms`` strikes 1000 isolated pulses, 400 ns apart, with charges
 drawn log-uniformly from 0.1 to 2 pC, and plots the hit times into
-``doc/model/walk_histogram.png``. The hit times run from 4.723 to 7.818 ns
-(3.10 ns of walk, median 5.91 ns) in both simulators.
+``doc/model/walk_histogram.png``. The hit times run from 4.950 to 8.225 ns
+(3.28 ns of walk, median 6.20 ns) in both simulators with the current tt
+parameters. The picture is still that of the earlier fit (4.723 to 7.818 ns),
+because matplotlib was missing when the histograms were last run.
 
 .. image:: model/walk_histogram.png
    :alt: Histogram of hit times from 4.7 to 7.8 ns, and hit time against charge
@@ -494,15 +592,17 @@ of the simulator run (build excluded), on one core:
      - Trains
      - Histograms
    * - Icarus 13.0
-     - 14.3 to 14.8 us per CPU second
-     - 14.5 us per CPU second
+     - 12.6 to 13.8 us per CPU second
+     - 13.5 us per CPU second
    * - Verilator 5.046
-     - 540 to 615 us per CPU second
-     - 598 us per CPU second
+     - 611 to 626 us per CPU second
+     - 617 us per CPU second
 
-The trains and the histograms ran at the same time, on one core each, with the
-model that has the pole pair and the slowing output pole. The figures move
-between runs on the shared machine. The model before the pole pair gave Icarus
+The figures are from the model with the saturating preamplifier, with other
+simulations running beside it. They move between runs on the shared machine.
+The model without the preamplifier's saturation gave Icarus 14.3 to 14.8 and
+Verilator 540 to 615 us per CPU second, and the model before the pole pair
+gave Icarus
 15.2 to 16.3 and Verilator 569 to 603 us per CPU second, and an earlier run of
 its trains gave Verilator 355 to 571 us per CPU second. A 1 ms record costs
 about a minute in Icarus and 2 to 3 s in Verilator. Most of it is the fixed
@@ -512,14 +612,16 @@ What was not run
 ----------------
 
 The model bench ran at the three sign-off corners only, not at the crossings.
-The trains and histograms ran with the tt parameters only. The planted fault's
-model figures come from the model bench at tt on a patched copy. Its enc
-figures come from the noise bench at tt and ff_hot, not ss_cold. The scale
-bench was not rerun for the hysteresis comparison, and the comparator bench's
-own static hysteresis is not measured by the model bench. The model's HIT
-still falls up to 2.2 ns early below 2 pC and 5.0 ns early at 2 pC at ss_cold.
-A separate release delay for the comparator was not tried. The planted fault
-was not rerun with the pole pair. Mismatch is not modelled, and the model has
-no noise. The comparator is fitted at the rest it sees at the walk threshold,
-so at a much higher threshold setting, where it rests deeper, the model's hits
+The trains and histograms ran with the tt parameters only, and the histogram
+picture was not redrawn. The planted fault's model figures come from the
+model bench at tt on a patched copy, before the pole pair and the
+preamplifier's saturation, and were not rerun. Its enc figures come from the
+noise bench at tt and ff_hot, not ss_cold. The scale bench was not rerun for
+the hysteresis comparison, and the comparator bench's own static hysteresis
+is not measured by the model bench. The slow second hump of the transistors'
+pulse at ss_cold is not modelled, so the model misses HIT's fall at 2 pC and
+its width at 10 pC there. Charges between 2 and 10 pC and above 100 pC were
+not run on the transistors. Mismatch is not modelled, and the model has no
+noise. The comparator is fitted at the rest it sees at the walk threshold, so
+at a much higher threshold setting, where it rests deeper, the model's hits
 may come early. That case was not run.

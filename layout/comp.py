@@ -24,8 +24,8 @@ def draw_comp():
     INV2_N, INV2_P = (1, 0.15, 1), (2, 0.15, 1)
     TIMER_P = (1, 3, 1)
     NOK_N, NOK_P = (0.42, 0.15, 1), (0.84, 0.15, 1)
-    DET_N, DET_P = (1, 4, 1), (0.65, 4, 1)
-    OK_RESET = (0.42, 0.15, 1)
+    DET_N, DET_P = (3, 4, 3), (1.95, 4, 3)
+    OK_RESET = (2, 0.15, 2)
     NOR_P, NOR_N = (4, 0.15, 2), (1, 0.15, 1)
     CAP_W, CAP_L = 32.0, 32.0
     DET_TOP_L, DET_BOTTOM_L, HOLD_L = 150.0, 180.0, 165.0
@@ -33,18 +33,18 @@ def draw_comp():
 
     # connector columns, the fast nets nearest the rows; nets in one column do not overlap
     COLUMNS = [["out2", "a"], ["f", "cmpp"], ["hit", "b"], ["c", "pn"], ["d1", "cmpn"], ["e", "pp"],
-               ["d2"], ["sense", "ptail"], ["nok", "ib"], ["hyst", "tail"], ["low"], ["ok"], ["hystref"],
+               ["d2"], ["sense", "ptail"], ["nok", "ib"], ["hyst", "tail"], ["low"], ["lowb"], ["ok"], ["hystref"],
                ["vdd"], ["vss"]]
     X0 = 0.4 + len(COLUMNS) * 0.7 + 0.6
     connector_x = {net: X0 - 0.6 - 0.35 - i * 0.7 for i, nets in enumerate(COLUMNS) for net in nets}
 
     # slow n side: hysteresis mirror and the timer's n devices
     slow_row = [fingers(*HYSTDIODE, "vss", "hystref", "hystref"), fingers(*HYST, "vss", "hyst", "hystref"),
-                fingers(*NOK_N, "vss", "nok", "ok"), fingers(*OK_RESET, "vss", "ok", "low"),
-                fingers(*DET_N, "vss", "low", "sense")]
+                (NOK_N[0], NOK_N[1], ["vss", "nokx", "nok"], ["lowb", "ok"]), fingers(*NOK_N, "vss", "lowb", "low"),
+                fingers(*OK_RESET, "vss", "ok", "low"), fingers(*DET_N, "vss", "low", "sense")]
     bottom_tap_y = 0.5
-    slow = row(X0, bottom_tap_y + PITCH + 0.08, slow_row, ["hystref", "sense", "low", "ok"],
-               ["vss", "hystref", "hyst", "low", "ok", "nok"], "nsdm")
+    slow = row(X0, bottom_tap_y + PITCH + 0.08, slow_row, ["hystref", "sense", "low", "ok", "lowb"],
+               ["vss", "hystref", "hyst", "low", "ok", "nok", "nokx", "lowb"], "nsdm")
 
     # fast n side: output mirror, inverters and nor; raised so that the resistors
     # beside it clear the slow row
@@ -80,9 +80,10 @@ def draw_comp():
                   fingers(*NOR_P, "vdd", "nor1", "d1"), fingers(*NOR_P, "nor1", "hit", "nok"),
                   fingers(*STAGE_COPY, "vdd", "f", "c"), fingers(*STAGE_LOAD, "vdd", "c", "c"),
                   fingers(*STAGE_LOAD, "vdd", "e", "e", mirror=True),
-                  fingers(*STAGE_COPY, "vdd", "out2", "e", mirror=True), fingers(*NOK_P, "vdd", "nok", "ok")]
-    fast_p = row(X0, low_well_tap_y + PITCH + 0.08, fast_p_row, ["c", "d1", "e", "ok", "out2", "nok"],
-                 ["out2", "vdd", "d1", "f", "hit", "c", "nor1", "e", "d2", "nok"], "psdm", stub=0.8)
+                  fingers(*STAGE_COPY, "vdd", "out2", "e", mirror=True), fingers(*NOK_P, "vdd", "nok", "ok"),
+                  fingers(*NOK_P, "vdd", "nok", "lowb"), fingers(*NOK_P, "vdd", "lowb", "low")]
+    fast_p = row(X0, low_well_tap_y + PITCH + 0.08, fast_p_row, ["c", "d1", "e", "ok", "out2", "nok", "lowb", "low"],
+                 ["out2", "vdd", "d1", "f", "hit", "c", "nor1", "e", "d2", "nok", "lowb"], "psdm", stub=0.8)
     low_well_top_y = fast_p["next"] + 0.1
     box("nwell", X0 - 0.6, low_well_tap_y - 0.6, fast_p["right"] + 0.6, low_well_top_y + 0.6)
 
@@ -185,7 +186,8 @@ def draw_comp():
                                            high_well_tap, sources["strips"], high_well_top])
     connector(connector_x["hystref"], "hystref", [slow["gates"], slow["strips"], sources["strips"]])
     connector(connector_x["ok"], "ok", [slow["gates"], slow["strips"], fast_p["gates"], sources["strips"]])
-    connector(connector_x["low"], "low", [slow["gates"], slow["strips"], sources["strips"]])
+    connector(connector_x["low"], "low", [slow["gates"], slow["strips"], fast_p["gates"], sources["strips"]])
+    connector(connector_x["lowb"], "lowb", [slow["gates"], slow["strips"], fast_p["gates"], fast_p["strips"]])
     connector(connector_x["hyst"], "hyst", [slow["strips"], loads["strips"]])
     connector(connector_x["sense"], "sense", [slow["gates"], fast_n["strips"]])
     connector(connector_x["nok"], "nok", [slow["strips"], fast_n["gates"], fast_p["gates"], fast_p["strips"]])

@@ -1,14 +1,15 @@
 `timescale 1ns/1ps
 
 // Real-number model of one gasdpet channel, stepped on a fixed grid of STEP_NS.
-// The detector current runs through the input pole, a complex pole pair and
-// the output pole as difference equations, and the restorer steers its hold
-// capacitor by the sign of the shaper output. The comparator passes its overdrive through
-// two poles and switches a fixed delay after they cross zero. While HIT is high
-// its input is raised by HYST_V, the channel's static hysteresis, so that it
-// releases HYST_V below the point where it trips. The parameters
-// come from gasdpet_channel_params.svh, which scripts/fit_model.py writes from
-// block simulations at one corner.
+// The detector charge lands on the input node, and the preamplifier takes it
+// onto its feedback capacitor with TAU_IN_NS until that saturates. The current
+// it takes runs through a complex pole pair and the output pole as difference
+// equations, and the restorer steers its hold capacitor by the sign of the
+// shaper output. The comparator passes its overdrive through two poles and
+// switches a fixed delay after they cross zero, tripping at COMP_TRIP_V and
+// releasing at COMP_RELEASE_V, COMP_RELEASE_NS later. The parameters come from
+// gasdpet_channel_params.svh, which scripts/fit_model.py writes from block
+// simulations at one corner.
 module gasdpet_channel (
   input  logic       strike,
   input  real        charge_pc,
@@ -24,11 +25,14 @@ module gasdpet_channel (
   localparam real PULSE_FAST_NS = 0.3;
   localparam real TRIM_STEP_FC = 0.5;
   localparam int  PENDING = 16;
+  localparam real MAX_CHARGE_PC = 1000.0;
 
   // per-step decay factors
   localparam real DECAY_SLOW = $exp(-STEP_NS / PULSE_SLOW_NS);
   localparam real DECAY_FAST = $exp(-STEP_NS / PULSE_FAST_NS);
   localparam real DECAY_IN = $exp(-STEP_NS / TAU_IN_NS);
+  localparam real DECAY_FEEDBACK = $exp(-STEP_NS / PA_TAU_NS);
+  localparam real DECAY_DRAIN = $exp(-STEP_NS / PA_DRAIN_NS);
   localparam real DECAY_OUT = $exp(-STEP_NS / TAU_OUT_NS);
   localparam real DECAY_COMP = $exp(-STEP_NS / COMP_TAU_NS);
 
@@ -46,8 +50,13 @@ module gasdpet_channel (
   real pulse_fast = 0.0;
   real current = 0.0;
 
+  // preamplifier, charges in pC
+  real input_node = 0.0;
+  real feedback = 0.0;
+  real taken;
+  real shaper_in = 0.0;
+
   // shaper chain
-  real input_pole = 0.0;
   real pair_real = 0.0;
   real pair_imaginary = 0.0;
   real last_real;
@@ -64,6 +73,7 @@ module gasdpet_channel (
   // threshold and comparator
   real threshold_at_input;
   real comparator_in = 0.0;
+  real trip_v;
   real stage_1 = 0.0;
   real stage_2 = 0.0;
   real last_stage_2;
@@ -89,9 +99,14 @@ module gasdpet_channel (
                (mask === 1'b0 && !$isunknown(trim)) ? decided : 1'bx;
 
   // Record each strike with its own arrival time, so that the pulse lands
-  // between grid points where it should.
+  // between grid points where it should. A charge that is not a number would
+  // leave the shaper's state NaN for good, so such a strike is dropped. A NaN
+  // fails both comparisons of the range check.
   always @(posedge strike) begin
-    if (pending_count < PENDING) begin
+    if (!(charge_pc >= 0.0 && charge_pc <= MAX_CHARGE_PC))
+      $error("gasdpet_channel: strike of %g pC dropped, the charge must lie within 0 to %0.0f pC",
+             charge_pc, MAX_CHARGE_PC);
+    else if (pending_count < PENDING) begin
       pending_time[pending_count] = $realtime + DELAY_NS;
       pending_charge[pending_count] = charge_pc;
       pending_count = pending_count + 1;
@@ -146,12 +161,28 @@ module gasdpet_channel (
       end
       current = pulse_slow - pulse_fast;
 
-      // Input pole, then the pole pair, which gives the pulse its fast fall
-      // and its small undershoot. The amplifier clips at outp/outn, ahead of
-      // the output resistors' pole at TAU_OUT_NS.
-      input_pole = DECAY_IN * input_pole + (1.0 - DECAY_IN) * current;
+      // Preamplifier. The loop takes the input node's charge with TAU_IN_NS,
+      // and the pole-zero network hands the shaper exactly the current it
+      // takes. Once Cf holds PA_SAT_PC the output is pinned, the loop takes
+      // only what Rf lets off Cf, and the rest of the charge waits on the
+      // input node, which Rf now drains as well. A large pulse therefore
+      // reaches the shaper as a long flat current.
+      input_node = input_node + current * STEP_NS;
+      taken = (1.0 - DECAY_IN) * input_node;
+      feedback = DECAY_FEEDBACK * feedback + taken;
+      if (feedback >= PA_SAT_PC) begin
+        taken = taken - (feedback - PA_SAT_PC);
+        feedback = PA_SAT_PC;
+        input_node = DECAY_DRAIN * (input_node - taken);
+      end else
+        input_node = input_node - taken;
+      shaper_in = taken / STEP_NS;
+
+      // The pole pair gives the pulse its fast fall and its small undershoot.
+      // The amplifier clips at outp/outn, ahead of the output resistors' pole
+      // at TAU_OUT_NS.
       last_real = pair_real;
-      pair_real = PAIR_COS * pair_real - PAIR_SIN * pair_imaginary + input_pole;
+      pair_real = PAIR_COS * pair_real - PAIR_SIN * pair_imaginary + shaper_in;
       pair_imaginary = PAIR_SIN * last_real + PAIR_COS * pair_imaginary;
       shaped = PAIR_SCALE * pair_imaginary;
       shaper_sense = clip(volts_per_unit * shaped) + baseline_v;
@@ -172,22 +203,27 @@ module gasdpet_channel (
       if (hold_v < BLR_LOW_V) hold_v = BLR_LOW_V;
       baseline_v = BLR_GAIN * hold_v;
 
-      // threshold stage, and the static hysteresis while HIT is high
+      // Threshold stage. While HIT is high the comparator trips back at the
+      // channel's static release point, so that HIT falls where the
+      // transistors' does. The rising trip COMP_TRIP_V comes from the step
+      // delays instead and lies about 2.5 mV above the static trip.
       threshold_at_input = SLOPE_V_V * threshold_v - REST_V
                          + TRIM_STEP_FC * ($itor(trim) - 16.0) * GAIN_MV_FC * 1.0e-3;
-      comparator_in = shaper_out - threshold_at_input + (decided ? HYST_V : 0.0);
+      comparator_in = shaper_out - threshold_at_input;
+      trip_v = decided ? COMP_RELEASE_V : COMP_TRIP_V;
 
       // comparator, with its stages settled on the first step
       if (step_index == 0) begin
-        stage_1 = comparator_in - COMP_TRIP_V;
+        stage_1 = comparator_in - trip_v;
         stage_2 = stage_1;
       end
       last_stage_2 = stage_2;
-      stage_1 = DECAY_COMP * stage_1 + (1.0 - DECAY_COMP) * (comparator_in - COMP_TRIP_V);
+      stage_1 = DECAY_COMP * stage_1 + (1.0 - DECAY_COMP) * (comparator_in - trip_v);
       stage_2 = DECAY_COMP * stage_2 + (1.0 - DECAY_COMP) * stage_1;
       if ((stage_2 > 0.0) != target) begin
         if (switch_count < 4) begin
-          switch_time[switch_count] = now_ns - STEP_NS * stage_2 / (stage_2 - last_stage_2) + COMP_DELAY_NS;
+          switch_time[switch_count] = now_ns - STEP_NS * stage_2 / (stage_2 - last_stage_2)
+                                    + (target ? COMP_RELEASE_NS : COMP_DELAY_NS);
           switch_value[switch_count] = !target;
           switch_count = switch_count + 1;
         end else

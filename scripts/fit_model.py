@@ -2,6 +2,7 @@
 """Fits the channel model's parameters to block simulations and writes them as SystemVerilog."""
 
 import argparse
+import functools
 import math
 import sys
 from pathlib import Path
@@ -23,7 +24,14 @@ FIT_WINDOW_NS = 100.0
 SHAPE_WEIGHT = 10.0
 OVERLOAD_WINDOW_NS = 150.0
 SWEEP_LOW_V = -9e-3
+WALK_CHARGES_PC = [0.1, 0.2, 0.5, 1.0, 2.0]
+WALK_FALLS = ["f_0p1_ns", "f_0p2_ns", "f_0p5_ns", "f_1p0_ns", "f_2p0_ns"]
+WALK_WINDOW_NS = 200.0
+RELEASE_SPREAD_NS = 3.0
 SWEEP_HIGH_V = 6e-3
+DETECTOR_PF = 150.0
+LARGE_PULSES = [(10.0, 2000.0, 500.0), (100.0, 2500.0, 2000.0)]
+PREAMP_LEVELS = [0.7, 0.5, 0.3, 0.2, 0.1, 0.05]
 
 
 class FitError(Exception):
@@ -139,10 +147,49 @@ def output_pole(signal, tau_ns, slow_v):
     return out
 
 
-def shaper(charge_pc, shape, gain_mv_fc, clip_v, length, slow_v=math.inf):
+def preamp(current, tau_in, saturation):
+    """The preamplifier as the model steps it: returns the current that reaches the shaper and the
+    charge left at the input node. The loop takes the input node's charge onto Cf with tau_in. Once
+    Cf holds PA_SAT_PC the loop takes only what Rf lets off Cf, and Rf also drains the input node,
+    which now moves, with PA_DRAIN_NS. saturation is (PA_SAT_PC, PA_TAU_NS, PA_DRAIN_NS), or None
+    for the linear preamplifier."""
+    if saturation is None:
+        return pole(current, tau_in), None
+    saturated_pc, feedback_ns, drain_ns = saturation
+    take = 1.0 - math.exp(-STEP_NS / tau_in)
+    keep = math.exp(-STEP_NS / feedback_ns)
+    drain = math.exp(-STEP_NS / drain_ns)
+    out = np.empty(len(current))
+    left = np.empty(len(current))
+    node = feedback = 0.0
+    for n, value in enumerate(current):
+        node += value * STEP_NS
+        taken = take * node
+        feedback = keep * feedback + taken
+        if feedback >= saturated_pc:
+            taken -= feedback - saturated_pc
+            feedback = saturated_pc
+            node = drain * (node - taken)
+        else:
+            node -= taken
+        out[n] = taken / STEP_NS
+        left[n] = node
+    return out, left
+
+
+@functools.lru_cache(maxsize=64)
+def linear_chain(charge_pc, shape, length, saturation):
+    """Preamplifier and pole pair for one pulse, kept because the overload fits repeat it."""
+    tau_in, pair_tau, pair_q, _, delay = shape
+    taken, _ = preamp(detector_current(charge_pc, delay, length), tau_in, saturation)
+    return pair(taken, pair_tau, pair_q)
+
+
+def shaper(charge_pc, shape, gain_mv_fc, clip_v, length, slow_v=math.inf, saturation=None):
     """Comparator input (V) and restorer input for one pulse at t = 0, baseline at zero."""
-    tau_in, pair_tau, pair_q, tau_out, delay = shape
-    chain = pair(pole(detector_current(charge_pc, delay, length), tau_in), pair_tau, pair_q)
+    tau_out = shape[3]
+    chain = linear_chain(float(charge_pc), tuple(float(value) for value in shape), int(length),
+                         None if saturation is None else tuple(float(value) for value in saturation))
     unit = unit_peak(shape)
     sense = clip(gain_mv_fc / unit * chain, clip_v)
     return output_pole(sense, tau_out, slow_v), sense
@@ -284,7 +331,7 @@ def fit_shape(response, gain_mv_fc):
             "peaking_ns": float(peaking_ns), "clip_top_v": float(large_top), "large": large, "grid": grid}
 
 
-def fit_clip(shape_fit, gain_mv_fc, slow_v=math.inf):
+def fit_clip(shape_fit, gain_mv_fc, slow_v=math.inf, saturation=None):
     """CLIP_V that gives the 2 pC response its clipped top, for a given SLOW_V."""
     shape = shape_fit["shape"]
     wanted = shape_fit["clip_top_v"]
@@ -292,7 +339,7 @@ def fit_clip(shape_fit, gain_mv_fc, slow_v=math.inf):
     low, high = 0.05, 5.0
     for _ in range(30):
         middle = 0.5 * (low + high)
-        model, _ = shaper(CLIP_CHARGE_PC, shape, gain_mv_fc, middle, length, slow_v)
+        model, _ = shaper(CLIP_CHARGE_PC, shape, gain_mv_fc, middle, length, slow_v, saturation)
         if model.max() > wanted:
             high = middle
         else:
@@ -302,7 +349,7 @@ def fit_clip(shape_fit, gain_mv_fc, slow_v=math.inf):
     return 0.5 * (low + high)
 
 
-def fit_overload(shape_fit, gain_mv_fc):
+def fit_overload(shape_fit, gain_mv_fc, saturation=None):
     """CLIP_V and SLOW_V from the 2 pC response: its clipped top, and the times at which its
     falling edge crosses fixed fractions of that top. SLOW_V is scanned on a log grid and refined
     by golden section, with CLIP_V refitted to the top at each point."""
@@ -319,10 +366,10 @@ def fit_overload(shape_fit, gain_mv_fc):
     def cost(log_slow):
         slow_v = 10.0 ** log_slow
         try:
-            clip_v = fit_clip(shape_fit, gain_mv_fc, slow_v)
+            clip_v = fit_clip(shape_fit, gain_mv_fc, slow_v, saturation)
         except FitError:
             return 1e9, None
-        model, _ = shaper(CLIP_CHARGE_PC, shape_fit["shape"], gain_mv_fc, clip_v, length, slow_v)
+        model, _ = shaper(CLIP_CHARGE_PC, shape_fit["shape"], gain_mv_fc, clip_v, length, slow_v, saturation)
         error = 0.0
         for level, time in zip(levels, wanted):
             got = falling_time(model_grid, model, level)
@@ -350,6 +397,55 @@ def fit_overload(shape_fit, gain_mv_fc):
     if clip_v is None:
         raise FitError("no CLIP_V fits the 2 pC top")
     return {"clip_v": clip_v, "slow_v": 10.0 ** log_slow, "residual_ns": math.sqrt(error / len(levels))}
+
+
+def fit_preamp(table, shape):
+    """PA_SAT_PC, PA_TAU_NS and PA_DRAIN_NS from the input node during the 10 and 100 pC pulses.
+
+    The charge left at the input node is DETECTOR_PF times the node's drop from its rest. The cost
+    is the error in time at which that charge falls through fixed fractions of its top, as a
+    fraction of the last crossing's time, so that both pulses weigh alike. These times set how long
+    the preamplifier stays saturated, and with it HIT's width."""
+    tau_in, delay = shape[0], shape[4]
+    time_ns = table["time"] * 1e9
+    rest = np.mean(table["largeinput"][(time_ns > LARGE_PULSES[0][1] - 100) & (time_ns < LARGE_PULSES[0][1] - 5)])
+    pulses = []
+    for charge, start, span in LARGE_PULSES:
+        grid, node = resample(table["time"], table["largeinput"], start, start + span)
+        left = DETECTOR_PF * (rest - node)
+        top = left.max()
+        if not top > 0.05 * charge:
+            raise FitError(f"the input node holds only {top:.3g} pC of the {charge:g} pC pulse, so the preamplifier never saturates")
+        levels = top * np.array(PREAMP_LEVELS)
+        times = [falling_time(grid - start, left, level) for level in levels]
+        if None in times:
+            raise FitError(f"the input node does not recover within {span:g} ns of the {charge:g} pC pulse")
+        if times[-1] < 10 * tau_in:
+            raise FitError(f"the input node recovers {times[-1]:.3g} ns after the {charge:g} pC pulse, "
+                           "too soon for a saturated preamplifier")
+        pulses.append((levels, times, detector_current(charge, delay, len(grid)), grid - start))
+
+    def error(saturation):
+        total = 0.0
+        for levels, times, current, grid in pulses:
+            _, left = preamp(current, tau_in, saturation)
+            for level, wanted in zip(levels, times):
+                got = falling_time(grid, left, level)
+                total += 1.0 if got is None else ((got - wanted) / times[-1]) ** 2
+        return total
+
+    def cost(point):
+        saturated_pc, feedback_ns, drain_ns = point
+        if saturated_pc < 0.1 or feedback_ns < 1.0 or drain_ns < 10.0:
+            return 1e9
+        return error(point)
+
+    best, _ = minimise(cost, [3.0, 40.0, 1000.0], [1.0, 15.0, 500.0], iterations=150)
+    best, residual = minimise(cost, best, [0.2, 3.0, 100.0], iterations=80)
+    if residual >= 1e9:
+        raise FitError("no preamplifier saturation fits the input node")
+    return {"saturated_pc": float(best[0]), "feedback_ns": float(best[1]), "drain_ns": float(best[2]),
+            "residual_pct": 100.0 * math.sqrt(residual / (len(PREAMP_LEVELS) * len(pulses)))}
 
 
 def comparator_steps(table):
@@ -466,6 +562,80 @@ def fit_hysteresis(table, slope):
     return {"hysteresis_v": float(hysteresis), "trip_setting_v": float(trip), "release_setting_v": float(release)}
 
 
+def static_levels(rest_v, slope, hysteresis):
+    """Comparator input at rest (V) at which HIT rises and falls in the sweep, from REST_V, the
+    threshold slope and the sweep's trip and release settings."""
+    return (rest_v - slope * hysteresis["trip_setting_v"], rest_v - slope * hysteresis["release_setting_v"])
+
+
+def channel_response(charge_pc, parameters, length):
+    """Comparator input above its rest (V) for one pulse at t = 0, stepped as the model steps it:
+    preamplifier, pole pair, clip, restorer and the output pole that slows with swing."""
+    shape = [parameters[name] for name in ("TAU_IN_NS", "PAIR_TAU_NS", "PAIR_Q", "TAU_OUT_NS", "DELAY_NS")]
+    saturation = (parameters["PA_SAT_PC"], parameters["PA_TAU_NS"], parameters["PA_DRAIN_NS"])
+    chain = linear_chain(float(charge_pc), tuple(shape), int(length), saturation)
+    sense = clip(parameters["GAIN_MV_FC"] / unit_peak(shape) * chain, parameters["CLIP_V"])
+    down = parameters["BLR_DOWN_UA"] * STEP_NS / parameters["BLR_HOLD_PF"] * 1e-3
+    up = parameters["BLR_UP_UA"] * STEP_NS / parameters["BLR_HOLD_PF"] * 1e-3
+    out = np.empty(length)
+    hold = state = 0.0
+    for n in range(length):
+        value = sense[n] + parameters["BLR_GAIN"] * hold
+        decay = math.exp(-STEP_NS / (parameters["TAU_OUT_NS"] * (1.0 + (state / parameters["SLOW_V"]) ** 2)))
+        state = decay * state + (1.0 - decay) * value
+        hold = min(max(hold - down if value > 0 else hold + up, parameters["BLR_LOW_V"]), parameters["BLR_HIGH_V"])
+        out[n] = state
+    return out
+
+
+def comparator_edges(node, trip_v, release_v, tau_ns, delay_ns):
+    """HIT's rise (ns) and the time at which the release decision is taken (ns, before the release
+    delay), for a comparator input sampled on the model's grid from t = 0, as the model steps it."""
+    decay = math.exp(-STEP_NS / tau_ns)
+    first = second = node[0] - trip_v
+    if second > 0:
+        raise FitError("the comparator input starts above the trip point")
+    rise = decision = None
+    for n, value in enumerate(node):
+        level = release_v if rise is not None and rise < n * STEP_NS else trip_v
+        last = second
+        first = decay * first + (1.0 - decay) * (value - level)
+        second = decay * second + (1.0 - decay) * first
+        crossing = n * STEP_NS - STEP_NS * second / (second - last) if second != last else n * STEP_NS
+        if rise is None and second > 0:
+            rise = crossing + delay_ns
+        elif rise is not None and rise < n * STEP_NS and second <= 0:
+            decision = crossing
+            break
+    return rise, decision
+
+
+def fit_release(parameters, threshold_v, falls):
+    """COMP_RELEASE_NS, the comparator's delay from its release decision to HIT's fall, from the
+    transistors' fall times in the walk sequence. A HIT that falls on the slow tail of a pulse is
+    released about a nanosecond later than the step delays would have it. The fall is linear in
+    the delay, so the delay is the midpoint of the smallest and largest lag, which makes the worst
+    fall error as small as it can be. Lags more than RELEASE_SPREAD_NS from their median are left
+    out, so that one pulse with a tail of its own cannot drag the others."""
+    rest = parameters["REST_V"] - parameters["SLOPE_V_V"] * threshold_v
+    length = int(WALK_WINDOW_NS / STEP_NS)
+    lags = []
+    for charge, fall in zip(WALK_CHARGES_PC, falls):
+        node = rest + channel_response(charge, parameters, length)
+        rise, decision = comparator_edges(node, parameters["COMP_TRIP_V"], parameters["COMP_RELEASE_V"],
+                                          parameters["COMP_TAU_NS"], parameters["COMP_DELAY_NS"])
+        if rise is None or decision is None:
+            raise FitError(f"the model's comparator does not rise and fall at {charge:g} pC")
+        lags.append(fall - decision)
+    lags = np.array(lags)
+    kept = lags[abs(lags - np.median(lags)) <= RELEASE_SPREAD_NS]
+    delay = float(0.5 * (kept.min() + kept.max()))
+    if not delay >= STEP_NS:
+        raise FitError(f"release delay {delay:.3g} ns shorter than a step")
+    return {"delay_ns": delay, "residual_ns": float(np.sqrt(np.mean((lags - delay) ** 2))),
+            "left_out": int(len(lags) - len(kept))}
+
+
 def fit_correction(table, hold_rest_v):
     """Output shift per volt of hold voltage at rest, the hold range where it is at least half, and the
     steered current either way, taken within 0.2 V of rest where the sense stage has clearly decided."""
@@ -498,6 +668,43 @@ def fit_correction(table, hold_rest_v):
             "up_a": up, "down_a": down}
 
 
+def hit_edges(time_ns, output, start_ns, stop_ns):
+    """HIT's rises in a window, and the first rise and fall after start_ns (None when missing)."""
+    window = (time_ns >= start_ns) & (time_ns < stop_ns)
+    time = time_ns[window]
+    above = output[window] >= 0.5
+    if len(time) < 2:
+        raise FitError(f"no HIT samples from {start_ns:g} to {stop_ns:g} ns")
+    if above[0]:
+        raise FitError(f"HIT already high at {start_ns:g} ns")
+    changes = np.nonzero(above[1:] != above[:-1])[0]
+    level = output[window]
+
+    def at(k):
+        return time[k] + (0.5 - level[k]) / (level[k + 1] - level[k]) * (time[k + 1] - time[k]) - start_ns
+
+    rises = [k for k in changes if above[k + 1]]
+    falls = [k for k in changes if not above[k + 1]]
+    return {"rises": len(rises), "rise_ns": at(rises[0]) if rises else None,
+            "fall_ns": at(falls[0]) if falls else None}
+
+
+def width_error(transistor, models):
+    """Worst error of HIT's width in percent of the transistors' width, over the charges and every
+    simulator."""
+    errors = []
+    for name, widths in models.items():
+        if len(widths) != len(transistor):
+            raise FitError(f"{name}: {len(widths)} widths for {len(transistor)} charges")
+        for got, wanted in zip(widths, transistor):
+            if not wanted > 0:
+                raise FitError(f"transistor width {wanted} ns not positive")
+            errors.append(100.0 * abs(got - wanted) / wanted)
+    if not errors:
+        raise FitError("no model widths")
+    return max(errors)
+
+
 def walk_error(transistor, models):
     """Worst difference of hit time over the charges and every simulator."""
     errors = []
@@ -511,8 +718,9 @@ def walk_error(transistor, models):
 
 
 PARAMETER_ORDER = ["STEP_NS", "GAIN_MV_FC", "TAU_IN_NS", "PAIR_TAU_NS", "PAIR_Q", "TAU_OUT_NS", "DELAY_NS",
-                   "CLIP_V", "SLOW_V", "SLOPE_V_V", "REST_V", "HYST_V", "BLR_UP_UA", "BLR_DOWN_UA", "BLR_HOLD_PF", "BLR_GAIN",
-                   "BLR_LOW_V", "BLR_HIGH_V", "COMP_TRIP_V", "COMP_TAU_NS", "COMP_DELAY_NS"]
+                   "CLIP_V", "SLOW_V", "PA_SAT_PC", "PA_TAU_NS", "PA_DRAIN_NS", "SLOPE_V_V", "REST_V", "BLR_UP_UA", "BLR_DOWN_UA", "BLR_HOLD_PF", "BLR_GAIN",
+                   "BLR_LOW_V", "BLR_HIGH_V", "COMP_TRIP_V", "COMP_RELEASE_V", "COMP_TAU_NS",
+                   "COMP_DELAY_NS", "COMP_RELEASE_NS"]
 
 
 def write_parameters(path, parameters, corner, command):
@@ -532,7 +740,7 @@ def fit(folder, corner):
     """Reads the five decks' outputs in folder; returns (parameters, figures)."""
     folder = Path(folder)
     channel = read_figures((folder / "channel.log").read_text() if (folder / "channel.log").is_file() else "",
-                           ["rest_low_v", "rest_high_v", "hold_rest_v", "gain_mv_fc", "offset_v"])
+                           ["rest_low_v", "rest_high_v", "hold_rest_v", "gain_mv_fc", "offset_v"] + WALK_FALLS)
     restorer = read_figures((folder / "restorer.log").read_text() if (folder / "restorer.log").is_file() else "",
                             ["up_v_us", "down_v_us"])
     gain = channel["gain_mv_fc"]
@@ -543,10 +751,13 @@ def fit(folder, corner):
         raise FitError("the restorer does not slew both ways")
 
     shape_fit = fit_shape(read_table(folder / "response.txt", ["shaped", "sense"]), gain)
-    overload = fit_overload(shape_fit, gain)
+    preamp_fit = fit_preamp(read_table(folder / "large.txt", ["largeinput"]), shape_fit["shape"])
+    saturation = (preamp_fit["saturated_pc"], preamp_fit["feedback_ns"], preamp_fit["drain_ns"])
+    overload = fit_overload(shape_fit, gain, saturation)
     comparator = fit_comparator(read_table(folder / "comparator.txt", ["drive", "node", "output"]))
     hysteresis = fit_hysteresis(read_table(folder / "sweep.txt", ["setting", "output"]), slope)
     rest_v = channel["rest_low_v"] + slope * 0.1
+    static_trip_v, release_v = static_levels(rest_v, slope, hysteresis)
     correction = fit_correction(read_table(folder / "correction.txt", ["hold", "sense", "steered"]), channel["hold_rest_v"])
 
     # one hold capacitance from the steered currents and the slews they give
@@ -556,13 +767,15 @@ def fit(folder, corner):
     parameters = {
         "STEP_NS": STEP_NS, "GAIN_MV_FC": gain, "TAU_IN_NS": tau_in, "PAIR_TAU_NS": pair_tau,
         "PAIR_Q": pair_q, "TAU_OUT_NS": tau_out, "DELAY_NS": delay, "CLIP_V": overload["clip_v"],
-        "SLOW_V": overload["slow_v"],
+        "SLOW_V": overload["slow_v"], "PA_SAT_PC": saturation[0], "PA_TAU_NS": saturation[1],
+        "PA_DRAIN_NS": saturation[2],
         "SLOPE_V_V": slope, "REST_V": rest_v,
-        "HYST_V": hysteresis["hysteresis_v"],
         "BLR_UP_UA": correction["up_a"] * 1e6, "BLR_DOWN_UA": correction["down_a"] * 1e6, "BLR_HOLD_PF": hold_pf,
         "BLR_GAIN": correction["gain"], "BLR_LOW_V": correction["low_v"], "BLR_HIGH_V": correction["high_v"],
-        "COMP_TRIP_V": comparator["trip_v"], "COMP_DELAY_NS": comparator["delay_ns"], "COMP_TAU_NS": comparator["tau_ns"],
+        "COMP_TRIP_V": comparator["trip_v"], "COMP_RELEASE_V": release_v, "COMP_DELAY_NS": comparator["delay_ns"], "COMP_TAU_NS": comparator["tau_ns"],
     }
+    release = fit_release(parameters, channel["offset_v"], [channel[name] for name in WALK_FALLS])
+    parameters["COMP_RELEASE_NS"] = release["delay_ns"]
     figures = {
         "gain_mv_fc": gain,
         "peaking_ns": shape_fit["peaking_ns"],
@@ -571,9 +784,14 @@ def fit(folder, corner):
         "undershoot_mv": shape_fit["undershoot_mv"],
         "clip_mv": shape_fit["clip_top_v"] * 1e3,
         "overload_residual_ns": overload["residual_ns"],
+        "pa_sat_pc": saturation[0],
+        "pa_tau_ns": saturation[1],
+        "pa_drain_ns": saturation[2],
+        "pa_residual_pct": preamp_fit["residual_pct"],
         "slope_mv_per_v": slope * 1e3,
         "hysteresis_mv": hysteresis["hysteresis_v"] * 1e3,
-        "static_trip_mv": (rest_v - slope * hysteresis["trip_setting_v"]) * 1e3,
+        "static_trip_mv": static_trip_v * 1e3,
+        "static_release_mv": release_v * 1e3,
         "node_shift_mv": comparator["node_shift_v"] * 1e3,
         "blr_up_mv_us": restorer["up_v_us"] * 1e3,
         "blr_down_mv_us": restorer["down_v_us"] * 1e3,
@@ -582,6 +800,9 @@ def fit(folder, corner):
         "blr_hold_pf": hold_pf,
         "blr_gain": correction["gain"],
         "comp_residual_ns": comparator["residual_ns"],
+        "release_delay_ns": release["delay_ns"],
+        "release_residual_ns": release["residual_ns"],
+        "release_left_out": release["left_out"],
     }
     for step in comparator["steps"]:
         if step["overdrive_mv"] in (2, 10, 50, 500):

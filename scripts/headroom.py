@@ -9,10 +9,11 @@ The comparator's decision node and the logic behind it are left out, because
 at rest each of them sits at a rail by design. They are found by their nets in
 the netlist that was simulated (cells.spice in the same folder), so the same
 rule holds for a drawn cell, whose devices the extraction renumbers: every
-MOSFET of gasdpet_comp with a terminal on out2, d1, d2, nor1, hit, ok, nok or
-low. In the schematic these are the two devices that drive the decision node
-(xmcopye, xmmiro), the inverters, the output NOR, the bias timer with its
-supply detector, and the hysteresis switches; the hysteresis source (xmhyst)
+MOSFET of gasdpet_comp with a terminal on out2, d1, d2, nor1, hit, ok, nok,
+nokx, low or lowb. In the schematic these are the two devices that drive the
+decision node (xmcopye, xmmiro), the inverters, the output NOR, the bias timer
+with its supply detector and the gate that raises nok from it, and the
+hysteresis switches; the hysteresis source (xmhyst)
 counts. Shorted dummies of a drawn cell (no current, and V_GS and V_DS both
 under 1 mV) are left out too. Every other MOSFET of the channel counts, the
 restorer's steering pair and the bias block's mirrors among them.
@@ -28,7 +29,7 @@ from pathlib import Path
 
 BLOCKS = {"xpa": "preamp", "xsh": "shaper", "xblr": "blr", "xth": "thresh", "xcmp": "comp", "xbias": "bias", "xmon": "monitor"}
 ROWS = ("device", "model", "vds", "vgs", "vdsat", "id")
-LOGIC_NETS = {"gasdpet_comp": {"out2", "d1", "d2", "nor1", "hit", "ok", "nok", "low"}}
+LOGIC_NETS = {"gasdpet_comp": {"out2", "d1", "d2", "nor1", "hit", "ok", "nok", "nokx", "low", "lowb"}}
 CELLS = {"preamp": "gasdpet_preamp", "shaper": "gasdpet_shaper", "blr": "gasdpet_blr", "thresh": "gasdpet_thresh",
          "comp": "gasdpet_comp", "bias": "gasdpet_bias", "monitor": "gasdpet_monitor"}
 

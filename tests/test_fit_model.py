@@ -264,6 +264,177 @@ class Shape(unittest.TestCase):
             fit_model.fit_shape({**response, "shaped": shaped}, gain)
 
 
+class Preamp(unittest.TestCase):
+    SHAPE = [3.0, 5.0, 0.8, 3.0, 1.0]
+    SATURATION = (3.5, 50.0, 900.0)
+    REST_V = 0.6
+
+    @classmethod
+    def table(cls, saturation=SATURATION, sign=1.0):
+        """The channel deck's input node for the 10 and 100 pC pulses of a preamplifier of known saturation."""
+        time = np.arange(0, 4500, fit_model.STEP_NS)
+        node = np.full(len(time), cls.REST_V)
+        for charge, start, span in fit_model.LARGE_PULSES:
+            index = int(round(start / fit_model.STEP_NS))
+            length = int(span / fit_model.STEP_NS)
+            current = fit_model.detector_current(charge, cls.SHAPE[4], length)
+            _, left = fit_model.preamp(current, cls.SHAPE[0], saturation)
+            node[index:index + length] -= sign * left / fit_model.DETECTOR_PF
+        return {"time": time * 1e-9, "largeinput": node}
+
+    @classmethod
+    def setUpClass(cls):
+        cls.result = fit_model.fit_preamp(cls.table(), cls.SHAPE)
+
+    def test_linear_preamplifier_is_the_input_pole(self):
+        current = fit_model.detector_current(0.05, 1.0, 2000)
+        taken, left = fit_model.preamp(current, 3.0, (3.5, 50.0, 900.0))
+        self.assertLess(np.max(np.abs(taken - fit_model.pole(current, 3.0))), 1e-4 * taken.max())
+        self.assertLess(left.max(), 0.05)
+
+    def test_saturated_preamplifier_conserves_charge(self):
+        # what reaches the shaper and what Rf drains from the input node add up to the pulse
+        current = fit_model.detector_current(20.0, 1.0, 20000)
+        taken, left = fit_model.preamp(current, 3.0, (3.5, 50.0, math.inf))
+        self.assertAlmostEqual(np.sum(taken) * fit_model.STEP_NS + left[-1], np.sum(current) * fit_model.STEP_NS, delta=1e-6)
+        # pinned at 3.5 pC, the loop takes 3.5 pC / 50 ns
+        self.assertAlmostEqual(taken[int(100 / fit_model.STEP_NS)], 0.07, delta=0.001)
+
+    def test_pinned_input_node_drains_with_its_own_time_constant(self):
+        # Cf never lets go, so only Rf's drain of the input node is left: 10 pC decays as e^(-t / 900 ns)
+        current = fit_model.detector_current(10.0, 0.0, 10000)
+        _, left = fit_model.preamp(current, 3.0, (2.0, math.inf, 900.0))
+        step = int(300 / fit_model.STEP_NS)
+        self.assertAlmostEqual(left[2 * step] / left[step], math.exp(-300 / 900), places=4)
+        self.assertAlmostEqual(left[step], 8.0 * math.exp(-300 / 900), delta=0.15)
+
+    def test_recovers_a_known_preamplifier(self):
+        self.assertAlmostEqual(self.result["saturated_pc"], 3.5, delta=0.1)
+        self.assertAlmostEqual(self.result["feedback_ns"], 50.0, delta=2.5)
+        self.assertAlmostEqual(self.result["drain_ns"], 900.0, delta=45.0)
+        self.assertLess(self.result["residual_pct"], 0.5)
+
+    def test_input_node_that_rises_fails(self):
+        with self.assertRaises(fit_model.FitError):
+            fit_model.fit_preamp(self.table(sign=-1.0), self.SHAPE)
+
+    def test_linear_preamplifier_fails(self):
+        with self.assertRaises(fit_model.FitError):
+            fit_model.fit_preamp(self.table(saturation=(1000.0, 50.0, 900.0)), self.SHAPE)
+
+    def test_input_node_that_never_recovers_fails(self):
+        table = self.table()
+        time_ns = table["time"] * 1e9
+        table["largeinput"][time_ns > 2700] = table["largeinput"].min()
+        with self.assertRaises(fit_model.FitError):
+            fit_model.fit_preamp(table, self.SHAPE)
+
+    def test_missing_or_garbled_input_fails(self):
+        table = self.table()
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "large.txt"
+            write_table(path, ["time", "largeshaped"], [table["time"], table["largeinput"]])
+            with self.assertRaises(fit_model.FitError):
+                fit_model.read_table(path, ["largeinput"])
+            path.write_text("time largeinput\n0 0.6\n1e-10 nan\n2e-10 0.6\n")
+            with self.assertRaises(fit_model.FitError):
+                fit_model.read_table(path, ["largeinput"])
+        with self.assertRaises(fit_model.FitError):
+            fit_model.fit_preamp({"time": table["time"][:1000], "largeinput": table["largeinput"][:1000]}, self.SHAPE)
+
+
+class Release(unittest.TestCase):
+    def test_known_levels(self):
+        sweep = {"trip_setting_v": 0.02, "release_setting_v": 0.04}
+        trip, release = fit_model.static_levels(-0.002, 0.13, sweep)
+        self.assertAlmostEqual(trip, -0.002 - 0.0026, places=9)
+        self.assertAlmostEqual(release, -0.002 - 0.0052, places=9)
+        self.assertLess(release, trip)
+
+
+class ReleaseDelay(unittest.TestCase):
+    PARAMETERS = {
+        "TAU_IN_NS": 3.0, "PAIR_TAU_NS": 5.0, "PAIR_Q": 0.8, "TAU_OUT_NS": 3.0, "DELAY_NS": 1.0,
+        "GAIN_MV_FC": 1.25, "CLIP_V": 3.5, "SLOW_V": 0.6, "PA_SAT_PC": 3.5, "PA_TAU_NS": 50.0, "PA_DRAIN_NS": 900.0,
+        "SLOPE_V_V": 0.13, "REST_V": -0.0024, "BLR_UP_UA": 0.55, "BLR_DOWN_UA": 0.58, "BLR_HOLD_PF": 5.4,
+        "BLR_GAIN": 0.26, "BLR_LOW_V": -0.9, "BLR_HIGH_V": 0.48, "COMP_TRIP_V": 0.0001, "COMP_RELEASE_V": -0.005,
+        "COMP_TAU_NS": 0.75, "COMP_DELAY_NS": 0.7,
+    }
+    THRESHOLD_V = 0.095
+
+    def decisions(self):
+        rest = self.PARAMETERS["REST_V"] - self.PARAMETERS["SLOPE_V_V"] * self.THRESHOLD_V
+        length = int(fit_model.WALK_WINDOW_NS / fit_model.STEP_NS)
+        found = []
+        for charge in fit_model.WALK_CHARGES_PC:
+            node = rest + fit_model.channel_response(charge, self.PARAMETERS, length)
+            found.append(fit_model.comparator_edges(node, self.PARAMETERS["COMP_TRIP_V"], self.PARAMETERS["COMP_RELEASE_V"],
+                                                    self.PARAMETERS["COMP_TAU_NS"], self.PARAMETERS["COMP_DELAY_NS"]))
+        return found
+
+    def test_known_delay(self):
+        falls = [decision + 1.3 for _, decision in self.decisions()]
+        result = fit_model.fit_release(self.PARAMETERS, self.THRESHOLD_V, falls)
+        self.assertAlmostEqual(result["delay_ns"], 1.3, places=6)
+        self.assertLess(result["residual_ns"], 1e-6)
+
+    def test_worst_error_is_halved_and_an_outlier_left_out(self):
+        offsets = [1.0, 1.2, 1.4, 2.0, 90.0]
+        falls = [decision + offset for (_, decision), offset in zip(self.decisions(), offsets)]
+        result = fit_model.fit_release(self.PARAMETERS, self.THRESHOLD_V, falls)
+        self.assertAlmostEqual(result["delay_ns"], 1.5, places=6)
+        self.assertEqual(result["left_out"], 1)
+
+    def test_fall_before_the_decision_fails(self):
+        falls = [decision - 1.3 for _, decision in self.decisions()]
+        with self.assertRaises(fit_model.FitError):
+            fit_model.fit_release(self.PARAMETERS, self.THRESHOLD_V, falls)
+
+    def test_release_lags_a_ramp_by_two_poles(self):
+        # 50 mV from 10 ns, then down at 1 mV/ns through the -5 mV release level at 165 ns; each
+        # pole on the grid lags a ramp by a / (1 - a) steps
+        time = np.arange(0, 300, fit_model.STEP_NS)
+        node = np.where(time < 10, -0.01, np.minimum(0.05, 0.05 - 0.001 * (time - 110)))
+        rise, decision = fit_model.comparator_edges(node, 0.0, -0.005, 0.75, 0.7)
+        self.assertGreater(rise, 10.7)
+        self.assertLess(rise, 10.7 + 5 * 0.75)
+        decay = math.exp(-fit_model.STEP_NS / 0.75)
+        self.assertAlmostEqual(decision, 165.0 + 2 * fit_model.STEP_NS * decay / (1 - decay), delta=0.02)
+
+    def test_response_peaks_at_its_gain(self):
+        linear = {**self.PARAMETERS, "CLIP_V": 1e3, "SLOW_V": 1e3, "BLR_GAIN": 0.0}
+        response = fit_model.channel_response(0.1, linear, 3000)
+        self.assertAlmostEqual(response.max(), 0.125, delta=0.0005)
+        restored = fit_model.channel_response(0.1, {**linear, "BLR_GAIN": 0.26}, 3000)
+        # 36 ns above zero, then 24 ns below, leave the baseline about 0.4 mV low
+        self.assertLess(restored[600], response[600] - 0.0003)
+
+
+class Hits(unittest.TestCase):
+    def test_edges_in_a_window(self):
+        time = np.arange(0, 1000, 1.0)
+        output = np.zeros(len(time))
+        output[105:300] = 1.0
+        output[400:420] = 1.0
+        edges = fit_model.hit_edges(time, output, 100.0, 1000.0)
+        self.assertEqual(edges["rises"], 2)
+        self.assertAlmostEqual(edges["rise_ns"], 4.5)
+        self.assertAlmostEqual(edges["fall_ns"], 199.5)
+        self.assertEqual(fit_model.hit_edges(time, output, 500.0, 1000.0),
+                         {"rises": 0, "rise_ns": None, "fall_ns": None})
+
+    def test_high_at_the_start_fails(self):
+        time = np.arange(0, 100, 1.0)
+        with self.assertRaises(fit_model.FitError):
+            fit_model.hit_edges(time, np.ones(len(time)), 10.0, 90.0)
+
+    def test_width_error_in_both_orders(self):
+        self.assertAlmostEqual(fit_model.width_error([100.0, 800.0], {"a": [110.0, 800.0], "b": [100.0, 760.0]}), 10.0)
+        self.assertAlmostEqual(fit_model.width_error([100.0, 800.0], {"a": [100.0, 760.0], "b": [90.0, 800.0]}), 10.0)
+        with self.assertRaises(fit_model.FitError):
+            fit_model.width_error([100.0, 800.0], {"a": [100.0]})
+
+
 class Restorer(unittest.TestCase):
     def test_gain_and_range(self):
         hold = np.arange(-0.9, 0.7, 0.025)
@@ -318,7 +489,7 @@ class Parameters(unittest.TestCase):
             path = Path(folder) / "params.svh"
             with self.assertRaises(fit_model.FitError):
                 fit_model.write_parameters(path, {**parameters, "GAIN_MV_FC": math.inf}, "tt", "make it")
-            del parameters["HYST_V"]
+            del parameters["COMP_RELEASE_V"]
             with self.assertRaises(fit_model.FitError):
                 fit_model.write_parameters(path, parameters, "tt", "make it")
 

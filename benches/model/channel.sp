@@ -4,6 +4,7 @@
 .param gain_pulse=50f
 .param clip_pulse=2p
 .param charge_scale=0
+.param large_scale=0
 
 * bench
 xsupply vdd 0 supply level={vdd}
@@ -17,10 +18,17 @@ xq2 det stdpulse q={0.2p*charge_scale} t0=3u
 xq3 det stdpulse q={0.5p*charge_scale} t0=4u
 xq4 det stdpulse q={1p*charge_scale} t0=5u
 xq5 det stdpulse q={2p*charge_scale} t0=6u
+
+* HIT falls on the slow tail of the pulse, where the simulator would take 1 ns
+* steps. The grid's corners hold the step at 0.1 ns from 25 to 75 ns after
+* each walk pulse.
+.include grid.inc
+xq10 det stdpulse q={10p*large_scale} t0=2u
+xq100 det stdpulse q={100p*large_scale} t0=2.5u
 .include loaded.inc
 
 .control
-save v(xchannel.cmpp) v(xchannel.cmpn) v(xchannel.outp) v(xchannel.outn) v(xchannel.xblr.vb) v(xchannel.vocm) v(hitbuf) v(vdd)
+save v(xchannel.cmpp) v(xchannel.cmpn) v(xchannel.outp) v(xchannel.outn) v(xchannel.xblr.vb) v(xchannel.vocm) v(hitbuf) v(vdd) v(in) v(xchannel.out) v(xchannel.ref)
 
 * rest levels at two settings, for the threshold stage's slope and offset
 op
@@ -89,5 +97,20 @@ let gain_mv_fc = $g_mv_fc
 let offset_v = $offset_set
 print rest_low_v rest_high_v hold_rest_v gain_mv_fc offset_v rest_walk_v t_0p1_ns t_0p2_ns t_0p5_ns t_1p0_ns t_2p0_ns
 print f_0p1_ns f_0p2_ns f_0p5_ns f_1p0_ns f_2p0_ns
+let walkhit = v(hitbuf) / v(vdd)
+wrdata walk_hit.txt walkhit walkshaped
+
+* 10 and 100 pC at the same threshold, for HIT's width after an overload
+alterparam charge_scale=0
+alterparam large_scale=1
+reset
+tran 0.1n 4.5u 0 1n
+let largeshaped = v(xchannel.cmpp) - v(xchannel.cmpn)
+let largesense = v(xchannel.outp) - v(xchannel.outn)
+let largehold = v(xchannel.xblr.vb) - v(xchannel.vocm)
+let largehit = v(hitbuf) / v(vdd)
+let largeinput = v(in)
+let largepreamp = v(xchannel.out) - v(xchannel.ref)
+wrdata large.txt largeshaped largesense largehold largehit largepreamp largeinput
 .endc
 .end

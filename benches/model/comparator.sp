@@ -30,7 +30,7 @@ xron shapern cmpn 0 sky130_fd_pr__res_high_po w=0.35 l=8.0
 cwp cmpp 0 20f
 cwn cmpn 0 20f
 
-xcmp cmpp cmpn hit ib vdd 0 gasdpet_comp
+xcmp cmpp cmpn hit ib vdd 0 low gasdpet_comp
 xbuffer hit 0 0 vdd vdd hitbuf sky130_fd_sc_hd__buf_2
 cbuffer hitbuf 0 20f
 

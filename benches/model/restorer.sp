@@ -12,7 +12,7 @@ routp diffsource outp 1k
 routn vocm outn 1k
 vsump sump 0 1.0
 vsumn sumn 0 1.0
-xblr outp outn sump sumn vocm ib vdd 0 gasdpet_blr
+xblr outp outn sump sumn vocm ib vdd 0 0 gasdpet_blr
 
 * The hold node starts at vocm and slews up for 2 us, then down.
 .ic v(xblr.vb)=0.9

@@ -129,3 +129,116 @@ Restorer given as a slew
   also records the current into the hold node, and the fit derives the
   capacitance from current and slew: 5.38 pF at tt, 5.93 pF at ss_cold and
   4.84 pF at ff_hot, as the MIM corners expect.
+
+Bad charge silencing the model
+  A strike with charge_pc = NaN left the detector pulse's state NaN, so the
+  shaper and the comparator stayed NaN and the channel never hit again, with
+  no message, in both simulators. A negative charge gave a late 10 ns hit.
+  The strike handler took any real. It now drops a charge that is not within
+  0 to 1000 pC with ``$error``, written as a range check that a NaN fails
+  both ways. Verilator stops at the first ``$error`` unless the run is given
+  ``+verilator+error+limit``, while Icarus goes on, so every Verilator run of
+  ``scripts/model_simulators.py`` now carries a high limit. In exchange a
+  ``$error`` in the output now fails a model run in either simulator unless
+  the caller expects it. ``tests/test_model_input.py`` strikes NaN, infinity
+  and -1 pC and then 0.5 pC. On the model before the fix it saw no error and
+  no hit for the 0.5 pC strike in either simulator. Icarus 13.0 cannot fold
+  ``$bitstoreal`` into a parameter ("Unable to evaluate real parameter"), so
+  the testbench makes the NaN and the infinity at run time.
+
+Two short hits for a large pulse
+  100 pC in the standard shape gave two short hits in the model, against one
+  hit of 0.87 us on the transistors at tt. The model had no preamplifier of
+  its own. The whole pulse went through the linear chain (127 V at the
+  comparator before the clip), the tanh cut its top and its 5 % undershoot
+  alike, and the ringing crossed the threshold a second time. On the
+  transistors the preamplifier output pins at 1.14 V above its reference,
+  the input node drops by 0.6 V (90 pC on the detector's 150 pF), and Rf
+  drains it for the best part of a microsecond, during which the shaper
+  output sits flat at 1.27 V. The model now has a preamplifier that saturates
+  (PA_SAT_PC, PA_TAU_NS, PA_DRAIN_NS), fitted to the input node's recovery
+  at 10 and 100 pC. At tt the fit gives 3.88 pC, 59.1 ns and 864 ns, and
+  the flat current of 66 uA brings the shaper's plateau to 1.29 V. The
+  drain comes out at about half of Rf times 150 pF (1.8 us) and is left
+  free. HIT's width at tt is 118.6 and 885.6 ns against the transistors'
+  120.3 and 874.8 ns. The clip and the slowing pole were left as they were.
+  A harder clip (CLIP_V of 1.6 to 2.0 V) moved the 10 and 100 pC falls by up
+  to 3.4 ns in a scratch replica and was not needed.
+
+Fall times quantised by the deck's step
+  The transistors' HIT fall times in the walk sequence ended in .518 or
+  .519 ns at every charge. The walk run allowed 1 ns steps, and HIT falls on
+  the slow tail of the pulse, where the simulator takes them, so the
+  measure interpolated across a whole step. The same deck with 0.1 ns steps
+  moved the falls by -0.08 to +0.58 ns and the hit times by under 0.05 ns.
+  Holding the walk run at 0.1 ns made ``channel.sp`` take 5.5 minutes at
+  tt and 19 minutes at ss_cold once the preamplifier was extracted. The
+  walk run is back at 1 ns, and ``grid.inc`` places breakpoints 0.1 ns apart
+  from 25 to 75 ns after each walk pulse. At tt that gave the falls of the
+  0.1 ns run within 0.03 ns, and the whole deck took 86 s.
+
+HIT released early on slow tails
+  The model's HIT fell up to 2.0 ns early at tt (0.1 pC, Icarus on a saved
+  tt run, refitted). Two causes were found. The release threshold was
+  COMP_TRIP_V - HYST_V, about 2.5 mV above the channel's static release
+  point, because COMP_TRIP_V comes from the step delays. It is now
+  COMP_RELEASE_V, the static release point itself, which moved the falls
+  0.1 to 0.6 ns later. Against the 0.1 ns deck the model still fell 1.1 ns
+  early at 0.1 and 0.2 pC. The rest is the comparator's own release. At 0.1 pC the model's
+  comparator input crosses the release point within about 0.2 ns of the
+  transistors' (their node shift taken off), but the transistors' HIT
+  falls about 3 ns later and the model's 2.2 ns later. Near its release
+  point on a slow tail the comparator is slower than its step delays. A
+  separate release delay COMP_RELEASE_NS, the lag between the model's own
+  release decisions and the transistors' falls in the walk sequence,
+  brings ``fall_err_ns`` to 0.50 ns at tt. Note that it is fitted on the
+  same five falls that ``fall_err_ns`` judges, so the figure shows half the
+  spread of the lags rather than an independent check. The delay was first
+  the mean lag. At ss_cold the transistors' 2 pC fall came 118 ns after
+  the model's release decision (see below), the mean became 21.6 ns, and
+  every other fall went 18 ns late.
+  The median then left 1.16 ns at ff_hot, where the lags spread over 1.9 ns.
+  The fit now leaves out lags more than 3 ns from their median and takes the
+  midpoint of the rest, which gives 0.50, 0.95 and 0.15 ns (2 pC left out)
+  at tt, ff_hot and ss_cold.
+
+Channel changed under the bench
+  A tt run failed in ``hysteresis.sp`` with "Too many parameters for
+  subcircuit type gasdpet_blr", and the next could not extract gasdpet_blr
+  ("the port low has no label"). The restorer and the comparator were given
+  a supply_low port by their owners while the bench ran, so its first decks
+  and its last one saw different netlists. The fits above were developed on
+  a saved copy of the first run's netlist with the channel as committed, and
+  the figures in doc/model.rst come from clean reruns.
+
+Late second hump at ss_cold
+  With the preamplifier and the other blocks extracted (the tree as it stood
+  during the ss_cold run), the transistors' shaper output at ss_cold carries
+  a second, slow hump about 3 % of the peak high, 80 ns after the pulse,
+  which decays with about 50 ns. The 50 fC response shows it too small to
+  matter to the shape fit. It lifts the comparator input back over the
+  threshold, so the transistors hit twice at 0.5 and 1 pC
+  (``transistor_extra_hits`` 2), keep HIT high for 168 ns at 2 pC and for
+  333 ns at 10 pC. The model has no such tail. At ss_cold it gives
+  ``fall_err_ns`` 92 ns (2 pC only, the other falls within 0.15 ns) and
+  ``width_err_pct`` 39 % (10 pC, 202 against 333 ns). The hump looks like
+  a pole-zero residual of the preamplifier's slow decay, but a residual of
+  the fitted PA_TAU_NS (107 ns) would need half the feedback charge to reach
+  the shaper and would decay twice as slowly, so it was not modelled. It is
+  a fault of the channel at ss_cold rather than of the model, and is
+  reported to the preamplifier's owner.
+
+Bench timed out at ss_cold
+  With the preamplifier extracted, ``channel.sp`` took 19 minutes at ss_cold
+  with the walk run held at 0.1 ns throughout, and the bench passed its
+  30 minutes in ``hysteresis.sp``. The fine step is now confined to the
+  falls by ``grid.inc`` (see doc/model.rst). The ss_cold figures come from
+  that run's folder with ``hysteresis.sp`` completed by hand on the same
+  netlist and the fit and the model runs of ``run.py`` run on it.
+
+Recovered convergence taken as a failure
+  At ff_hot ``correction.sp`` printed "Warning: Dynamic gmin stepping
+  failed", after which true gmin stepping converged and the sweep finished.
+  The bench's error pattern matched any line ending in "failed" and failed
+  the run. Lines that ngspice marks as warnings are now left out of the
+  check.
