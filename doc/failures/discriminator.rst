@@ -185,9 +185,17 @@ Supply detector that needed the bias it guards
   At 0.65/4 um the trip lies at 1.22 V (ff) to 1.49 V (ss) in a DC sweep of
   the detector, and a 1/3 um timer source enables HIT about 4.5 us after the
   supply returns. A 1/2 um timer source let the power-up excursion through at
-  10.8 us (``function``, one false hit at tt and at ss_cold). The bench now
-  gives 2, 0 and 2 errors at tt, ss_cold and ff_hot, all of them hits on
-  real pulses with VDD between the trip and 1.5 V (schematic discriminator).
-  A trip held between 1.5 and 1.62 V over the corners needs a reference
-  that does not follow the threshold voltages, such as a bandgap, and stays
-  open in ``signoff/pending``.
+  10.8 us (``function``, one false hit at tt and at ss_cold).
+
+  With the comparator extracted, HIT still rose once during the 1 us fall to
+  1.0 V at every corner: ``low`` rose late, and ok was emptied only after the
+  comparator's output had flipped as its bias went. The detector now has three
+  fingers a side (the same trip, three times the current), the timer's reset
+  device is 2/0.15 um, and nok is raised straight from ``low`` through lowb,
+  so that HIT is held low as soon as the detector trips. The bench then gives
+  2, 0 and 6 errors at tt, ss_cold and ff_hot (every leaf extracted), each a
+  hit with VDD between the trip and 1.5 V. At ff_hot that includes one hit at
+  1.31 V while the supply falls at 1 V/us, above the trip, where the channel's
+  own amplifiers have lost their bias. A trip held between 1.5 and 1.62 V over
+  the corners needs a reference that does not follow the threshold voltages,
+  such as a bandgap, and stays open in ``signoff/pending``.
