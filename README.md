@@ -27,10 +27,20 @@ into the shaper's output resistors, and the comparator fires when the pulse
 crosses it. The comparator's hysteresis is a small copy of IBIAS that it
 steers into the same resistors by its output state.
 
-The discriminator (restorer, threshold stage and comparator) is drawn by
-`layout/disc.py` and simulated in every channel bench from its
-capacitance-only extraction. The preamplifier, shaper, bias and monitor are
-schematics with estimated wire loads.
+Every leaf of the channel is drawn, each block by its own short script under
+`layout/` on the drawing primitives of `layout/draw.py`, and every channel
+bench simulates the blocks from their capacitance-only extraction. The
+preamplifier, shaper, bias and monitor are simulated with the fingers of each
+device merged into one instance (`scripts/merge_fingers.py`), which runs
+several times faster. The discriminator keeps one instance a finger, so its
+mismatch is drawn finger by finger as the threshold dispersion row assumes.
+The wire loads between blocks are still estimates, because the channel is not
+yet drawn as a whole.
+
+The preamplifier's input device sits under an NMOS cascode whose gate is
+referred to VSS, so V(IN) holds when the supply moves, and a supply detector
+that needs no bias holds HIT low, empties the bias timer and the restorer's
+hold node whenever the supply falls below its trip.
 
 For top-level simulations the channel has a real-number SystemVerilog model,
 `model/gasdpet_channel.sv`, which runs unchanged in Icarus and Verilator. The
@@ -170,7 +180,7 @@ the scale table above).
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and `gasdpet_channel.spice`, which joins them |
-| layout/ | `disc.py`, which draws the restorer, threshold stage and comparator into build/gds/ |
+| layout/ | one script a drawn block (`preamp.py`, `shaper.py`, `bias.py`, `monitor.py`, `blr.py`, `thresh.py`, `comp.py`) on the shared primitives of `draw.py`, each writing build/gds/CELL.gds |
 | model/ | the channel's real-number SystemVerilog model and its tt parameters |
 | rtl/ | the four-channel configuration register and its testbench |
 | flow/ | the register's settings, constraints and script for the stock OpenROAD flow |
@@ -186,7 +196,7 @@ the scale table above).
 
 The project needs `signoff`, the sign-off command installed on this machine,
 ngspice with the SKY130 PDK under `PDK_ROOT`, a Python with the klayout
-module (`PYTHON_EXE`) to draw the discriminator, Icarus Verilog and
+module (`PYTHON_EXE`) to draw the blocks, Icarus Verilog and
 Verilator for the model and the register, and OpenROAD with
 OpenROAD-flow-scripts under `FLOW_HOME` (`/opt/orfs/flow` by default) for the
 register's flow. The plots of `make datasheet` and `make histograms`, and
@@ -206,9 +216,12 @@ Run the tests and the whole sign-off, as CI does:
 Every bench has its own target (`make walk CORNER=ss_cold`, `make noise`,
 `make threshold`, `make scale`, `make rate`, `make linearity`, `make oppoint`,
 `make powerup`, `make stab_preamp`, `make stab_shaper`, `make blr`,
-`make model`), which prints every figure the bench makes. `make logic` and
+`make supply_step`, `make supply_dip`, `make psrr`, `make model`), which
+prints every figure the bench makes. `make logic` and
 `make flow` run the register's testbench and its flow, which have no corner.
-`make layout` draws the discriminator.
+`make layout` draws every block, and `make extracted` also extracts the four
+large ones and merges their fingers for the channel benches, as `make signoff`
+does first.
 
 A few targets run once, outside CI, and record their results in doc/:
 `make crossings` runs the benches at the crossing corners
