@@ -2,16 +2,6 @@
 from draw import *
 
 
-def long_tap(x0, x1, y, implant):
-    """A tap strip 0.41 tall with met1 over it."""
-    box("tap", x0, y - 0.205, x1, y + 0.205)
-    box(implant, x0 - 0.125, y - 0.33, x1 + 0.125, y + 0.33)
-    cuts("licon", x0 + 0.13, y - 0.085, x1 - 0.13, y + 0.085, 0.17, 0.17)
-    box("li", x0 + 0.05, y - 0.085, x1 - 0.05, y + 0.085)
-    cuts("mcon", x0 + 0.1, y - 0.085, x1 - 0.1, y + 0.085, 0.17, 0.19)
-    box("met1", x0, y - 0.2, x1, y + 0.2)
-
-
 def draw_monitor():
     # schematic sizes: total w, l and fingers
     REF = (10, 0.5, 2)

@@ -8,15 +8,6 @@ pins = []
 channel = {}
 
 
-def long_tap(x0, x1, y, implant):
-    box("tap", x0, y - 0.205, x1, y + 0.205)
-    box(implant, x0 - 0.125, y - 0.33, x1 + 0.125, y + 0.33)
-    cuts("licon", x0 + 0.13, y - 0.085, x1 - 0.13, y + 0.085, 0.17, 0.17)
-    box("li", x0 + 0.05, y - 0.085, x1 - 0.05, y + 0.085)
-    cuts("mcon", x0 + 0.1, y - 0.085, x1 - 0.1, y + 0.085, 0.17, 0.19)
-    box("met1", x0, y - 0.2, x1, y + 0.2)
-
-
 def poly_resistor(x, y, w, l, count, pitch):
     """res_generic_po in count straight segments standing on y, joined at alternate ends in li.
     Returns the met1 pads of its ends, the first at the bottom of the first segment."""
@@ -191,19 +182,6 @@ def check_clashes():
             if abs(xb - xa) < (wa + wb) / 2 + 0.3 and a0 - 0.55 < b1 and b0 - 0.55 < a1:
                 problems.append((na, nb, xa, xb, max(a0, b0), min(a1, b1)))
     assert not problems, problems
-
-
-def mim_frame(x, y, w, l):
-    """cap_mim_m3_1 whose top plate is met4 only along its bottom and side edges, over via3
-    rows there. Magic counts met4 over met3 inside a MIM as wiring capacitance as well
-    (84 aF/um2 and 71 aF/um of edge, 4 % of the MIM under a full plate), so a full met4
-    plate or a mesh would add that much to every MIM in the extraction."""
-    box("capm", x, y, x + w, y + l)
-    for x0, y0, x1, y1 in ((x, y, x + w, y + 0.6), (x, y, x + 0.6, y + l), (x + w - 0.6, y, x + w, y + l)):
-        box("met4", x0, y0, x1, y1)
-    cuts("via3", x + 0.2, y + 0.2, x + w - 0.2, y + 0.4, 0.2, 0.6)
-    for cx in (x + 0.3, x + w - 0.3):
-        cuts("via3", cx - 0.1, y + 1.0, cx + 0.1, y + l - 0.2, 0.2, 0.6)
 
 
 def draw_preamp():

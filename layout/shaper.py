@@ -48,14 +48,6 @@ def draw_shaper(channel_width):
             pin(net, stub, by, side)
         return made
 
-    def long_tap(x0, x1, y, implant):
-        box("tap", x0, y - 0.205, x1, y + 0.205)
-        box(implant, x0 - 0.125, y - 0.33, x1 + 0.125, y + 0.33)
-        cuts("licon", x0 + 0.13, y - 0.085, x1 - 0.13, y + 0.085, 0.17, 0.17)
-        box("li", x0 + 0.05, y - 0.085, x1 - 0.05, y + 0.085)
-        cuts("mcon", x0 + 0.1, y - 0.085, x1 - 0.1, y + 0.085, 0.17, 0.19)
-        box("met1", x0, y - 0.2, x1, y + 0.2)
-
     def tap_exit(net, x0, x1, y, side):
         stub = x1 + 0.3 if side == "left" else x0 - 0.3
         hline("met1", x1 if side == "left" else x0, stub, y, 0.4)
