@@ -78,9 +78,12 @@ Preamplifier
   times Cf. While Cf is full the loop takes only what Rf lets off it,
   PA_SAT_PC / PA_TAU_NS, and the rest of the pulse waits on the input node,
   which Rf now also drains with PA_DRAIN_NS. A 100 pC pulse therefore reaches
-  the shaper as a flat current of PA_SAT_PC / PA_TAU_NS (66 uA at tt) for
+  the shaper as a flat current of PA_SAT_PC / PA_TAU_NS (65 uA at tt) for
   close to a microsecond, and HIT stays high until the input node is nearly
-  empty. Below PA_SAT_PC the section is the plain input pole.
+  empty. Once the input node has emptied, the flat current dies away with
+  PA_RECOVER_NS instead of stopping at once, because the transistors' shaper
+  keeps being fed for some nanoseconds while the preamplifier leaves
+  saturation. Below PA_SAT_PC the section is the plain input pole.
 
 Shaper
   The preamplifier's current passes a complex pole pair of
@@ -90,17 +93,19 @@ Shaper
   imaginary part of the state, scaled for unit gain at DC. A Q above 0.5 gives
   the pulse the fast fall and the small undershoot that the transistors show.
   The result is scaled so that the unclipped peak of the whole chain is
-  GAIN_MV_FC times the charge, then clipped by CLIP_V tanh(v / CLIP_V), which
-  stands for the amplifier's swing at outp/outn. The output resistors' pole
-  comes last, as R_o C_o does in the cell. Its time constant is
-  TAU_OUT_NS (1 + (v / SLOW_V)^2) at an output of v, so that a large pulse
-  falls late, as it does on the transistors. At tt it stays within 3 % of
-  TAU_OUT_NS below 0.1 V. The peaking time is a result of the time
-  constants and the pair, not a parameter.
+  GAIN_MV_FC times the charge. It then becomes the amplifier's output at
+  outp/outn (``sense`` in the decks). That output is clipped by
+  CLIP_V tanh(v / CLIP_V) and may fall by no more than SLEW_V_NS, while it
+  rises freely. The slew is the output stage's pull-down, and it is what holds
+  a 2 pC pulse high for several nanoseconds longer than the pole pair would.
+  The output resistors' pole comes last, as R_o C_o does in the cell. Its
+  time constant is TAU_OUT_NS (1 + (v / SLOW_V)^2) at an output of v, a mild
+  slowing (SLOW_V is 0.84 to 1.15 V over the corners). The peaking time is a result
+  of the time constants and the pair, not a parameter.
 
 Restorer
   The hold voltage V_b moves up by BLR_UP_UA x STEP_NS / BLR_HOLD_PF each step
-  while the shaper output (ahead of R_o) is at or below zero, and down by
+  while the amplifier's output (ahead of R_o) is at or below zero, and down by
   BLR_DOWN_UA x STEP_NS / BLR_HOLD_PF while it is above. It is clamped to
   BLR_LOW_V and BLR_HIGH_V about its rest value, where the transconductor
   runs out of range. The correction BLR_GAIN x V_b (G_mb R_2) is added to
@@ -143,32 +148,38 @@ figures behind them (``model.gain_mv_fc``, ``model.blr_up_ua`` and so on).
    * - GAIN_MV_FC
      - 1.257 mV/fC
      - ``channel.sp``: peak of v(cmpp,cmpn) for a 50 fC standard pulse, as G is defined
-   * - TAU_IN_NS, TAU_OUT_NS
-     - 3.19 ns, 3.20 ns
-     - ``channel.sp``: both edges of the 50 fC response and the leading edge of the 2 pC one, in time at fixed levels (0.069 ns rms), with the voltage error over the whole 50 fC pulse (1.11 mV rms against a 62.8 mV peak)
-   * - PAIR_TAU_NS, PAIR_Q
-     - 5.99 ns, 0.788
-     - as above
+   * - TAU_OUT_NS
+     - 2.61 ns
+     - ``channel.sp``: the pole that takes the 50 fC pulse at outp/outn (``sense``) to v(cmpp,cmpn), rms error (0.16 mV)
+   * - TAU_IN_NS, PAIR_TAU_NS, PAIR_Q
+     - 4.29 ns, 5.73 ns, 0.770
+     - ``channel.sp``: both edges of the 50 fC response and the leading edge of the 2 pC one, in time at fixed levels (0.049 ns rms), with the voltage error over the whole 50 fC pulse (0.75 mV rms against a 60.8 mV peak), TAU_OUT_NS held
    * - DELAY_NS
      - 1.20 ns
      - as above (transit delay of the chain)
    * - PA_SAT_PC, PA_TAU_NS, PA_DRAIN_NS
-     - 3.88 pC, 59.1 ns, 864 ns
-     - ``channel.sp``: charge left on the input node (150 pF times its drop) during 10 and 100 pC pulses, in time at 70 to 5 % of its top (1.6 % rms of the recovery time)
-   * - CLIP_V, SLOW_V
-     - 3.63 V, 0.585 V
-     - ``channel.sp``: clipped top of the 2 pC response (1.48 V), and the times at which its fall crosses 70 to 3 % of that top (0.63 ns rms)
+     - 3.96 pC, 60.9 ns, 852 ns
+     - ``channel.sp``: charge left on the input node (150 pF times its drop) during 10 and 100 pC pulses, in time at 70 to 5 % of its top (1.7 % rms of the recovery time)
+   * - PA_RECOVER_NS
+     - 5.23 ns
+     - ``channel.sp``: final fall of v(cmpp,cmpn) after the 10 and 100 pC pulses, in time at 30 to 5 % of each top (7.1 ns rms)
+   * - CLIP_V
+     - 1.74 V
+     - ``channel.sp``: top of ``sense`` in the 2 pC response (1.57 V)
+   * - SLEW_V_NS, SLOW_V
+     - 67.6 mV/ns, 0.844 V
+     - ``channel.sp``: the times at which the 2 pC response at v(cmpp,cmpn) falls through 70 to 1 % of its top (1.47 V), fitted together (0.49 ns rms)
    * - SLOPE_V_V, REST_V
      - 0.1294, -2.37 mV
      - ``channel.sp``: rest of v(cmpp,cmpn) at two settings (0.1 and 0.2 V)
    * - COMP_TAU_NS, COMP_DELAY_NS, COMP_TRIP_V
-     - 0.741 ns, 0.704 ns, +0.09 mV
+     - 0.752 ns, 0.706 ns, +0.10 mV
      - ``comparator.sp``: hit times for steps of 2 to 500 mV from the channel's rest (0.023 ns rms)
    * - COMP_RELEASE_V
-     - -4.85 mV
+     - -4.93 mV
      - ``hysteresis.sp``: comparator input at rest where HIT falls in a slow sweep
    * - COMP_RELEASE_NS
-     - 1.58 ns
+     - 1.73 ns
      - ``channel.sp``: lags of HIT's fall times in the walk sequence behind the model's own release decisions, midway between the smallest and the largest (0.34 ns rms about it)
    * - BLR_UP_UA, BLR_DOWN_UA
      - 0.547 uA, 0.575 uA
@@ -180,11 +191,16 @@ figures behind them (``model.gain_mv_fc``, ``model.blr_up_ua`` and so on).
      - 0.263, -0.90 V, +0.50 V
      - ``correction.sp``: shaper output against the hold voltage, and where its slope halves
 
-The shape fit cannot tell TAU_IN_NS from TAU_OUT_NS. It takes the clip out
-while it fits the edges, and linear sections commute, so the two stay near
-their common start and come out within 1 % of each other at every corner.
-Which of them sits after the clip matters only for large pulses, where
-CLIP_V and SLOW_V are fitted on top of it.
+The edges of the comparator input alone cannot tell TAU_IN_NS from
+TAU_OUT_NS, because linear sections commute. The deck also records the
+amplifier's output ahead of R_o (``sense``), and the output pole is the one
+section between the two, so TAU_OUT_NS is fitted there first and held while
+the shape fit finds the rest. The split matters for large pulses, since the
+clip and the slew act between the two poles. At every corner the pole comes
+out between 2.5 and 2.7 ns, and the slowing from ``sense`` to the comparator
+input is mild. Driven with the transistors' own 2 pC ``sense``, the output
+pole follows their comparator input within 7 mV rms at ss_cold with SLOW_V =
+1.5 V.
 
 The decks are in ``benches/model/``. ``channel.sp``, ``correction.sp`` and
 ``hysteresis.sp`` run the whole channel (``cells/gasdpet_channel.spice`` with
@@ -306,9 +322,10 @@ transistor run is the whole channel as the sign-off configuration nets it.
      - the same on the transistors
 
 The bench writes ``hit_times.csv``, ``fall_times.csv`` and ``widths.csv`` in
-the run folder ``build/signoff/gasdpet.sim.model/spec/model/CORNER/``. Only
-``walk_err_ns`` has a row so far. The fit must hold ``fall_err_ns`` to 1.0 ns,
-``width_err_pct`` to 10 % and ``extra_hits`` to 0 at every corner.
+the run folder ``build/signoff/gasdpet.sim.model/spec/model/CORNER/``. The rows
+hold ``walk_err_ns`` to 0.5 ns (model_walk), ``fall_err_ns`` to 1.0 ns
+(model_fall), ``width_err_pct`` to 10 % (model_width) and ``extra_hits`` to 0
+(model_extra_hits) at every corner.
 
 HIT falls on the slow tail of the pulse, where the simulator would take 1 ns
 steps and the fall times would come out up to 0.6 ns off. ``run.py`` therefore
@@ -328,46 +345,46 @@ finely there and nowhere else. At tt it gave the same falls as a run with
      - ff_hot transistors
      - ff_hot model
    * - 0.1 pC
-     - 8.251
-     - 8.232
-     - 9.037
-     - 9.031
-     - 7.876
-     - 7.923
+     - 8.260
+     - 8.246
+     - 8.953
+     - 8.943
+     - 7.898
+     - 7.955
    * - 0.2 pC
-     - 7.176
-     - 7.135
-     - 7.852
-     - 7.836
-     - 6.874
-     - 6.888
+     - 7.188
+     - 7.148
+     - 7.775
+     - 7.757
+     - 6.890
+     - 6.929
    * - 0.5 pC
-     - 6.101
-     - 6.068
-     - 6.719
-     - 6.687
-     - 5.840
-     - 5.880
+     - 6.095
+     - 6.079
+     - 6.685
+     - 6.609
+     - 5.850
+     - 5.932
    * - 1 pC
-     - 5.510
-     - 5.451
-     - 6.060
-     - 6.026
-     - 5.222
-     - 5.296
-   * - 2 pC
-     - 4.983
-     - 4.947
-     - 5.560
      - 5.491
-     - 4.788
-     - 4.820
+     - 5.461
+     - 6.008
+     - 5.946
+     - 5.235
+     - 5.356
+   * - 2 pC
+     - 4.985
+     - 4.957
+     - 5.457
+     - 5.405
+     - 4.807
+     - 4.885
    * - walk_err_ns
-     - 0.059
+     - 0.040
      -
-     - 0.069
+     - 0.076
      -
-     - 0.074
+     - 0.121
      -
 
 .. list-table:: HIT fall times in ns from the pulse start, model against transistors
@@ -381,46 +398,46 @@ finely there and nowhere else. At tt it gave the same falls as a run with
      - ff_hot transistors
      - ff_hot model
    * - 0.1 pC
-     - 38.87
-     - 38.37
-     - 46.05
-     - 45.97
-     - 37.62
-     - 36.67
+     - 39.11
+     - 38.82
+     - 42.63
+     - 42.20
+     - 37.65
+     - 37.14
    * - 0.2 pC
-     - 40.05
-     - 39.81
-     - 48.48
-     - 48.44
-     - 39.21
-     - 38.51
+     - 40.48
+     - 40.35
+     - 43.90
+     - 43.63
+     - 39.25
+     - 38.92
    * - 0.5 pC
-     - 41.19
-     - 41.22
-     - 50.81
-     - 50.97
-     - 40.49
-     - 40.28
+     - 41.60
+     - 41.59
+     - 44.84
+     - 44.69
+     - 40.53
+     - 40.46
    * - 1 pC
-     - 42.65
-     - 43.15
-     - 54.90
-     - 54.75
-     - 41.69
-     - 41.83
+     - 43.01
+     - 42.52
+     - 46.95
+     - 47.38
+     - 41.72
+     - 41.22
    * - 2 pC
-     - 47.96
-     - 47.79
-     - 173.31
-     - 81.11
-     - 44.63
-     - 45.58
+     - 48.05
+     - 48.54
+     - 56.38
+     - 56.00
+     - 44.66
+     - 45.17
    * - fall_err_ns
-     - 0.50
+     - 0.49
      -
-     - 92.19
+     - 0.43
      -
-     - 0.95
+     - 0.51
      -
 
 .. list-table:: HIT's width in ns after a large pulse, model against transistors
@@ -434,25 +451,25 @@ finely there and nowhere else. At tt it gave the same falls as a run with
      - ff_hot transistors
      - ff_hot model
    * - 10 pC
-     - 120.3
-     - 118.5
-     - 332.8
-     - 202.5
-     - 90.0
-     - 94.3
+     - 121.8
+     - 116.6
+     - 186.4
+     - 191.3
+     - 90.7
+     - 89.5
    * - 100 pC
-     - 874.8
-     - 885.5
-     - 1571.2
-     - 1519.9
-     - 672.7
-     - 685.4
+     - 876.2
+     - 884.1
+     - 1164.1
+     - 1177.9
+     - 673.4
+     - 681.2
    * - width_err_pct
-     - 1.52
+     - 4.29
      -
-     - 39.17
+     - 2.59
      -
-     - 4.87
+     - 1.32
      -
    * - extra_hits
      - 0
@@ -462,36 +479,32 @@ finely there and nowhere else. At tt it gave the same falls as a run with
      - 0
      -
 
-The tt and ff_hot figures come from ``signoff sim signoff/gasdpet.toml model
---corner tt`` and ``--corner ff_hot``. At tt the walk run still held 0.1 ns
-steps throughout, and its falls agree with the grid's within 0.03 ns. The
-ss_cold run passed the bench's 30 minutes in its last deck, so its
-``hysteresis.sp`` was completed by hand on the same netlist, and the fit and
-the model runs of ``run.py`` were run on that folder. After the release fit
-was last changed, the fit and the model runs were rerun on the saved folders
-of all three corners. The netlists differ between corners: at tt the
-preamplifier was still a schematic, and at ss_cold and ff_hot every block was
-extracted. Icarus and Verilator give the same times to the printed 1 ps at
-every corner.
+The figures come from one run of the bench at all three corners on the
+current netlist, with every block extracted,
+``signoff sim signoff/gasdpet.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3``,
+kept in ``build/helper_model2/final``. The committed parameters are that
+run's tt fit. Icarus and Verilator give the same times to the printed 1 ps at
+every corner, and the transistors hit once a pulse at every corner
+(``transistor_extra_hits`` 0).
 
-At tt and ff_hot the model meets every figure. At ss_cold the transistors'
-pulse carries a slow second hump about 3 % of its peak high, 80 ns after the
-pulse, which the model does not have (doc/failures/model.rst). It lifts the
-comparator input back over the threshold, so the transistors hit twice at 0.5
-and 1 pC (``transistor_extra_hits`` 2), keep HIT high 92 ns longer than the
-model at 2 pC and 130 ns longer at 10 pC. The model's other ss_cold falls
-lie within 0.15 ns of the transistors'.
+The walk sequence also shows why the comparator's release was not the
+problem at ss_cold. On the transistors, HIT falls a fixed time after the
+comparator input (node shift taken off) crosses the static release point,
+within 0.3 ns over the five charges at each corner (about 3.1, 3.7 and
+2.6 ns at tt, ss_cold and ff_hot). A constant COMP_RELEASE_NS is therefore
+right, as long as the model's comparator input falls where the transistors'
+does. That is what the slew and the mild output slowing are for.
 
 HIT's fall is fitted rather than predicted. COMP_RELEASE_NS comes from the
 same five falls that ``fall_err_ns`` judges, so the figure is half the spread
 of the lags between the model's release decisions and the transistors' falls.
-The widths at 10 and 100 pC are a true check, because the preamplifier's
-saturation is fitted to the input node and not to HIT.
+The widths at 10 and 100 pC are no independent check either. PA_RECOVER_NS
+is fitted to the comparator input's final fall in the same large-pulse run
+whose HIT gives the widths.
 
-The bench takes about 9 minutes a corner at tt with the preamplifier as a
-schematic, and about 25 minutes at ss_cold with every block extracted and the
-machine shared, nearly all of it in ngspice. The fit takes about 30 CPU
-seconds, most of them in the overload and preamplifier fits, which step their
+The run above took about 7 minutes for the three corners side by side,
+nearly all of it in ngspice. The fit takes under a minute of CPU a corner,
+most of it in the overload, preamplifier and recovery fits, which step their
 sections sample by sample.
 
 A planted fault checks that the model sees the blocks.
@@ -618,9 +631,11 @@ model bench at tt on a patched copy, before the pole pair and the
 preamplifier's saturation, and were not rerun. Its enc figures come from the
 noise bench at tt and ff_hot, not ss_cold. The scale bench was not rerun for
 the hysteresis comparison, and the comparator bench's own static hysteresis
-is not measured by the model bench. The slow second hump of the transistors'
-pulse at ss_cold is not modelled, so the model misses HIT's fall at 2 pC and
-its width at 10 pC there. Charges between 2 and 10 pC and above 100 pC were
+is not measured by the model bench. The trains' hit fractions and shifts above
+come from the model before the slew and the preamplifier's recovery, and
+``make trains`` was not rerun with them. At ss_cold the model's plateau after
+a 10 pC pulse sits at about 890 mV against the transistors' 665 mV, which was
+not explained. Charges between 2 and 10 pC and above 100 pC were
 not run on the transistors. Mismatch is not modelled, and the model has no
 noise. The comparator is fitted at the rest it sees at the walk threshold, so
 at a much higher threshold setting, where it rests deeper, the model's hits

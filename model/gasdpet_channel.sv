@@ -33,6 +33,7 @@ module gasdpet_channel (
   localparam real DECAY_IN = $exp(-STEP_NS / TAU_IN_NS);
   localparam real DECAY_FEEDBACK = $exp(-STEP_NS / PA_TAU_NS);
   localparam real DECAY_DRAIN = $exp(-STEP_NS / PA_DRAIN_NS);
+  localparam real DECAY_RECOVER = $exp(-STEP_NS / PA_RECOVER_NS);
   localparam real DECAY_OUT = $exp(-STEP_NS / TAU_OUT_NS);
   localparam real DECAY_COMP = $exp(-STEP_NS / COMP_TAU_NS);
 
@@ -54,6 +55,7 @@ module gasdpet_channel (
   real input_node = 0.0;
   real feedback = 0.0;
   real taken;
+  real held = 0.0;
   real shaper_in = 0.0;
 
   // shaper chain
@@ -64,6 +66,7 @@ module gasdpet_channel (
   real volts_per_unit;
   real shaper_out = 0.0;
   real shaper_sense = 0.0;
+  real amplifier_v = 0.0;
   real decay_out;
 
   // restorer
@@ -166,7 +169,8 @@ module gasdpet_channel (
       // takes. Once Cf holds PA_SAT_PC the output is pinned, the loop takes
       // only what Rf lets off Cf, and the rest of the charge waits on the
       // input node, which Rf now drains as well. A large pulse therefore
-      // reaches the shaper as a long flat current.
+      // reaches the shaper as a long flat current. When the input node has
+      // emptied, that current dies away with PA_RECOVER_NS rather than at once.
       input_node = input_node + current * STEP_NS;
       taken = (1.0 - DECAY_IN) * input_node;
       feedback = DECAY_FEEDBACK * feedback + taken;
@@ -174,28 +178,35 @@ module gasdpet_channel (
         taken = taken - (feedback - PA_SAT_PC);
         feedback = PA_SAT_PC;
         input_node = DECAY_DRAIN * (input_node - taken);
-      end else
+        held = taken / STEP_NS;
+      end else begin
         input_node = input_node - taken;
-      shaper_in = taken / STEP_NS;
+        held = DECAY_RECOVER * held;
+      end
+      shaper_in = (taken / STEP_NS > held) ? taken / STEP_NS : held;
 
       // The pole pair gives the pulse its fast fall and its small undershoot.
-      // The amplifier clips at outp/outn, ahead of the output resistors' pole
-      // at TAU_OUT_NS.
+      // The amplifier clips at outp/outn, and its output stage pulls down at
+      // no more than SLEW_V_NS, which holds a large pulse's fall back as on
+      // the transistors. The output resistors' pole follows.
       last_real = pair_real;
       pair_real = PAIR_COS * pair_real - PAIR_SIN * pair_imaginary + shaper_in;
       pair_imaginary = PAIR_SIN * last_real + PAIR_COS * pair_imaginary;
       shaped = PAIR_SCALE * pair_imaginary;
       shaper_sense = clip(volts_per_unit * shaped) + baseline_v;
+      if (step_index == 0 || shaper_sense > amplifier_v - SLEW_V_NS * STEP_NS)
+        amplifier_v = shaper_sense;
+      else
+        amplifier_v = amplifier_v - SLEW_V_NS * STEP_NS;
 
       // The output pole slows as TAU_OUT_NS (1 + (v / SLOW_V)^2) with the
-      // output's swing, which holds a large pulse's fall back as on the
-      // transistors. Below 0.1 V it stays within a few percent of TAU_OUT_NS.
+      // output's swing.
       decay_out = $exp(-STEP_NS / (TAU_OUT_NS * (1.0 + (shaper_out / SLOW_V) ** 2)));
-      shaper_out = decay_out * shaper_out + (1.0 - decay_out) * shaper_sense;
+      shaper_out = decay_out * shaper_out + (1.0 - decay_out) * amplifier_v;
 
       // restorer: a fixed current into or out of the hold capacitor by the
       // sign of the output, within the hold node's range
-      if (shaper_sense > 0.0)
+      if (amplifier_v > 0.0)
         hold_v = hold_v - BLR_DOWN_UA * STEP_NS / BLR_HOLD_PF * 1.0e-3;
       else
         hold_v = hold_v + BLR_UP_UA * STEP_NS / BLR_HOLD_PF * 1.0e-3;

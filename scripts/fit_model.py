@@ -32,6 +32,7 @@ SWEEP_HIGH_V = 6e-3
 DETECTOR_PF = 150.0
 LARGE_PULSES = [(10.0, 2000.0, 500.0), (100.0, 2500.0, 2000.0)]
 PREAMP_LEVELS = [0.7, 0.5, 0.3, 0.2, 0.1, 0.05]
+RECOVERY_LEVELS = [0.3, 0.2, 0.1, 0.05]
 
 
 class FitError(Exception):
@@ -134,6 +135,18 @@ def clip(value, clip_v):
     return clip_v * np.tanh(value / clip_v)
 
 
+def slew_limit(signal, rate_v_ns):
+    """The amplifier's output, which may fall no faster than rate_v_ns; it rises freely."""
+    if math.isinf(rate_v_ns):
+        return np.array(signal, float)
+    out = np.empty(len(signal))
+    state = signal[0]
+    for n, value in enumerate(signal):
+        state = max(value, state - rate_v_ns * STEP_NS)
+        out[n] = state
+    return out
+
+
 def output_pole(signal, tau_ns, slow_v):
     """The output pole, whose time constant grows as TAU_OUT_NS (1 + (v / SLOW_V)^2) with its own output."""
     if math.isinf(slow_v):
@@ -151,17 +164,20 @@ def preamp(current, tau_in, saturation):
     """The preamplifier as the model steps it: returns the current that reaches the shaper and the
     charge left at the input node. The loop takes the input node's charge onto Cf with tau_in. Once
     Cf holds PA_SAT_PC the loop takes only what Rf lets off Cf, and Rf also drains the input node,
-    which now moves, with PA_DRAIN_NS. saturation is (PA_SAT_PC, PA_TAU_NS, PA_DRAIN_NS), or None
-    for the linear preamplifier."""
+    which now moves, with PA_DRAIN_NS. When the input node has emptied, the current to the shaper
+    falls from that flat level no faster than PA_RECOVER_NS allows. saturation is (PA_SAT_PC,
+    PA_TAU_NS, PA_DRAIN_NS) with PA_RECOVER_NS as an optional fourth, or None for the linear
+    preamplifier."""
     if saturation is None:
         return pole(current, tau_in), None
-    saturated_pc, feedback_ns, drain_ns = saturation
+    saturated_pc, feedback_ns, drain_ns = saturation[:3]
+    recover = math.exp(-STEP_NS / saturation[3]) if len(saturation) > 3 and saturation[3] > 0 else 0.0
     take = 1.0 - math.exp(-STEP_NS / tau_in)
     keep = math.exp(-STEP_NS / feedback_ns)
     drain = math.exp(-STEP_NS / drain_ns)
     out = np.empty(len(current))
     left = np.empty(len(current))
-    node = feedback = 0.0
+    node = feedback = held = 0.0
     for n, value in enumerate(current):
         node += value * STEP_NS
         taken = take * node
@@ -170,9 +186,11 @@ def preamp(current, tau_in, saturation):
             taken -= feedback - saturated_pc
             feedback = saturated_pc
             node = drain * (node - taken)
+            held = taken / STEP_NS
         else:
             node -= taken
-        out[n] = taken / STEP_NS
+            held *= recover
+        out[n] = max(taken / STEP_NS, held)
         left[n] = node
     return out, left
 
@@ -185,13 +203,13 @@ def linear_chain(charge_pc, shape, length, saturation):
     return pair(taken, pair_tau, pair_q)
 
 
-def shaper(charge_pc, shape, gain_mv_fc, clip_v, length, slow_v=math.inf, saturation=None):
+def shaper(charge_pc, shape, gain_mv_fc, clip_v, length, slow_v=math.inf, saturation=None, slew_v_ns=math.inf):
     """Comparator input (V) and restorer input for one pulse at t = 0, baseline at zero."""
     tau_out = shape[3]
     chain = linear_chain(float(charge_pc), tuple(float(value) for value in shape), int(length),
                          None if saturation is None else tuple(float(value) for value in saturation))
     unit = unit_peak(shape)
-    sense = clip(gain_mv_fc / unit * chain, clip_v)
+    sense = slew_limit(clip(gain_mv_fc / unit * chain, clip_v), slew_v_ns)
     return output_pole(sense, tau_out, slow_v), sense
 
 
@@ -259,7 +277,37 @@ def minimise(cost, start, scale, iterations=600):
 
 # fits
 
-def fit_shape(response, gain_mv_fc):
+def fit_output_pole(response):
+    """TAU_OUT_NS from the 50 fC pulse at the amplifier's output (sense) and at the comparator input
+    (shaped), which the output resistors' pole alone separates. Golden section on the rms error."""
+    time = response["time"]
+    before = (time > 1.9e-6) & (time < 1.99e-6)
+    _, sense = resample(time, response["sense"] - np.mean(response["sense"][before]), GAIN_START_NS, GAIN_START_NS + FIT_WINDOW_NS)
+    _, shaped = resample(time, response["shaped"] - np.mean(response["shaped"][before]), GAIN_START_NS, GAIN_START_NS + FIT_WINDOW_NS)
+    top = shaped.max()
+    if not top > 0 or not sense.max() > 0:
+        raise FitError("the 50 fC response has no positive peak at the amplifier or the comparator")
+
+    def error(tau_ns):
+        return float(np.sqrt(np.mean((pole(sense, tau_ns) - shaped) ** 2)))
+
+    low, high = math.log(0.2), math.log(30.0)
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(40):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if error(math.exp(left)) < error(math.exp(right)):
+            high = right
+        else:
+            low = left
+    tau_ns = math.exp(0.5 * (low + high))
+    if tau_ns > 25.0 or tau_ns < 0.25:
+        raise FitError(f"output pole of {tau_ns:.3g} ns at the edge of its range")
+    if error(tau_ns) > 0.1 * top:
+        raise FitError(f"no output pole takes the amplifier's output to the comparator input ({error(tau_ns) * 1e3:.3g} mV rms)")
+    return {"tau_ns": tau_ns, "rms_mv": error(tau_ns) * 1e3}
+
+
+def fit_shape(response, gain_mv_fc, tau_out=None):
     """Time constants, pole pair and transit delay from the 50 fC and 2 pC responses.
 
     The cost is the error in time at fixed levels of the leading edge of both
@@ -268,13 +316,18 @@ def fit_shape(response, gain_mv_fc):
     the whole 50 fC pulse, undershoot included, is added, so that the tail
     that the restorer and the trains see follows the transistors too. The
     output pole is linear here. SLOW_V, fitted afterwards, would lengthen it
-    by 1 to 2 % at the 50 fC peak."""
+    by 1 to 2 % at the 50 fC peak. With tau_out given, the output pole is held
+    there and the other four are fitted. The 2 pC pulse's top at the amplifier's
+    output (sense) is kept for the clip."""
     time = response["time"]
     shaped = response["shaped"]
     baseline = np.mean(shaped[(time > 1.9e-6) & (time < 1.99e-6)])
     grid, small = resample(time, shaped - baseline, GAIN_START_NS, GAIN_START_NS + 300)
     grid = grid - GAIN_START_NS
     _, large = resample(time, shaped - baseline, CLIP_START_NS, CLIP_START_NS + 300)
+    sense = response["sense"]
+    _, large_sense = resample(time, sense - np.mean(sense[(time > 1.9e-6) & (time < 1.99e-6)]),
+                              CLIP_START_NS, CLIP_START_NS + 300)
     top = small.max()
     if top <= 0:
         raise FitError("the 50 fC response has no positive peak")
@@ -314,33 +367,42 @@ def fit_shape(response, gain_mv_fc):
 
     # The voltage term is the squared error integrated over the pulse in ns,
     # relative to the peak, so that it weighs like a time error.
-    def cost(shape):
-        tau_in, pair_tau, pair_q, tau_out, delay = shape
-        if min(tau_in, pair_tau, tau_out) < 0.2 or not 0.51 < pair_q < 5 or not 0 <= delay <= 5:
+    def full(point):
+        return list(point) if tau_out is None else [point[0], point[1], point[2], tau_out, point[3]]
+
+    def cost(point):
+        shape = full(point)
+        tau_in, pair_tau, pair_q, tau_out_ns, delay = shape
+        if min(tau_in, pair_tau, tau_out_ns) < 0.2 or not 0.51 < pair_q < 5 or not 0 <= delay <= 5:
             return 1e9
         error, model_small = edge_error(shape)
         return error + SHAPE_WEIGHT * np.sum((model_small - wanted_pulse) ** 2) * STEP_NS / top ** 2
 
-    best, residual = minimise(cost, [3.0, 5.0, 0.8, 3.0, 1.0], [1.0, 1.0, 0.2, 1.0, 0.3], iterations=600)
-    best, residual = minimise(cost, best, [0.3, 0.3, 0.05, 0.3, 0.1], iterations=300)
+    start, scale = [3.0, 5.0, 0.8, 3.0, 1.0], [1.0, 1.0, 0.2, 1.0, 0.3]
+    if tau_out is not None:
+        start, scale = [3.0, 5.0, 0.8, 1.0], [1.0, 1.0, 0.2, 0.3]
+    best, residual = minimise(cost, start, scale, iterations=600)
+    best, residual = minimise(cost, best, [value * 0.3 for value in scale], iterations=300)
+    best = full(best)
     edges, model_small = edge_error(best)
     edge_count = len(small_levels) + len(large_levels) + len(fall_levels)
     return {"shape": [float(value) for value in best], "residual_ns": math.sqrt(edges / edge_count),
             "pulse_rms_mv": float(np.sqrt(np.mean((model_small - wanted_pulse) ** 2)) * 1e3),
             "undershoot_mv": float(-small[peak_index:].min() * 1e3),
-            "peaking_ns": float(peaking_ns), "clip_top_v": float(large_top), "large": large, "grid": grid}
+            "peaking_ns": float(peaking_ns), "clip_top_v": float(large_top), "large": large, "grid": grid,
+            "sense_top_v": float(large_sense.max())}
 
 
-def fit_clip(shape_fit, gain_mv_fc, slow_v=math.inf, saturation=None):
-    """CLIP_V that gives the 2 pC response its clipped top, for a given SLOW_V."""
-    shape = shape_fit["shape"]
-    wanted = shape_fit["clip_top_v"]
+def fit_clip(shape_fit, gain_mv_fc, saturation=None):
+    """CLIP_V that gives the amplifier's output (sense) its clipped top in the 2 pC response. The clip
+    sits ahead of the slew and the output pole, so neither moves it."""
+    wanted = shape_fit["sense_top_v"]
     length = int(OVERLOAD_WINDOW_NS / STEP_NS)
     low, high = 0.05, 5.0
     for _ in range(30):
         middle = 0.5 * (low + high)
-        model, _ = shaper(CLIP_CHARGE_PC, shape, gain_mv_fc, middle, length, slow_v, saturation)
-        if model.max() > wanted:
+        _, sense = shaper(CLIP_CHARGE_PC, shape_fit["shape"], gain_mv_fc, middle, length, math.inf, saturation)
+        if sense.max() > wanted:
             high = middle
         else:
             low = middle
@@ -350,53 +412,98 @@ def fit_clip(shape_fit, gain_mv_fc, slow_v=math.inf, saturation=None):
 
 
 def fit_overload(shape_fit, gain_mv_fc, saturation=None):
-    """CLIP_V and SLOW_V from the 2 pC response: its clipped top, and the times at which its
-    falling edge crosses fixed fractions of that top. SLOW_V is scanned on a log grid and refined
-    by golden section, with CLIP_V refitted to the top at each point."""
+    """CLIP_V from the amplifier's clipped top in the 2 pC response, then SLEW_V_NS and SLOW_V from
+    the times at which the comparator input's fall crosses fixed fractions of its own top, down to
+    1 %, where the comparator releases."""
     large = shape_fit["large"]
     grid = shape_fit["grid"]
     top = shape_fit["clip_top_v"]
-    levels = top * np.array([0.7, 0.5, 0.3, 0.1, 0.03])
+    levels = top * np.array([0.7, 0.5, 0.3, 0.1, 0.03, 0.01])
     wanted = [falling_time(grid, large, level) for level in levels]
     if None in wanted:
         raise FitError("the 2 pC response does not fall back through its fitting levels")
     length = int(OVERLOAD_WINDOW_NS / STEP_NS)
     model_grid = np.arange(length) * STEP_NS
+    clip_v = fit_clip(shape_fit, gain_mv_fc, saturation)
 
-    def cost(log_slow):
-        slow_v = 10.0 ** log_slow
-        try:
-            clip_v = fit_clip(shape_fit, gain_mv_fc, slow_v, saturation)
-        except FitError:
-            return 1e9, None
-        model, _ = shaper(CLIP_CHARGE_PC, shape_fit["shape"], gain_mv_fc, clip_v, length, slow_v, saturation)
+    def cost(point):
+        log_slew, log_slow = point
+        if not -3.0 < log_slew < 1.0 or not -1.0 < log_slow < 1.5:
+            return 1e9
+        model, _ = shaper(CLIP_CHARGE_PC, shape_fit["shape"], gain_mv_fc, clip_v, length, 10.0 ** log_slow,
+                          saturation, 10.0 ** log_slew)
         error = 0.0
         for level, time in zip(levels, wanted):
             got = falling_time(model_grid, model, level)
             error += 100.0 if got is None else (got - time) ** 2
-        return error, clip_v
+        return error
 
-    scan = np.linspace(-0.7, 1.0, 18)
-    values = [cost(point)[0] for point in scan]
-    best = int(np.argmin(values))
-    low, high = scan[max(best - 1, 0)], scan[min(best + 1, len(scan) - 1)]
+    best, residual = None, None
+    for start in ([-1.0, 0.0], [-1.3, 0.3], [-0.7, -0.3]):
+        point, value = minimise(cost, start, [0.2, 0.2], iterations=60)
+        if residual is None or value < residual:
+            best, residual = point, value
+    best, residual = minimise(cost, best, [0.05, 0.05], iterations=40)
+    if residual >= 100.0:
+        raise FitError("no slew and slowing make the 2 pC response fall through its levels")
+    return {"clip_v": clip_v, "slew_v_ns": 10.0 ** best[0], "slow_v": 10.0 ** best[1],
+            "residual_ns": math.sqrt(residual / len(levels))}
+
+
+def final_fall(time, value, level):
+    """Last downward crossing of level, linearly interpolated; None when the trace ends above it."""
+    above = np.nonzero(value >= level)[0]
+    if len(above) == 0 or above[-1] == len(value) - 1:
+        return None
+    k = above[-1]
+    return time[k] + (level - value[k]) / (value[k + 1] - value[k]) * (time[k + 1] - time[k])
+
+
+def fit_recovery(table, shape, gain_mv_fc, clip_v, slow_v, slew_v_ns, saturation):
+    """PA_RECOVER_NS from the comparator input's final fall after the 10 and 100 pC pulses, in time at
+    fixed fractions of each pulse's top. The input node empties when the fitted saturation says, but
+    the shaper's input current dies away more slowly on the transistors, so their output holds up
+    for some nanoseconds longer. Golden section on the log of the time constant."""
+    time_ns = table["time"] * 1e9
+    rest = np.mean(table["largeshaped"][(time_ns > LARGE_PULSES[0][1] - 100) & (time_ns < LARGE_PULSES[0][1] - 5)])
+    pulses = []
+    for charge, start, span in LARGE_PULSES:
+        grid, node = resample(table["time"], table["largeshaped"] - rest, start, start + span)
+        grid = grid - start
+        levels = node.max() * np.array(RECOVERY_LEVELS)
+        times = [final_fall(grid, node, level) for level in levels]
+        if None in times:
+            raise FitError(f"the comparator input does not fall back within {span:g} ns of the {charge:g} pC pulse")
+        pulses.append((charge, grid, levels, times))
+
+    def error(log_recover):
+        total = 0.0
+        for charge, grid, levels, times in pulses:
+            model, _ = shaper(charge, shape, gain_mv_fc, clip_v, len(grid), slow_v,
+                              (*saturation, 10.0 ** log_recover), slew_v_ns)
+            for level, wanted in zip(levels, times):
+                got = final_fall(grid, model, level)
+                total += 1e4 if got is None else (got - wanted) ** 2
+        return total
+
+    low, high = -1.0, 2.5
     ratio = (math.sqrt(5) - 1) / 2
     left, right = high - ratio * (high - low), low + ratio * (high - low)
-    left_cost, right_cost = cost(left)[0], cost(right)[0]
-    for _ in range(16):
+    left_cost, right_cost = error(left), error(right)
+    for _ in range(20):
         if left_cost < right_cost:
             high, right, right_cost = right, left, left_cost
             left = high - ratio * (high - low)
-            left_cost = cost(left)[0]
+            left_cost = error(left)
         else:
             low, left, left_cost = left, right, right_cost
             right = low + ratio * (high - low)
-            right_cost = cost(right)[0]
-    log_slow = 0.5 * (low + high)
-    error, clip_v = cost(log_slow)
-    if clip_v is None:
-        raise FitError("no CLIP_V fits the 2 pC top")
-    return {"clip_v": clip_v, "slow_v": 10.0 ** log_slow, "residual_ns": math.sqrt(error / len(levels))}
+            right_cost = error(right)
+    log_recover = 0.5 * (low + high)
+    if log_recover > 2.45:
+        raise FitError("the shaper's current after saturation needs a recovery beyond 280 ns")
+    count = sum(len(levels) for _, _, levels, _ in pulses)
+    return {"recover_ns": 10.0 ** log_recover, "residual_ns": math.sqrt(error(log_recover) / count)}
 
 
 def fit_preamp(table, shape):
@@ -570,17 +677,20 @@ def static_levels(rest_v, slope, hysteresis):
 
 def channel_response(charge_pc, parameters, length):
     """Comparator input above its rest (V) for one pulse at t = 0, stepped as the model steps it:
-    preamplifier, pole pair, clip, restorer and the output pole that slows with swing."""
+    preamplifier, pole pair, clip, slew, restorer and the output pole that slows with swing."""
     shape = [parameters[name] for name in ("TAU_IN_NS", "PAIR_TAU_NS", "PAIR_Q", "TAU_OUT_NS", "DELAY_NS")]
-    saturation = (parameters["PA_SAT_PC"], parameters["PA_TAU_NS"], parameters["PA_DRAIN_NS"])
+    saturation = (parameters["PA_SAT_PC"], parameters["PA_TAU_NS"], parameters["PA_DRAIN_NS"],
+                  parameters["PA_RECOVER_NS"])
     chain = linear_chain(float(charge_pc), tuple(shape), int(length), saturation)
     sense = clip(parameters["GAIN_MV_FC"] / unit_peak(shape) * chain, parameters["CLIP_V"])
+    fall = parameters["SLEW_V_NS"] * STEP_NS
     down = parameters["BLR_DOWN_UA"] * STEP_NS / parameters["BLR_HOLD_PF"] * 1e-3
     up = parameters["BLR_UP_UA"] * STEP_NS / parameters["BLR_HOLD_PF"] * 1e-3
     out = np.empty(length)
     hold = state = 0.0
+    value = sense[0]
     for n in range(length):
-        value = sense[n] + parameters["BLR_GAIN"] * hold
+        value = max(sense[n] + parameters["BLR_GAIN"] * hold, value - fall)
         decay = math.exp(-STEP_NS / (parameters["TAU_OUT_NS"] * (1.0 + (state / parameters["SLOW_V"]) ** 2)))
         state = decay * state + (1.0 - decay) * value
         hold = min(max(hold - down if value > 0 else hold + up, parameters["BLR_LOW_V"]), parameters["BLR_HIGH_V"])
@@ -718,7 +828,7 @@ def walk_error(transistor, models):
 
 
 PARAMETER_ORDER = ["STEP_NS", "GAIN_MV_FC", "TAU_IN_NS", "PAIR_TAU_NS", "PAIR_Q", "TAU_OUT_NS", "DELAY_NS",
-                   "CLIP_V", "SLOW_V", "PA_SAT_PC", "PA_TAU_NS", "PA_DRAIN_NS", "SLOPE_V_V", "REST_V", "BLR_UP_UA", "BLR_DOWN_UA", "BLR_HOLD_PF", "BLR_GAIN",
+                   "CLIP_V", "SLEW_V_NS", "SLOW_V", "PA_SAT_PC", "PA_TAU_NS", "PA_DRAIN_NS", "PA_RECOVER_NS", "SLOPE_V_V", "REST_V", "BLR_UP_UA", "BLR_DOWN_UA", "BLR_HOLD_PF", "BLR_GAIN",
                    "BLR_LOW_V", "BLR_HIGH_V", "COMP_TRIP_V", "COMP_RELEASE_V", "COMP_TAU_NS",
                    "COMP_DELAY_NS", "COMP_RELEASE_NS"]
 
@@ -750,10 +860,15 @@ def fit(folder, corner):
     if not restorer["up_v_us"] > 0 or not restorer["down_v_us"] > 0:
         raise FitError("the restorer does not slew both ways")
 
-    shape_fit = fit_shape(read_table(folder / "response.txt", ["shaped", "sense"]), gain)
-    preamp_fit = fit_preamp(read_table(folder / "large.txt", ["largeinput"]), shape_fit["shape"])
+    response = read_table(folder / "response.txt", ["shaped", "sense"])
+    output_pole = fit_output_pole(response)
+    shape_fit = fit_shape(response, gain, output_pole["tau_ns"])
+    large = read_table(folder / "large.txt", ["largeinput", "largeshaped"])
+    preamp_fit = fit_preamp(large, shape_fit["shape"])
     saturation = (preamp_fit["saturated_pc"], preamp_fit["feedback_ns"], preamp_fit["drain_ns"])
     overload = fit_overload(shape_fit, gain, saturation)
+    recovery = fit_recovery(large, shape_fit["shape"], gain, overload["clip_v"], overload["slow_v"],
+                            overload["slew_v_ns"], saturation)
     comparator = fit_comparator(read_table(folder / "comparator.txt", ["drive", "node", "output"]))
     hysteresis = fit_hysteresis(read_table(folder / "sweep.txt", ["setting", "output"]), slope)
     rest_v = channel["rest_low_v"] + slope * 0.1
@@ -766,9 +881,9 @@ def fit(folder, corner):
     tau_in, pair_tau, pair_q, tau_out, delay = shape_fit["shape"]
     parameters = {
         "STEP_NS": STEP_NS, "GAIN_MV_FC": gain, "TAU_IN_NS": tau_in, "PAIR_TAU_NS": pair_tau,
-        "PAIR_Q": pair_q, "TAU_OUT_NS": tau_out, "DELAY_NS": delay, "CLIP_V": overload["clip_v"],
+        "PAIR_Q": pair_q, "TAU_OUT_NS": tau_out, "DELAY_NS": delay, "CLIP_V": overload["clip_v"], "SLEW_V_NS": overload["slew_v_ns"],
         "SLOW_V": overload["slow_v"], "PA_SAT_PC": saturation[0], "PA_TAU_NS": saturation[1],
-        "PA_DRAIN_NS": saturation[2],
+        "PA_DRAIN_NS": saturation[2], "PA_RECOVER_NS": recovery["recover_ns"],
         "SLOPE_V_V": slope, "REST_V": rest_v,
         "BLR_UP_UA": correction["up_a"] * 1e6, "BLR_DOWN_UA": correction["down_a"] * 1e6, "BLR_HOLD_PF": hold_pf,
         "BLR_GAIN": correction["gain"], "BLR_LOW_V": correction["low_v"], "BLR_HIGH_V": correction["high_v"],
@@ -783,11 +898,16 @@ def fit(folder, corner):
         "pulse_rms_mv": shape_fit["pulse_rms_mv"],
         "undershoot_mv": shape_fit["undershoot_mv"],
         "clip_mv": shape_fit["clip_top_v"] * 1e3,
+        "sense_clip_mv": shape_fit["sense_top_v"] * 1e3,
+        "output_pole_rms_mv": output_pole["rms_mv"],
         "overload_residual_ns": overload["residual_ns"],
+        "slew_mv_ns": overload["slew_v_ns"] * 1e3,
         "pa_sat_pc": saturation[0],
         "pa_tau_ns": saturation[1],
         "pa_drain_ns": saturation[2],
         "pa_residual_pct": preamp_fit["residual_pct"],
+        "pa_recover_ns": recovery["recover_ns"],
+        "recovery_residual_ns": recovery["residual_ns"],
         "slope_mv_per_v": slope * 1e3,
         "hysteresis_mv": hysteresis["hysteresis_v"] * 1e3,
         "static_trip_mv": static_trip_v * 1e3,

@@ -194,56 +194,90 @@ class Shape(unittest.TestCase):
     SHAPE = [3.0, 5.0, 0.8, 3.0, 1.0]
     GAIN = 1.2
     CLIP_V = 1.5
-    SLOW_V = 0.6
+    SLEW_V_NS = 0.06
+    SLOW_V = 0.9
 
     @classmethod
     def response(cls, stuck=False):
-        """The channel deck's response trace for a model of known shape, clip and slowing."""
+        """The channel deck's response traces for a model of known shape, clip, slew and slowing."""
         length = int(300 / fit_model.STEP_NS)
-        small, _ = fit_model.shaper(0.05, cls.SHAPE, cls.GAIN, cls.CLIP_V, length, cls.SLOW_V)
-        large, _ = fit_model.shaper(2.0, cls.SHAPE, cls.GAIN, cls.CLIP_V, length, cls.SLOW_V)
+        small, small_sense = fit_model.shaper(0.05, cls.SHAPE, cls.GAIN, cls.CLIP_V, length, cls.SLOW_V,
+                                              None, cls.SLEW_V_NS)
+        large, large_sense = fit_model.shaper(2.0, cls.SHAPE, cls.GAIN, cls.CLIP_V, length, cls.SLOW_V,
+                                              None, cls.SLEW_V_NS)
         if stuck:
             large[int(20 / fit_model.STEP_NS):] = large.max()
         time = np.arange(0, 2900, fit_model.STEP_NS)
         shaped = np.zeros(len(time))
-        for start, pulse in ((fit_model.GAIN_START_NS, small), (fit_model.CLIP_START_NS, large)):
+        sense = np.zeros(len(time))
+        for start, pulse, amplifier in ((fit_model.GAIN_START_NS, small, small_sense),
+                                        (fit_model.CLIP_START_NS, large, large_sense)):
             index = int(round(start / fit_model.STEP_NS))
             shaped[index:index + length] += pulse
-        return {"time": time * 1e-9, "shaped": shaped, "sense": shaped}, small.max() / 50 * 1e3
+            sense[index:index + length] += amplifier
+        return {"time": time * 1e-9, "shaped": shaped, "sense": sense}, small.max() / 50 * 1e3
 
     @classmethod
     def setUpClass(cls):
         response, cls.gain = cls.response()
-        cls.result = fit_model.fit_shape(response, cls.gain)
+        cls.output_pole = fit_model.fit_output_pole(response)
+        cls.result = fit_model.fit_shape(response, cls.gain, cls.output_pole["tau_ns"])
         cls.overload = fit_model.fit_overload(cls.result, cls.gain)
+
+    def test_recovers_the_output_pole(self):
+        self.assertAlmostEqual(self.output_pole["tau_ns"], 3.0, delta=0.05)
+        self.assertLess(self.output_pole["rms_mv"], 0.1)
 
     def test_recovers_the_pole_pair(self):
         tau_in, pair_tau, pair_q, tau_out, delay = self.result["shape"]
         self.assertAlmostEqual(pair_tau, 5.0, delta=0.15)
         self.assertAlmostEqual(pair_q, 0.8, delta=0.02)
-        self.assertAlmostEqual(tau_in + tau_out, 6.0, delta=0.15)
+        self.assertAlmostEqual(tau_in, 3.0, delta=0.1)
+        self.assertEqual(tau_out, self.output_pole["tau_ns"])
         self.assertAlmostEqual(delay, 1.0, delta=0.05)
         self.assertLess(self.result["residual_ns"], 0.05)
         self.assertLess(self.result["pulse_rms_mv"], 0.1)
         self.assertGreater(self.result["undershoot_mv"], 1.0)
 
-    def test_recovers_clip_and_slowing(self):
-        self.assertAlmostEqual(self.overload["clip_v"], 1.5, delta=0.03)
-        self.assertAlmostEqual(self.overload["slow_v"], 0.6, delta=0.03)
+    def test_recovers_clip_slew_and_slowing(self):
+        self.assertAlmostEqual(self.overload["clip_v"], self.CLIP_V, delta=0.03)
+        self.assertAlmostEqual(self.overload["slew_v_ns"], self.SLEW_V_NS, delta=0.005)
+        self.assertAlmostEqual(self.overload["slow_v"], self.SLOW_V, delta=0.1)
         self.assertLess(self.overload["residual_ns"], 0.1)
 
     def test_fitted_large_pulse_falls_in_place(self):
         length = int(300 / fit_model.STEP_NS)
-        wanted, _ = fit_model.shaper(2.0, self.SHAPE, self.GAIN, self.CLIP_V, length, self.SLOW_V)
+        wanted, _ = fit_model.shaper(2.0, self.SHAPE, self.GAIN, self.CLIP_V, length, self.SLOW_V, None, self.SLEW_V_NS)
         fitted, _ = fit_model.shaper(2.0, self.result["shape"], self.gain, self.overload["clip_v"], length,
-                                     self.overload["slow_v"])
+                                     self.overload["slow_v"], None, self.overload["slew_v_ns"])
         grid = np.arange(length) * fit_model.STEP_NS
         for level in (0.012, 0.05, 0.2):
             self.assertAlmostEqual(fit_model.crossing_time(grid, fitted, level),
                                    fit_model.crossing_time(grid, wanted, level), delta=0.1)
-        for level in (1.0, 0.3, 0.03):
+        for level in (1.0, 0.3, 0.03, 0.015):
             self.assertAlmostEqual(fit_model.falling_time(grid, fitted, level),
                                    fit_model.falling_time(grid, wanted, level), delta=0.2)
+
+    def test_slew_limits_the_fall_only(self):
+        time = np.arange(0, 100, fit_model.STEP_NS)
+        pulse = np.where((time >= 10) & (time < 50), 1.0, 0.0)
+        limited = fit_model.slew_limit(pulse, 0.05)
+        self.assertEqual(limited[int(10 / fit_model.STEP_NS)], 1.0)
+        self.assertAlmostEqual(limited[int(60 / fit_model.STEP_NS)], 0.5, delta=0.006)
+        self.assertEqual(limited[int(75 / fit_model.STEP_NS)], 0.0)
+        self.assertTrue(np.array_equal(fit_model.slew_limit(pulse, math.inf), pulse))
+
+    def test_output_pole_of_an_inverted_or_missing_sense_fails(self):
+        response, _ = self.response()
+        with self.assertRaises(fit_model.FitError):
+            fit_model.fit_output_pole({**response, "sense": -response["sense"]})
+        with self.assertRaises(fit_model.FitError):
+            fit_model.fit_output_pole({**response, "sense": np.zeros(len(response["time"]))})
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "response.txt"
+            write_table(path, ["time", "shaped"], [response["time"], response["shaped"]])
+            with self.assertRaises(fit_model.FitError):
+                fit_model.read_table(path, ["shaped", "sense"])
 
     def test_large_pulse_that_never_falls_fails(self):
         response, gain = self.response(stuck=True)
@@ -343,6 +377,70 @@ class Preamp(unittest.TestCase):
             fit_model.fit_preamp({"time": table["time"][:1000], "largeinput": table["largeinput"][:1000]}, self.SHAPE)
 
 
+class Recovery(unittest.TestCase):
+    SHAPE = [3.0, 5.0, 0.8, 3.0, 1.0]
+    SATURATION = (3.5, 50.0, 900.0)
+    RECOVER_NS = 12.0
+    OVERLOAD = {"gain_mv_fc": 1.2, "clip_v": 1.5, "slow_v": 0.9, "slew_v_ns": 0.06}
+
+    @classmethod
+    def table(cls, recover_ns=None, stuck=False):
+        """The large-pulse run's comparator input for a model of known recovery, on a 0.6 V rest."""
+        time = np.arange(0, 4500, fit_model.STEP_NS)
+        shaped = np.full(len(time), 0.6)
+        for charge, start, span in fit_model.LARGE_PULSES:
+            index = int(round(start / fit_model.STEP_NS))
+            length = int(span / fit_model.STEP_NS)
+            pulse, _ = fit_model.shaper(charge, cls.SHAPE, cls.OVERLOAD["gain_mv_fc"], cls.OVERLOAD["clip_v"], length,
+                                        cls.OVERLOAD["slow_v"], (*cls.SATURATION, recover_ns or cls.RECOVER_NS),
+                                        cls.OVERLOAD["slew_v_ns"])
+            if stuck:
+                pulse[pulse.argmax():] = pulse.max()
+            shaped[index:index + length] += pulse
+        return {"time": time * 1e-9, "largeshaped": shaped}
+
+    def fit(self, table):
+        return fit_model.fit_recovery(table, self.SHAPE, self.OVERLOAD["gain_mv_fc"], self.OVERLOAD["clip_v"],
+                                      self.OVERLOAD["slow_v"], self.OVERLOAD["slew_v_ns"], self.SATURATION)
+
+    def test_current_dies_away_with_its_time_constant(self):
+        current = fit_model.detector_current(10.0, 0.0, 5000)
+        abrupt, _ = fit_model.preamp(current, 3.0, self.SATURATION)
+        held, _ = fit_model.preamp(current, 3.0, (*self.SATURATION, self.RECOVER_NS))
+        flat = self.SATURATION[0] / self.SATURATION[1]
+        last = int(np.nonzero(abrupt >= 0.999 * flat)[0][-1])
+        self.assertGreater(last, int(50 / fit_model.STEP_NS))
+        self.assertLess(np.max(np.abs(abrupt[:last + 1] - held[:last + 1])), 1e-3 * flat)
+        step = int(self.RECOVER_NS / fit_model.STEP_NS)
+        later = last + 2 * step
+        self.assertAlmostEqual(held[later + step] / held[later], math.exp(-1.0), delta=0.01)
+        self.assertLess(abrupt[later], 0.01 * held[later])
+
+    def test_recovers_a_known_recovery(self):
+        result = self.fit(self.table())
+        self.assertAlmostEqual(result["recover_ns"], self.RECOVER_NS, delta=0.05 * self.RECOVER_NS)
+        self.assertLess(result["residual_ns"], 0.3)
+        doubled = self.fit(self.table(recover_ns=2 * self.RECOVER_NS))
+        self.assertAlmostEqual(doubled["recover_ns"], 2 * self.RECOVER_NS, delta=0.1 * self.RECOVER_NS)
+
+    def test_trace_that_never_falls_fails(self):
+        with self.assertRaises(fit_model.FitError):
+            self.fit(self.table(stuck=True))
+
+    def test_missing_or_garbled_trace_fails(self):
+        table = self.table()
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "large.txt"
+            write_table(path, ["time", "largeinput"], [table["time"], table["largeshaped"]])
+            with self.assertRaises(fit_model.FitError):
+                fit_model.read_table(path, ["largeinput", "largeshaped"])
+            path.write_text("time largeinput largeshaped\n0 0.6 0.6\n1e-10 0.6 nan\n2e-10 0.6 0.6\n")
+            with self.assertRaises(fit_model.FitError):
+                fit_model.read_table(path, ["largeinput", "largeshaped"])
+        with self.assertRaises(fit_model.FitError):
+            self.fit({"time": table["time"][:30000], "largeshaped": table["largeshaped"][:30000]})
+
+
 class Release(unittest.TestCase):
     def test_known_levels(self):
         sweep = {"trip_setting_v": 0.02, "release_setting_v": 0.04}
@@ -355,7 +453,8 @@ class Release(unittest.TestCase):
 class ReleaseDelay(unittest.TestCase):
     PARAMETERS = {
         "TAU_IN_NS": 3.0, "PAIR_TAU_NS": 5.0, "PAIR_Q": 0.8, "TAU_OUT_NS": 3.0, "DELAY_NS": 1.0,
-        "GAIN_MV_FC": 1.25, "CLIP_V": 3.5, "SLOW_V": 0.6, "PA_SAT_PC": 3.5, "PA_TAU_NS": 50.0, "PA_DRAIN_NS": 900.0,
+        "GAIN_MV_FC": 1.25, "CLIP_V": 1.6, "SLEW_V_NS": 0.07, "SLOW_V": 1.2, "PA_SAT_PC": 3.5, "PA_TAU_NS": 50.0,
+        "PA_DRAIN_NS": 900.0, "PA_RECOVER_NS": 8.0,
         "SLOPE_V_V": 0.13, "REST_V": -0.0024, "BLR_UP_UA": 0.55, "BLR_DOWN_UA": 0.58, "BLR_HOLD_PF": 5.4,
         "BLR_GAIN": 0.26, "BLR_LOW_V": -0.9, "BLR_HIGH_V": 0.48, "COMP_TRIP_V": 0.0001, "COMP_RELEASE_V": -0.005,
         "COMP_TAU_NS": 0.75, "COMP_DELAY_NS": 0.7,
@@ -402,7 +501,7 @@ class ReleaseDelay(unittest.TestCase):
         self.assertAlmostEqual(decision, 165.0 + 2 * fit_model.STEP_NS * decay / (1 - decay), delta=0.02)
 
     def test_response_peaks_at_its_gain(self):
-        linear = {**self.PARAMETERS, "CLIP_V": 1e3, "SLOW_V": 1e3, "BLR_GAIN": 0.0}
+        linear = {**self.PARAMETERS, "CLIP_V": 1e3, "SLEW_V_NS": 1e3, "SLOW_V": 1e3, "BLR_GAIN": 0.0}
         response = fit_model.channel_response(0.1, linear, 3000)
         self.assertAlmostEqual(response.max(), 0.125, delta=0.0005)
         restored = fit_model.channel_response(0.1, {**linear, "BLR_GAIN": 0.26}, 3000)
