@@ -32,9 +32,16 @@ extracted: layout
 	for cell in $(MERGED); do signoff extract signoff/$$cell.toml $$cell >/dev/null || exit 1; \
 	  python3 scripts/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 
-# every configuration in signoff/, whole; the first failure stops the run
+# every configuration in signoff/, whole. The drawn cells' own configurations
+# run on two cores beside the channel's, whose log is printed when it ends.
+CELL_CONFIGS = $(filter-out signoff/gasdpet.toml %.limits.toml,$(CONFIGS))
 signoff: extracted
-	for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
+	@status=0; \
+	signoff run signoff/gasdpet.toml > build/signoff_gasdpet.log 2>&1 & channel=$$!; \
+	for config in $(CELL_CONFIGS); do signoff run -j 2 $$config || status=1; done; \
+	wait $$channel || status=1; \
+	cat build/signoff_gasdpet.log; \
+	exit $$status
 
 check: test signoff
 
