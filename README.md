@@ -55,100 +55,130 @@ channel as a chip team reads it is in [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-All figures come from `signoff run signoff/gasdpet.toml` in CI on revision
-ac765a0 (later revisions change only documents), with the discriminator as its
-extracted layout and the other blocks as schematics. The model rows compare the
-real-number model with those transistors, and the logic rows come from the
-register's RTL and its routed layout. The corners are tt (1.8 V, 27 C), ss_cold
-(ss, 1.62 V, 0 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 70 C,
-resistors and MIM low). The worst corner is given.
+The transistor figures come from `make signoff` (`signoff run` on every
+configuration in signoff/) on a clean clone of revision f2867df, whose
+circuits and benches are those of the CI run. The model rows come from the
+model bench at the three corners on the same netlist, with the model as
+committed (`signoff sim signoff/gasdpet.toml model`, doc/model.rst). Every
+leaf of the channel is simulated from its extracted layout, and only the wire
+loads between blocks are estimates. The model rows compare the real-number
+model with those transistors, and the logic rows come from the register's RTL
+and its routed layout. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+0 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 70 C, resistors and MIM
+low). The worst corner is given.
 
 | Row | Limit | Result | Worst corner | Bench |
 |---|---|---|---|---|
 | function_tt | 0 missed or false hits | 0 | tt | function |
 | function | 0 missed or false hits | 0 at every corner | all | function |
-| enc | 11,000 e rms | 10,508 e; 9,126 e at tt | ff_hot | noise |
-| walk | 4.0 ns | 3.36 ns; 3.06 ns at tt | ss_cold | walk |
-| thr_sigma | 4 fC | 2.14 fC, 30 samples | tt | threshold |
-| blr_shift | 3 fC | 0.11 fC | tt | rate |
-| pa_linearity | 2 % | 1.09 % | ff_hot | linearity |
-| pm_preamp | 50 deg | 96.7 deg | tt | stab_preamp |
-| pm_shaper_dm | 50 deg | 72.2 deg | ff_hot | stab_shaper |
-| pm_shaper_cm | 50 deg | 63.4 deg | ff_hot | stab_shaper |
-| power | 12 mW at tt | 10.07 mW | tt | function |
-| model_walk | 0.5 ns | 0.082 ns; 0.037 ns at ss_cold, 0.071 ns at ff_hot | tt | model |
+| enc | 11,000 e rms | 10,643 e; 9,224 e at tt | ff_hot | noise |
+| walk | 4.0 ns | 3.51 ns; 3.30 ns at tt | ss_cold | walk |
+| thr_sigma | 4 fC | 2.85 fC, 30 samples | tt | threshold |
+| blr_shift | 3 fC | 1.64 fC | ss_cold | rate |
+| pa_linearity | 2 % | 0.20 % | ss_cold | linearity |
+| pm_preamp | 50 deg | 90.8 deg | ff_hot | stab_preamp |
+| pm_shaper_dm | 50 deg | 70.0 deg | ff_hot | stab_shaper |
+| pm_shaper_cm | 50 deg | 63.5 deg | ff_hot | stab_shaper |
+| power | 12 mW at tt | 10.09 mW | tt | function |
+| model_walk | 0.5 ns | 0.121 ns; 0.040 ns at tt, 0.076 ns at ss_cold | ff_hot | model |
 | logic_bench | 0 failures | 0 in 384 checks, each in Icarus and Verilator | once | logic |
 | logic_reset | 0 unknown outputs | 0 | once, Icarus | logic |
 | flow_violations | 0 | 0 routing DRC and antenna violations | once | flow |
 | flow_setup | 0 ns | 4.35 ns; 7.04 ns at fast | slow, 5 % derate | flow |
 | flow_hold | 0 ns | 0.087 ns; 0.150 ns at slow | fast, 5 % derate | flow |
-| walk_stretch | 2.5 ns | 3.36 ns (stretch, missed) | ss_cold | walk |
-| enc_stretch | 8,000 e at tt | 9,126 e (stretch, missed) | tt | noise |
+| walk_stretch | 2.5 ns | 3.51 ns (stretch, missed) | ss_cold | walk |
+| enc_stretch | 8,000 e at tt | 9,224 e (stretch, missed) | tt | noise |
+
+The ENC row names the nominal 16 ns peaking. With every leaf extracted the
+channel peaks later, at 17.9 ns at tt (17.2 to 19.1 ns over the corners,
+from 16.75 ns at tt when only the discriminator was drawn), and the ENC is
+given at that peaking; the shaper's time constants are not retuned yet
+(`signoff/pending`).
 
 The project's own rows, in the same run:
 
 | Row | Limit | Result | Worst corner | Bench |
 |---|---|---|---|---|
 | blr_decision | 2 mV | 0.97 mV | ff_hot | blr |
-| headroom | 50 mV | 54.2 mV over 1.62 and 1.98 V, 0 and 70 C | ss_cold, 1.62 V, 0 C | oppoint |
-| pm_replica | 50 deg | 87.2 deg | ff_hot | stab_preamp |
+| headroom | 50 mV | 53.0 mV over 1.62 and 1.98 V, 0 and 70 C | ss_cold, 1.62 V, 0 C | oppoint |
+| pm_replica | 50 deg | 80.3 deg | tt | stab_preamp |
 | powerup | 0 missed or false hits | 0 at every corner | all | powerup |
 | function_mm | 0 in every sample | 0 in all 30 samples | tt | function |
+| supply_step | 0 errors | 0 at every corner | all | supply_step |
+| psrr_1mhz | 1 fC | 0.34 fC | ss_cold | psrr |
+| psrr_10mhz | 2 fC | 1.75 fC | ff_hot | psrr |
+| supply_dip | 0 errors | 2, 0 and 6 at tt, ss_cold and ff_hot (open) | ff_hot | supply_dip |
+| model_extra_hits | 0 | 0 at every corner, in both simulators | all | model |
+| model_width | 10 % | 4.3 %; 2.6 % at ss_cold, 1.3 % at ff_hot | tt | model |
+| model_fall | 1 ns | 0.51 ns; 0.49 ns at tt, 0.43 ns at ss_cold | ff_hot | model |
 
-The drawn cells have configurations of their own, each with one row on the
-cell alone, DRC and LVS, from their last `signoff run`:
+The supply_dip errors are all hits with VDD between the supply detector's trip
+and 1.5 V; the row is open in `signoff/pending`. Every drawn cell has a
+configuration of its own, each with one row on the cell alone, DRC and LVS,
+from their last `signoff run`:
 
 | Cell | Size (um) | Row | Limit | Result (extracted, worst corner) |
 |---|---|---|---|---|
+| gasdpet_preamp | 290 x 297 | preamp_tau, input time constant at 150 pF | 6.50 to 10.13 ns | 7.03 to 8.89 ns |
+| gasdpet_shaper | 171 x 90 | shaper_peaking, peaking from a preamplifier step | 4.7 to 7.3 ns | 5.59 to 6.89 ns |
+| gasdpet_bias | 60 x 64 | bias_copies, worst copy against 10 uA over 1.62 and 1.98 V | 7.4 % | 5.61 % (ff_hot) |
+| gasdpet_monitor | 65 x 17 | monitor_gain, MON swing over IN swing into 5 pF | at least 82 % | 84.7 % (ss_cold) |
 | gasdpet_thresh | 61 x 52 | thresh_gm, slope into 8.8 kohm | 115 to 156 mV/V | 126.7 to 132.9 mV/V |
 | gasdpet_blr | 137 x 104 | blr_decision_drawn | 2 mV | 0.97 mV (ff_hot) |
-| gasdpet_comp | 79 x 111 | comp_delay at 10 mV overdrive | 6.3 ns | 6.15 ns (ss_cold) |
+| gasdpet_comp | 87 x 114 | comp_delay at 10 mV overdrive | 6.3 ns | 6.19 ns (ss_cold) |
 
 Other figures of the same run:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| G (mV/fC) | 1.263 | 1.262 | 1.152 | noise |
-| peaking time (ns) | 16.75 | 17.85 | 15.75 | noise |
-| input time constant (ns) | 6.52 | 6.39 | 7.39 | noise |
-| hit time at 0.1 / 2 pC (ns) | 7.82 / 4.76 | 8.66 / 5.30 | 7.43 / 4.56 | walk |
-| restorer settled after power-up (us from the ramp start) | 16.8 | 18.3 | 15.6 | function |
-| V_b less VOCM, settled (mV) | -156 | -168 | -142 | function |
-| largest v(cmpp,cmpn) after VDD passes 1.62 V (mV) | 55 | -15 | 213 | function |
-| the same with only the supply ramping (mV) | 117 | -15 | 43 | powerup |
-| share of the period above zero, 1 pC at 5 MHz | 0.51 | 0.52 | 0.26 | rate |
-| restorer ripple at rest, peak to peak (mV) | 0.57 | 0.56 | 0.00 | rate |
-| MON / preamplifier swing at 2 pC (mV) | 408 / 449 | 350 / 405 | 424 / 470 | function |
-| preamplifier margin, input open (deg) | 45.8 | 45.1 | 47.2 | stab_preamp |
-| channel power at idle (mW) | 10.07 | 8.34 | 12.02 | function |
+| G (mV/fC) | 1.213 | 1.226 | 1.097 | noise |
+| peaking time (ns) | 17.95 | 19.07 | 17.15 | noise |
+| input time constant (ns) | 6.68 | 6.34 | 7.47 | noise |
+| hit time at 0.1 / 2 pC (ns) | 8.28 / 4.98 | 8.96 / 5.46 | 7.90 / 4.81 | walk |
+| restorer settled after power-up (us from the ramp start) | 16.3 | 16.8 | 14.8 | function |
+| V_b less VOCM, settled (mV) | -156 | -168 | -140 | function |
+| largest v(cmpp,cmpn) after VDD passes 1.62 V (mV) | 10 | -15 | 231 | function |
+| the same with only the supply ramping (mV) | 49 | -15 | 296 | powerup |
+| share of the period above zero, 1 pC at 5 MHz | 0.50 | 0.53 | 0.47 | rate |
+| restorer ripple at rest, peak to peak (mV) | 0.60 | 0.58 | 0.00 | rate |
+| MON / preamplifier swing at 2 pC (mV) | 406 / 449 | 349 / 416 | 417 / 464 | function |
+| preamplifier margin, input open (deg) | 16.0 | 17.3 | 15.4 | stab_preamp |
+| shift of a 0.1 pC hit through the supply steps (ns) | 0.37 | 0.58 | 0.69 | supply_step |
+| channel power at idle (mW) | 10.09 | 8.29 | 12.10 | function |
 
-The model bench of the same run refits the model at each corner and runs it
-in Icarus and Verilator, which give the same hit times at every point:
+The model bench refits the model at each corner and runs it in Icarus and
+Verilator, which give the same hit times at every point:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| walk from 0.1 to 2 pC, transistors / model (ns) | 3.057 / 3.104 | 3.265 / 3.324 | 2.876 / 2.860 |
-| worst hit-time error of the model (ns) | 0.082 | 0.037 | 0.071 |
-| worst error of the time HIT falls (ns) | 1.41 | 4.98 | 1.44 |
-| static hysteresis at the comparator input (mV) | 2.52 | 3.25 | 2.18 |
+| walk from 0.1 to 2 pC, transistors / model (ns) | 3.275 / 3.289 | 3.496 / 3.538 | 3.091 / 3.070 |
+| worst hit-time error of the model (ns) | 0.040 | 0.076 | 0.121 |
+| worst error of the time HIT falls, 0.1 to 2 pC (ns) | 0.49 | 0.43 | 0.51 |
+| HIT's width at 10 pC, transistors / model (ns) | 122 / 117 | 186 / 191 | 91 / 89 |
+| HIT's width at 100 pC, transistors / model (ns) | 876 / 884 | 1,164 / 1,178 | 673 / 681 |
+| static hysteresis at the comparator input (mV) | 2.50 | 3.17 | 2.25 |
 
-The model bench's transistor runs use their own channel deck. Their hit times
-lie within 0.02 ns of the walk bench's at tt and ff_hot, and up to 0.1 ns
-earlier at ss_cold (see the datasheet). The register, in the same run, closes
-at a 10 ns clock with 219 cells (3,234 um2) on a die of 7,825 um2.
+The model drops a strike whose charge is not finite or lies outside 0 to
+1000 pC with an error and keeps working (a test in `make test`, in both
+simulators). The register, in the same run, closes at a 10 ns clock with 219
+cells (3,234 um2) on a die of 7,825 um2.
 
 The threshold scale and the hysteresis come from the `scale` bench, which no
 row uses, run with `signoff sim signoff/gasdpet.toml scale` at the three
-corners at the same revision (extracted discriminator):
+corners at the same revision (every leaf extracted):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| effective threshold at 5 / 10 / 20 / 50 fC settings (fC) | 5.1 / 10.3 / 20.5 / 50.6 | 5.5 / 10.7 / 21.1 / 51.6 | 5.1 / 10.6 / 21.6 / 53.3 |
-| hysteresis (fC) | 1.95 | 2.56 | 1.83 |
+| effective threshold at 5 / 10 / 20 / 50 fC settings (fC) | 5.3 / 10.7 / 21.4 / 52.7 | 5.6 / 11.0 / 21.7 / 53.0 | 5.4 / 11.2 / 22.7 / 56.1 |
+| hysteresis (fC) | 2.03 | 2.57 | 1.95 |
 
 A setting of x fC is 10x mV of VTH - VTHREF. The effective threshold is the
 signal, in fC at that corner's G, that takes the comparator's input at rest
-to its trip point.
+to its trip point. For the standard pulse the threshold lies higher, because
+the comparator's finite speed needs some overdrive: the charge hit half the
+time is 5.6, 11.1, 21.7 and 52.2 fC at the 5, 10, 20 and 50 fC settings at tt
+(`pulse_threshold` data bench, doc/datasheet.rst gives every corner and the
+model beside it).
 
 The rows still open, with their reasons, are listed in
 [signoff/pending](signoff/pending). Design notes are in [doc/](doc/): the design
@@ -169,11 +199,22 @@ of the drawn cells in [doc/layout/](doc/layout/).
 | IBIAS | input | 20 uA into the pin |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
-HIT is held low for about 3 us after the bias has fully arrived and the
-supply has passed about 1.2 V, so the restorer's start from the bottom of its
-range never produces a hit. A dip of the supply below about 1.2 V starts that
-wait again. 10 mV of VTH - VTHREF moves the threshold by about 1.0 fC (see
-the scale table above).
+A supply detector, which needs no bias, holds HIT low while VDD is below its
+trip, empties the restorer's hold node and restarts a timer that keeps HIT low
+for about 4.5 us after the supply is back, so the restorer's start from the
+bottom of its range never produces a hit. The trip follows the threshold
+voltages, from about 1.22 V at ff_hot to 1.49 V at ss_cold (DC sweep of the
+detector alone). In the `supply_dip` bench (a dip to 1.0 V held 2 us, and a
+fall to 0.6 V and back over 12 us each, with 1 pC every 1 us), HIT stays low
+below the trip and answers every pulse from 5 us after the supply is back
+above 1.6 V, at every corner. With VDD between the trip and 1.5 V it still
+answers some pulses (2, 0 and 6 hits at tt, ss_cold and ff_hot, one of them
+at ff_hot with no pulse during the 1 V/us fall), which the row counts as
+errors. A step of the supply across its rated range in 1 us moves a 0.1 pC
+hit by at most 0.69 ns (`supply_step`), and 10 mV of ripple at the
+regulator reaches the comparator as at most 0.34 fC at 1 MHz and 1.75 fC at
+10 MHz (`psrr`). 10 mV of VTH - VTHREF moves the threshold by about 1.0 fC
+(see the scale table above).
 
 ## Files
 
