@@ -250,7 +250,9 @@ configuration at tt, ss_cold and ff_hot, and its own model testbench.
      - blocks use on a board
      - An NMOS cascode on the input device, its gate referred to vss and held
        by 20 pF, fixes the input device's V_DS against the supply. A 2 pF
-       load on the output keeps the ENC within its row.
+       load on the output keeps the ENC within its row. The ripple at 10 MHz
+       is 1.45 to 1.75 fC at the corners and 2.14 fC at the ss_res_low
+       crossing, which is open.
      - ``supply_step`` and ``psrr`` rows at every corner
        (``doc/failures/preamp.rst``)
    * - R28
@@ -258,10 +260,11 @@ configuration at tt, ss_cold and ff_hot, and its own model testbench.
        which is gone at a low supply, so HIT followed VDD through a dip to
        1.0 V and a slow fall to 0.6 V.
      - blocks use on a board
-     - The pull-up is a PMOS with its gate on vss, ``low`` also empties the
-       restorer's hold node, and the timer source is shorter. The trip still
-       follows the threshold voltages (1.22 to 1.49 V), so HIT answers real
-       pulses between the trip and 1.5 V. That part is open.
+     - The pull-up is a PMOS with its gate on vss, ``low`` raises nok
+       directly and empties the timer and the restorer's hold node, and the
+       timer source is shorter. The trip still follows the threshold voltages
+       (1.22 to 1.49 V), so HIT answers some pulses between the trip and
+       1.5 V (2, 0 and 6 at tt, ss_cold and ff_hot). That part is open.
      - ``supply_dip`` row at every corner, listed in ``signoff/pending``
        (``doc/failures/discriminator.rst``)
    * - R29
