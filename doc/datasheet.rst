@@ -8,27 +8,35 @@ hit for the TDC behind it. The channel is continuous-time and needs no logic
 or configuration to run. A chip team tiles it.
 
 The charge-sensitive preamplifier integrates the detector charge on its
-feedback capacitor. The main amplifier cancels the preamplifier's decay and
-shapes the pulse to a CR-RC^2-like form that peaks about 16 ns after the
-charge arrives and dips about 5 % below the baseline on its tail. A baseline
-restorer servoes the median of the shaper's output to zero by steering a fixed
-0.5 uA into or out of a 5 pF MIM capacitor, so the baseline holds under high
-rates without the shift of a mean servo. The threshold stage injects VTH -
-VTHREF as a differential current into the shaper's output resistors, and the
-comparator fires when the pulse crosses it. HIT is held low for about 3 us
-once the bias and the supply are up, so the restorer's start from the bottom
-of its range gives no hit.
+feedback capacitor. Its input device sits under an NMOS cascode whose gate is
+referred to VSS, so V(IN) holds when the supply moves. The main amplifier
+cancels the preamplifier's decay and shapes the pulse to a CR-RC^2-like form
+that peaks about 18 ns after the charge arrives (16 ns nominal, see Open
+items) and dips about 5 % below the baseline on its tail. A baseline restorer
+servoes the median of the shaper's output to zero by steering a fixed 0.5 uA
+into or out of a 5 pF MIM capacitor, so the baseline holds under high rates
+without the shift of a mean servo. The threshold stage injects VTH - VTHREF as
+a differential current into the shaper's output resistors, and the comparator
+fires when the pulse crosses it. A supply detector, which needs no bias, holds
+HIT low while VDD is below its trip, empties the restorer's hold node and
+restarts a timer that keeps HIT low for about 4.5 us after the supply is back,
+so the restorer's start from the bottom of its range gives no hit.
 
 Each figure below gives its corner, its source and the run that made it. The
-source is one of three:
+source is one of two:
 
-- *extracted*: the discriminator (``gasdpet_blr``, ``gasdpet_thresh`` and
-  ``gasdpet_comp``) is simulated from its capacitance-only extraction, and the
-  preamplifier, shaper, bias and monitor are schematics with estimated wire
-  loads. Every transistor figure in this datasheet is of this kind.
-- *schematic*: every block is its schematic. No figure here is of this kind.
+- *all leaves extracted*: every block of the channel (``gasdpet_preamp``,
+  ``gasdpet_shaper``, ``gasdpet_bias``, ``gasdpet_monitor``, ``gasdpet_blr``,
+  ``gasdpet_thresh`` and ``gasdpet_comp``) is simulated from the
+  capacitance-only extraction of its drawn layout. The preamplifier, shaper,
+  bias and monitor are simulated with the fingers of each device merged into
+  one instance (``make extracted``), and the discriminator keeps one instance
+  a finger, so its mismatch is drawn finger by finger. The channel is not
+  drawn as a whole, so the wires between the blocks are the estimates in
+  ``cells/gasdpet_channel.spice``. Every transistor figure in this datasheet
+  is of this kind. No figure comes from a schematic.
 - *model*: the real-number SystemVerilog model in ``model/gasdpet_channel.sv``,
-  fitted at the same corner.
+  fitted at the same corner from that corner's block simulations.
 
 The corners are those of the sign-off:
 
@@ -56,14 +64,26 @@ The corners are those of the sign-off:
      - 70 C
      - low
 
-The curves come from the data benches in ``benches/datasheet/``. They run
-through ``datasheet/gasdpet_datasheet.toml``, which includes
-``signoff/gasdpet.toml``, so the cells, the extracted discriminator and the
-corners are those of the sign-off. ``make datasheet`` runs them, then the
-``walk`` and ``model`` benches, two corners at a time, and draws the plots in
-``doc/datasheet/`` with ``scripts/datasheet_plots.py``. It is not part of CI.
-These benches were run at the revision of this datasheet, whose cells differ
-from those of the sign-off run below only in comments.
+The figures come from three kinds of run:
+
+- *sign-off run*: ``make signoff`` on a clean clone of revision f2867df,
+  which extracts the drawn blocks and runs ``signoff run`` on the channel's
+  configuration, ``signoff/gasdpet.toml``. Its circuits and benches are
+  those of this revision. The sign-off command's
+  table labels the channel's rows "on the schematic", but the netlist it
+  simulated (``cells.spice`` in each run folder) holds the extracted blocks.
+- *data benches*: the benches in ``benches/datasheet/``, run through
+  ``datasheet/gasdpet_datasheet.toml``, which includes ``signoff/gasdpet.toml``,
+  so the cells, the extraction and the corners are those of the sign-off.
+  ``make datasheet`` runs them, then the ``walk`` and ``model`` benches, and
+  draws the plots in ``doc/datasheet/`` with ``scripts/datasheet_plots.py``.
+  It is not part of CI. They were run at this revision, whose layout scripts
+  differ from f2867df only in sharing primitives through ``layout/draw.py``.
+  The data benches repeat the sign-off run's ENC and walk to the last digit.
+- *model bench*: ``signoff sim signoff/gasdpet.toml model --corner
+  tt,ss_cold,ff_hot`` on the same netlist, with the model as committed
+  (``doc/model.rst``). Its run inside ``make datasheet`` at this revision
+  gave the same hit times and widths to the last digit.
 
 
 Ports
@@ -85,7 +105,7 @@ Ports
    * - MON
      - output
      - Preamplifier monitor, a source follower that drives 5 pF. It swings
-       408 mV at 2 pC (tt) against 449 mV at the preamplifier output.
+       406 mV at 2 pC (tt) against 449 mV at the preamplifier output.
    * - HIT
      - output
      - CMOS timing hit, high while the pulse is above threshold. It drives one
@@ -95,11 +115,11 @@ Ports
      - input
      - Threshold pair, from a DAC through 1 kohm with 1 pF at each pin.
        VTHREF sits at VDD/2 in every run. 10 mV of VTH - VTHREF sets about
-       1 fC of threshold. The nominal setting is 100 mV (10 fC).
+       1 fC of threshold at rest. The nominal setting is 100 mV (10 fC).
    * - IBIAS
      - input
      - Bias reference, 20 uA into the pin from a current DAC with 10 Mohm and
-       2 pF. The pin sits at 0.755 V (tt), 0.782 V (ss_cold) and 0.723 V
+       2 pF. The pin sits at 0.763 V (tt), 0.792 V (ss_cold) and 0.730 V
        (ff_hot).
    * - VDD, VSS
      - supply
@@ -118,7 +138,7 @@ Operating conditions
      - Note
    * - Supply
      - 1.62 to 1.98 V
-     - 1.8 V nominal
+     - 1.8 V nominal, see Supply below
    * - Temperature
      - 0 to 70 C
      -
@@ -127,38 +147,39 @@ Operating conditions
      - ENC and phase margin from 0 to 330 pF below
    * - Signal charge
      - 0.1 to 2 pC
-     - the shaper's output clips from about 0.6 pC
+     - at tt the comparator input's peak at 0.5 pC is 7 % below five times
+       its 0.1 pC peak, and at 2 pC it is flat near 1.47 V
    * - Dark current
      - up to 2 uA
      - the rated dark current, DC leaving IN
    * - Threshold setting
      - 20 to 600 mV of VTH - VTHREF
-     - 2 to 60 fC, characterised at rest
+     - 2 to 60 fC, characterised at rest and, from 5 to 50 fC, with the
+       standard pulse
    * - IBIAS
      - 20 uA
      - no other level was run
    * - Rate
      - 1 pC at 5 MHz
-     - baseline shift 0.11 fC (``rate`` bench)
+     - baseline shift at most 1.64 fC (``rate`` bench)
 
 The rated dark current is 2 uA. The restorer's correction range is 150 mV
 either way at the shaper output (V_b within 0.5 V of VOCM), and by the design
 estimate 2 uA needs about 58 mV of it. With 2 uA present, V_b settles 156 mV
-below VOCM at tt, 168 mV at ss_cold and 142 mV at ff_hot (``function`` bench
-of the sign-off run and the ``settling`` data bench, extracted), so about a
-third of the range is in use. Only 0 and 2 uA were run. The ``function`` and
-``settling`` benches carry the 2 uA, and every other bench here runs without
-dark current.
+below VOCM at tt, 168 mV at ss_cold and 140 mV at ff_hot (``function`` bench
+of the sign-off run and the ``settling`` data bench), so about a third of the
+range is in use. Only 0 and 2 uA were run. The ``function``, ``powerup``,
+``oppoint``, ``supply_step`` and ``supply_dip`` benches and the ``settling``
+and ``pulse_threshold`` data benches carry the 2 uA, and every other bench
+here runs without dark current.
 
 
 Results
 -------
 
-The limits are the specification's. The results come from the last whole
-sign-off run, ``signoff run signoff/gasdpet.toml``, as the README's Results
-section gives them (recorded in revision e0305b0). Every result is
-extracted. The model was not built at that revision, so model_walk stayed
-open there (see Hit time below for the model bench's later run).
+The limits are the specification's. The transistor results come from the
+sign-off run and the model rows from the model bench, as the README's Results
+section gives them.
 
 .. list-table:: Signed-off figures, worst corner
    :header-rows: 1
@@ -174,88 +195,92 @@ open there (see Hit time below for the model bench's later run).
      - 0 missed or false hits
      - 0
      - tt
-     - extracted
+     - all leaves extracted
      - function
    * - function
      - 0 missed or false hits
      - 0 at every corner
      - all
-     - extracted
+     - all leaves extracted
      - function
    * - enc
      - 11,000 e rms
-     - 10,508 e, 9,126 e at tt
+     - 10,643 e, 9,224 e at tt
      - ff_hot
-     - extracted, .noise estimate
+     - all leaves extracted, .noise estimate
      - noise
    * - walk
      - 4.0 ns
-     - 3.36 ns, 3.06 ns at tt
+     - 3.51 ns, 3.30 ns at tt
      - ss_cold
-     - extracted
+     - all leaves extracted
      - walk
    * - thr_sigma
      - 4 fC
-     - 2.14 fC, 30 samples
+     - 2.85 fC, 30 samples
      - tt
-     - extracted
+     - all leaves extracted
      - threshold
    * - blr_shift
      - 3 fC
-     - 0.11 fC
-     - tt
-     - extracted
+     - 1.64 fC
+     - ss_cold
+     - all leaves extracted
      - rate
    * - pa_linearity
      - 2 %
-     - 1.09 %
-     - ff_hot
-     - extracted
+     - 0.20 %
+     - ss_cold
+     - all leaves extracted
      - linearity
    * - pm_preamp
      - 50 deg
-     - 96.7 deg
-     - tt
-     - extracted
+     - 90.8 deg
+     - ff_hot
+     - all leaves extracted
      - stab_preamp
    * - pm_shaper_dm
      - 50 deg
-     - 72.2 deg
+     - 70.0 deg
      - ff_hot
-     - extracted
+     - all leaves extracted
      - stab_shaper
    * - pm_shaper_cm
      - 50 deg
-     - 63.4 deg
+     - 63.5 deg
      - ff_hot
-     - extracted
+     - all leaves extracted
      - stab_shaper
    * - power
      - 12 mW at tt
-     - 10.07 mW
+     - 10.09 mW
      - tt
-     - extracted
+     - all leaves extracted
      - function
    * - model_walk
      - 0.5 ns
-     - model not built (open)
-     -
-     - model
+     - 0.121 ns, 0.040 ns at tt
+     - ff_hot
+     - model against all leaves extracted
      - model
    * - walk_stretch
      - 2.5 ns
-     - 3.36 ns (stretch, missed)
+     - 3.51 ns (stretch, missed)
      - ss_cold
-     - extracted
+     - all leaves extracted
      - walk
    * - enc_stretch
      - 8,000 e at tt
-     - 9,126 e (stretch, missed)
+     - 9,224 e (stretch, missed)
      - tt
-     - extracted, .noise estimate
+     - all leaves extracted, .noise estimate
      - noise
 
-The project's own rows, from the same run:
+The ENC row names the nominal 16 ns peaking. The channel peaks at 17.9 ns at
+tt (17.2 to 19.1 ns over the corners), and the ENC is given at that peaking
+(see Open items).
+
+The project's own rows, from the same runs:
 
 .. list-table::
    :header-rows: 1
@@ -271,34 +296,76 @@ The project's own rows, from the same run:
      - 2 mV
      - 0.97 mV
      - ff_hot
-     - extracted
+     - extracted restorer
      - blr
    * - headroom
      - 50 mV
-     - 54.2 mV over 1.62 and 1.98 V, 0 and 70 C
-     - ss_cold
-     - extracted
+     - 53.0 mV over 1.62 and 1.98 V, 0 and 70 C
+     - ss_cold, 1.62 V, 0 C
+     - all leaves extracted
      - oppoint
    * - pm_replica
      - 50 deg
-     - 87.2 deg
-     - ff_hot
-     - extracted
+     - 80.3 deg
+     - tt
+     - all leaves extracted
      - stab_preamp
    * - powerup
      - 0 missed or false hits
      - 0 at every corner
      - all
-     - extracted
+     - all leaves extracted
      - powerup
    * - function_mm
      - 0 in every sample
      - 0 in all 30 samples
      - tt
-     - extracted
+     - all leaves extracted
      - function
+   * - supply_step
+     - 0 errors
+     - 0 at every corner
+     - all
+     - all leaves extracted
+     - supply_step
+   * - psrr_1mhz
+     - 1 fC
+     - 0.34 fC
+     - ss_cold
+     - all leaves extracted
+     - psrr
+   * - psrr_10mhz
+     - 2 fC
+     - 1.75 fC
+     - ff_hot
+     - all leaves extracted
+     - psrr
+   * - supply_dip
+     - 0 errors
+     - 2, 0 and 6 at tt, ss_cold and ff_hot (open)
+     - ff_hot
+     - all leaves extracted
+     - supply_dip
+   * - model_extra_hits
+     - 0
+     - 0 at every corner, in both simulators
+     - all
+     - model
+     - model
+   * - model_width
+     - 10 %
+     - 4.3 %, 2.6 % at ss_cold, 1.3 % at ff_hot
+     - tt
+     - model against all leaves extracted
+     - model
+   * - model_fall
+     - 1 ns
+     - 0.51 ns, 0.49 ns at tt, 0.43 ns at ss_cold
+     - ff_hot
+     - model against all leaves extracted
+     - model
 
-.. list-table:: Other figures of the same run (extracted)
+.. list-table:: Other figures of the sign-off run (all leaves extracted)
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -308,44 +375,60 @@ The project's own rows, from the same run:
      - ff_hot
      - Bench
    * - G (mV/fC)
-     - 1.263
-     - 1.262
-     - 1.152
+     - 1.213
+     - 1.226
+     - 1.097
      - noise
    * - peaking time (ns)
-     - 16.75
-     - 17.85
-     - 15.75
+     - 17.95
+     - 19.07
+     - 17.15
      - noise
    * - input time constant (ns)
-     - 6.52
-     - 6.39
-     - 7.39
+     - 6.68
+     - 6.34
+     - 7.47
      - noise
    * - hit time at 0.1 / 2 pC (ns)
-     - 7.82 / 4.76
-     - 8.66 / 5.30
-     - 7.43 / 4.56
+     - 8.28 / 4.98
+     - 8.96 / 5.46
+     - 7.90 / 4.81
      - walk
-   * - hysteresis (fC)
-     - 1.95
-     - 2.56
-     - 1.83
-     - scale
+   * - baseline shift, 1 pC at 5 MHz (fC)
+     - 0.98
+     - 1.64
+     - 0.21
+     - rate
+   * - share of the period above zero, 1 pC at 5 MHz
+     - 0.50
+     - 0.53
+     - 0.47
+     - rate
+   * - restorer ripple at rest, peak to peak (mV)
+     - 0.60
+     - 0.58
+     - 0.00
+     - rate
+   * - preamplifier peak against linear, 0.1 to 1.2 pC (%)
+     - 0.05
+     - 0.20
+     - 0.19
+     - linearity
    * - MON / preamplifier swing at 2 pC (mV)
-     - 408 / 449
-     - 350 / 405
-     - 424 / 470
+     - 406 / 449
+     - 349 / 416
+     - 417 / 464
+     - function
+   * - largest v(cmpp,cmpn) after VDD passes 1.62 V (mV)
+     - 10
+     - -15
+     - 231
      - function
    * - channel power at idle (mW)
-     - 10.07
-     - 8.34
-     - 12.02
+     - 10.09
+     - 8.29
+     - 12.10
      - function
-
-The hysteresis comes from ``signoff sim signoff/gasdpet.toml scale`` at the
-three corners, at the same revision as the README's run. The
-``threshold_sweep`` data bench below repeats it.
 
 
 Pulse shape
@@ -356,12 +439,12 @@ Pulse shape
 
 The plot shows the comparator input for 0.1, 0.5 and 2 pC at tt with the
 nominal setting of 100 mV (``signoff sim datasheet/gasdpet_datasheet.toml
-pulse_shape --corner tt``, extracted). At rest the input sits at -15.3 mV,
-and the comparator trips 10.3 fC above that (see Threshold below), which is
-12.9 mV and lies close to the dashed zero line. The peaks above rest are
-132 mV at 0.1 pC and 615 mV at 0.5 pC, both at 16.75 ns. At 2 pC the shaper
-clips at 1,475 mV, the top moves to 21.75 ns, and the input then undershoots
-to 104 mV below rest at 49 ns.
+pulse_shape --corner tt``, all leaves extracted). At rest the input sits at
+-15.4 mV, and the comparator trips 10.7 fC above that (see Threshold below),
+which is 13.0 mV and lies close to the dashed zero line. The peaks above rest
+are 127 mV at 0.1 pC (at 17.75 ns) and 591 mV at 0.5 pC (at 18.25 ns). At
+2 pC the shaper clips at 1,474 mV, the top moves to 23.25 ns, and the input
+then undershoots to 134 mV below rest at 52 ns.
 
 .. list-table:: HIT at the buffer output, tt, same run
    :header-rows: 1
@@ -370,18 +453,18 @@ to 104 mV below rest at 49 ns.
      - Hit time (ns)
      - HIT width (ns)
    * - 0.1
-     - 7.87
-     - 28.2
+     - 8.33
+     - 30.6
    * - 0.5
-     - 5.84
-     - 32.7
+     - 6.17
+     - 35.2
    * - 2
-     - 4.76
-     - 41.1
+     - 5.03
+     - 43.2
 
 The hit time is taken from the pulse start. These hit times are at the
 100 mV setting, whereas the ``walk`` bench sets exactly 10 fC equivalent from
-its own G and gives 7.82 ns at 0.1 pC.
+its own G and gives 8.28 ns at 0.1 pC.
 
 
 Hit time and walk
@@ -389,22 +472,23 @@ Hit time and walk
 
 The ``walk`` bench sets the threshold at exactly 10 fC equivalent from its own
 G and the threshold stage's slope, and then runs 0.1, 0.2, 0.5, 1 and 2 pC.
-In the sign-off run the hit time ran from 7.82 ns at 0.1 pC to 4.76 ns at
-2 pC at tt, from 8.66 to 5.30 ns at ss_cold and from 7.43 to 4.56 ns at
-ff_hot. The walk is 3.06 ns at tt and 3.36 ns at ss_cold, the worst corner,
-against the limit of 4 ns. The stretch of 2.5 ns is missed.
+In the sign-off run the hit time ran from 8.28 ns at 0.1 pC to 4.98 ns at
+2 pC at tt, from 8.96 to 5.46 ns at ss_cold and from 7.90 to 4.81 ns at
+ff_hot. The walk is 3.30 ns at tt and 3.51 ns at ss_cold, the worst corner,
+against the limit of 4 ns. The stretch of 2.5 ns is missed. The ``walk``
+bench was run again through the datasheet's configuration (``make
+datasheet``) and gave the same figures (3.297, 3.508 and 3.090 ns).
 
 .. image:: datasheet/hit_time.png
    :alt: hit time against charge at three corners, model and transistors
 
 The real-number model is checked against the transistors by the ``model``
-bench (``signoff sim signoff/gasdpet.toml model --corner tt,ss_cold,ff_hot``,
-run at the revision of this datasheet). At each corner it fits the model from
-that corner's block simulations, sets the threshold at 10 fC equivalent from
-its own G and runs the five charges on transistors (extracted). It then runs
-the model at the same charges and threshold in Icarus and in Verilator. The
-two simulators give the same hit times to the picosecond at every point, so
-one model column is given for each corner.
+bench. At each corner it fits the model from that corner's block simulations,
+sets the threshold at 10 fC equivalent from its own G and runs the five
+charges on transistors. It then runs the model at the same charges and
+threshold in Icarus and in Verilator. The two simulators give the same hit
+times to the picosecond at every point, so one model column is given for each
+corner.
 
 .. list-table:: Hit time (ns), threshold at 10 fC equivalent, model bench
    :header-rows: 1
@@ -417,65 +501,73 @@ one model column is given for each corner.
      - ff_hot, transistors
      - ff_hot, model
    * - 0.1
-     - 7.816
-     - 7.824
-     - 8.561
-     - 8.583
-     - 7.432
-     - 7.482
+     - 8.260
+     - 8.246
+     - 8.953
+     - 8.943
+     - 7.898
+     - 7.955
    * - 0.2
-     - 6.874
-     - 6.792
-     - 7.498
-     - 7.472
-     - 6.460
-     - 6.531
+     - 7.188
+     - 7.148
+     - 7.775
+     - 7.757
+     - 6.890
+     - 6.929
    * - 0.5
-     - 5.800
-     - 5.784
-     - 6.418
-     - 6.393
-     - 5.533
-     - 5.602
+     - 6.095
+     - 6.079
+     - 6.685
+     - 6.609
+     - 5.850
+     - 5.932
    * - 1
-     - 5.234
-     - 5.199
-     - 5.761
-     - 5.769
-     - 4.996
-     - 5.063
+     - 5.491
+     - 5.461
+     - 6.008
+     - 5.946
+     - 5.235
+     - 5.356
    * - 2
-     - 4.759
-     - 4.720
-     - 5.296
-     - 5.259
-     - 4.556
-     - 4.622
+     - 4.985
+     - 4.957
+     - 5.457
+     - 5.405
+     - 4.807
+     - 4.885
 
-The model's walk is 3.104 ns at tt, 3.324 ns at ss_cold and 2.860 ns at
-ff_hot, against 3.057, 3.265 and 2.876 ns on transistors. Its worst error at
-any charge is 0.082 ns (tt, 0.2 pC, model early) against the 0.5 ns that
-model_walk allows. The ss_cold error is 0.037 ns and the ff_hot error
-0.071 ns. These are figures of this bench run; the README gives those of
-the whole sign-off run.
+The model's walk is 3.289 ns at tt, 3.538 ns at ss_cold and 3.070 ns at
+ff_hot, against 3.275, 3.496 and 3.091 ns on transistors. Its worst error at
+any charge is 0.121 ns (ff_hot, 1 pC, model late) against the 0.5 ns that
+model_walk allows, and 0.040 ns at tt and 0.076 ns at ss_cold. The model
+bench's transistor hit times lie within 0.021 ns of the ``walk`` bench's at
+every corner and charge, although the two decks measure G with different time
+steps.
 
-Note that the model bench's transistor hit times at ss_cold are up to 0.1 ns
-earlier than the ``walk`` bench's (8.561 against 8.661 ns at 0.1 pC), so its
-transistor walk there is 3.265 ns against 3.357 ns. The difference is
-numerical. The two decks measure G with different time steps (0.05 ns with a
-0.5 ns maximum in the model bench, 0.1 ns with a 1 ns maximum in the walk
-bench), which gives 1.2567 against 1.2663 mV/fC, and both then run the
-charges with a 1 ns maximum step, which moves the slow 0.1 pC crossing by
-several tens of picoseconds. Hand runs of the model bench's channel deck at
-ss_cold, outside CI, showed both effects: with the walk bench's G step it
-gave 8.661 ns at 0.1 pC, as the walk bench does, and with a 0.2 ns maximum
-step in G it gave 8.577 ns. With the walk bench's G step and a 0.2 ns maximum
-step for the charges the hits were 8.627 and 5.332 ns at 0.1 and 2 pC (walk
-3.295 ns). The sign-off walk of 3.357 ns therefore errs on the long side by
-about 0.06 ns. At tt and ff_hot the two benches agree within 0.02 ns at every
-charge. The ``walk`` bench was rerun at this revision with ``signoff sim
-datasheet/gasdpet_datasheet.toml walk --corner tt,ss_cold,ff_hot`` and
-repeats the sign-off run's figures (3.056, 3.357 and 2.877 ns).
+The model also follows the transistors beyond the range. For the standard
+pulse at 10 and 100 pC the transistors give one hit each, and so does the
+model.
+
+.. list-table:: HIT width (ns) for large pulses, model bench
+   :header-rows: 1
+
+   * - Charge (pC)
+     - tt, transistors / model
+     - ss_cold, transistors / model
+     - ff_hot, transistors / model
+   * - 10
+     - 122 / 117
+     - 186 / 191
+     - 91 / 89
+   * - 100
+     - 876 / 884
+     - 1,164 / 1,178
+     - 673 / 681
+
+The time HIT falls, from 0.1 to 2 pC, is within 0.49, 0.43 and 0.51 ns of
+the transistors' at tt, ss_cold and ff_hot. A strike whose charge is not
+finite or lies outside 0 to 1000 pC is dropped with an error, and the model
+keeps working.
 
 
 Noise
@@ -485,11 +577,11 @@ Noise
    :alt: ENC against detector capacitance at three corners
 
 ENC is a .noise estimate made as in the ``noise`` bench (1 kHz to 10 GHz,
-the restorer's loop held open) at each detector capacitance, divided by G measured at that
-same capacitance with a 50 fC pulse. The channel's time constants stay as
-designed for 150 pF, so the peaking time moves with the capacitance. Run by
-``signoff sim datasheet/gasdpet_datasheet.toml enc_sweep --corner
-tt,ss_cold,ff_hot``, extracted.
+the restorer's loop held open) at each detector capacitance, divided by G
+measured at that same capacitance with a 50 fC pulse. The channel's time
+constants stay as designed for 150 pF, so the peaking time moves with the
+capacitance. Run by ``signoff sim datasheet/gasdpet_datasheet.toml enc_sweep
+--corner tt,ss_cold,ff_hot``, all leaves extracted.
 
 .. list-table:: ENC against detector capacitance (e rms), with G and peaking time at tt
    :header-rows: 1
@@ -501,41 +593,41 @@ tt,ss_cold,ff_hot``, extracted.
      - G at tt (mV/fC)
      - peaking at tt (ns)
    * - 20
-     - 3,594
-     - 3,708
-     - 3,987
-     - 1.643
-     - 11.85
+     - 3,595
+     - 3,686
+     - 3,983
+     - 1.641
+     - 12.35
    * - 50
-     - 4,730
-     - 4,766
-     - 5,450
-     - 1.587
-     - 13.25
+     - 4,782
+     - 4,749
+     - 5,538
+     - 1.573
+     - 13.95
    * - 100
-     - 6,909
-     - 6,933
-     - 8,048
-     - 1.429
-     - 15.35
+     - 6,995
+     - 6,896
+     - 8,176
+     - 1.392
+     - 16.45
    * - 150
-     - 9,126
-     - 9,140
-     - 10,508
-     - 1.263
-     - 16.75
+     - 9,224
+     - 9,043
+     - 10,643
+     - 1.213
+     - 17.95
    * - 220
-     - 12,122
-     - 12,051
-     - 13,895
-     - 1.076
-     - 17.85
+     - 12,186
+     - 11,836
+     - 14,026
+     - 1.023
+     - 19.25
    * - 330
-     - 16,505
-     - 16,288
-     - 18,962
-     - 0.875
-     - 19.15
+     - 16,514
+     - 15,908
+     - 19,060
+     - 0.824
+     - 20.65
 
 At 150 pF the sweep gives the same figures as the signed-off noise bench.
 The ENC grows nearly linearly with the detector capacitance, by about 42 e
@@ -554,7 +646,7 @@ the comparator input from its rest level to its trip point. It is found as
 in the ``scale`` bench: the trip setting comes from a slow sweep of VTH -
 VTHREF at rest, and the rest level at each setting from its operating point.
 Run by ``signoff sim datasheet/gasdpet_datasheet.toml threshold_sweep
---corner tt,ss_cold,ff_hot``, extracted.
+--corner tt,ss_cold,ff_hot``, all leaves extracted.
 
 .. list-table:: Effective threshold (fC) against the setting
    :header-rows: 1
@@ -564,36 +656,109 @@ Run by ``signoff sim datasheet/gasdpet_datasheet.toml threshold_sweep
      - ss_cold
      - ff_hot
    * - 20
-     - 2.0
-     - 2.3
-     - 1.8
+     - 2.1
+     - 2.4
+     - 1.9
    * - 50
-     - 5.1
-     - 5.5
-     - 5.1
+     - 5.3
+     - 5.6
+     - 5.4
    * - 100
-     - 10.3
      - 10.7
-     - 10.6
+     - 11.0
+     - 11.2
+   * - 150
+     - 16.0
+     - 16.3
+     - 16.9
    * - 200
-     - 20.5
-     - 21.1
-     - 21.6
+     - 21.4
+     - 21.7
+     - 22.7
+   * - 300
+     - 32.0
+     - 32.3
+     - 34.1
    * - 400
-     - 40.8
-     - 41.6
-     - 43.1
+     - 42.5
+     - 42.7
+     - 45.4
+   * - 500
+     - 52.7
+     - 53.0
+     - 56.1
    * - 600
-     - 59.9
-     - 61.2
-     - 62.4
+     - 62.3
+     - 62.8
+     - 65.7
 
-At tt the effective threshold stays within 0.8 fC of 10 mV a fC over the
-whole range. It runs up to 1.6 fC high at ss_cold. At ff_hot, where G is
-1.150 mV/fC against 1.260 mV/fC at tt in the same runs, it runs up to 3.3 fC
-high (at the 50 fC setting). The hysteresis is 1.95 fC at tt, 2.56 fC at ss_cold and 1.83 fC
-at ff_hot. The threshold dispersion over mismatch is 2.14 fC rms at the
-nominal setting (thr_sigma above).
+At tt the effective threshold runs up to 2.7 fC above 10 mV a fC (at the
+50 fC setting), and at ss_cold up to 3.0 fC. At ff_hot, where G is
+1.094 mV/fC against 1.211 mV/fC at tt in the same runs, it runs up to 6.1 fC
+high. The hysteresis is 2.03 fC at tt, 2.57 fC at ss_cold and 1.95 fC at
+ff_hot. The ``scale`` bench of the sign-off revision (run on its own, every
+leaf extracted) gives the same figures at 5, 10, 20 and 50 fC. The threshold
+dispersion over mismatch is 2.85 fC rms at the nominal setting (thr_sigma
+above).
+
+
+Pulse threshold
+---------------
+
+.. image:: datasheet/pulse_threshold.png
+   :alt: charge hit half the time against the setting, transistors and model
+
+For a real pulse the threshold lies higher than the table above gives,
+because the comparator needs some overdrive to fire within the pulse. The
+``pulse_threshold`` data bench sets 5, 10, 20 and 50 fC (50 to 500 mV) and
+bisects the charge of the standard pulse between half and twice the setting,
+ten steps, to the point where hits start. The bench has no noise, so a charge
+is either always hit or never, and that point is the 50 % point. It carries
+2 uA of dark current. Run by ``signoff sim datasheet/gasdpet_datasheet.toml
+pulse_threshold --corner tt,ss_cold,ff_hot``, all leaves extracted. The model
+column comes from ``benches/datasheet/model_threshold.sv``, which bisects the
+same way on the model fitted at each corner (``scripts/model_threshold.py``,
+Icarus).
+
+.. list-table:: Charge hit half the time (fC), transistors / model
+   :header-rows: 1
+
+   * - Setting (fC)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 5
+     - 5.83 / 7.74
+     - 6.56 / 8.10
+     - 5.97 / 8.26
+   * - 10
+     - 11.72 / 13.12
+     - 12.24 / 13.52
+     - 12.14 / 14.09
+   * - 20
+     - 22.88 / 23.87
+     - 23.61 / 24.37
+     - 24.14 / 25.72
+   * - 50
+     - 55.21 / 56.16
+     - 55.58 / 56.97
+     - 58.22 / 60.71
+
+On transistors the standard pulse needs 0.8 to 1.6 fC more than the setting
+at 5 fC, and 5 to 8 fC more at 50 fC. Against the effective threshold at rest
+(the table above) that is about 1 fC more at the 10 fC setting and 2.1 to
+2.6 fC more at 50 fC, the overdrive that the comparator needs to fire within
+the pulse. A pulse just above the setting can therefore be missed, and at the
+nominal 10 fC setting the channel hits every pulse from about 11.7 fC at tt,
+12.2 fC at ss_cold and 12.1 fC at ff_hot.
+
+The model puts the 50 % point higher than the transistors at every corner
+and setting, by 1.0 to 1.9 fC at tt, 0.8 to 1.5 fC at ss_cold and 1.6 to
+2.5 fC at ff_hot. The gap is largest in relative terms at 5 fC (1.5 to
+2.3 fC, 23 to 38 %). The model is fitted to the hit times at 0.1 to 2 pC,
+far above threshold, and no row of the model bench holds it near the
+threshold. A top-level study of efficiency near threshold on the model is
+therefore pessimistic by about that much. The cause was not looked into.
 
 
 Power-up and the restorer
@@ -607,11 +772,13 @@ together over 10 us, as in the ``function`` bench. The restorer's hold node
 V_b starts at 0 V, below its range, so the correction starts at its negative
 limit and the comparator input approaches its rest level from below. V_b
 then climbs at the restorer's fixed slew and settles within 10 mV of its
-final value at 16.8 us (tt), 18.3 us (ss_cold) and 15.6 us (ff_hot) from the
-start of the ramp. The comparator input swings above zero during the supply
-ramp, while HIT is still held low, and no hit occurs in any of the three
-runs. Run by ``signoff sim datasheet/gasdpet_datasheet.toml settling --corner
-tt,ss_cold,ff_hot``, extracted.
+final value at 16.3 us (tt), 16.8 us (ss_cold) and 14.7 us (ff_hot) from the
+start of the ramp. The comparator input swings well away from zero during the
+ramp (up to 231 mV above it at ff_hot, and below the plot's lower edge at tt
+and ss_cold), while the supply detector and its timer still hold HIT low, and
+no hit occurs in any of the three runs. The input then sits at -15.3, -15.6
+and -15.0 mV. Run by ``signoff sim datasheet/gasdpet_datasheet.toml settling
+--corner tt,ss_cold,ff_hot``, all leaves extracted.
 
 
 Power
@@ -624,7 +791,7 @@ each block's VDD pin. Each block's share holds its own 10 uA reference, which
 the bias block's mirrors pull from that block's pin, and the bias share holds
 the 20 uA IBIAS input at the pin's voltage.
 
-.. list-table:: Idle power by block (mW), settling bench, extracted
+.. list-table:: Idle power by block (mW), settling bench, all leaves extracted
    :header-rows: 1
 
    * - Block
@@ -632,24 +799,24 @@ the 20 uA IBIAS input at the pin's voltage.
      - ss_cold
      - ff_hot
    * - preamplifier (gasdpet_preamp)
-     - 5.73
-     - 5.08
-     - 6.32
+     - 5.75
+     - 5.06
+     - 6.38
    * - main amplifier with its followers (gasdpet_shaper)
-     - 2.24
-     - 1.68
-     - 2.90
-   * - comparator (gasdpet_comp)
-     - 1.01
-     - 0.77
-     - 1.36
+     - 2.22
+     - 1.66
+     - 2.89
+   * - comparator and supply detector (gasdpet_comp)
+     - 1.03
+     - 0.78
+     - 1.40
    * - monitor (gasdpet_monitor)
-     - 0.76
-     - 0.53
-     - 1.04
+     - 0.75
+     - 0.52
+     - 1.02
    * - baseline restorer (gasdpet_blr)
      - 0.26
-     - 0.21
+     - 0.20
      - 0.31
    * - threshold stage (gasdpet_thresh)
      - 0.05
@@ -660,12 +827,95 @@ the 20 uA IBIAS input at the pin's voltage.
      - 0.03
      - 0.04
    * - channel
-     - 10.07
-     - 8.34
-     - 12.02
+     - 10.09
+     - 8.29
+     - 12.10
 
 The channel total agrees with the ``function`` bench's power figure at every
 corner. The specification's limit of 12 mW applies at tt only.
+
+
+Supply
+------
+
+The input cascode fixes the input device's V_DS against the supply, and its
+gate is referred to VSS through a diode and resistor and held by 20 pF. A
+2 pF load on the preamplifier's output slows the loop back, so the ENC stays
+within its row. Three benches of the sign-off run cover the supply, each with
+the regulator behind 0.2 ohm and 100 nF:
+
+- ``supply_step``: VDD from its corner level to 1.62 V in 1 us, then to
+  1.98 V in 1 us, with 0.1 and 1 pC alternating every 0.5 us.
+- ``psrr``: 10 mV peak of ripple on the regulator at 1 MHz and at 10 MHz,
+  read as the peak deviation of v(cmpp,cmpn) from its mean, in fC at the
+  corner's G.
+- ``supply_dip``: VDD to 1.0 V and back with 1 us edges, held 2 us, then
+  12 us down to 0.6 V and 12 us back, with 1 pC every 1 us and 2 uA of dark
+  current.
+
+.. list-table:: Supply figures, sign-off run, all leaves extracted
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - supply step: missed, extra and stretched hits
+     - 0
+     - 0
+     - 0
+     - 0
+   * - supply step: largest shift of a 0.1 pC hit (ns)
+     - 0.37
+     - 0.58
+     - 0.69
+     -
+   * - ripple at 1 MHz (fC)
+     - 0.30
+     - 0.34
+     - 0.10
+     - 1
+   * - ripple at 10 MHz (fC)
+     - 1.64
+     - 1.45
+     - 1.75
+     - 2
+   * - supply dip: rises of HIT with VDD below 1.5 V
+     - 2
+     - 0
+     - 5
+     -
+   * - supply dip: hits that follow no pulse
+     - 0
+     - 0
+     - 1
+     -
+   * - supply dip: pulses missed from 5 us after VDD is back above 1.6 V
+     - 0
+     - 0
+     - 0
+     -
+   * - supply dip: errors, as the row counts them
+     - 2
+     - 0
+     - 6
+     - 0
+
+The supply detector's trip follows the threshold voltages, from about 1.22 V
+at ff_hot to 1.49 V at ss_cold (DC sweep of the detector alone). Below the
+trip HIT stays low at every corner, and from 5 us after the supply is back
+above 1.6 V every pulse is answered. Between the trip and 1.5 V the channel
+still answers some pulses, which the row counts as errors. At ff_hot one of
+the six is a hit at 1.31 V with no pulse, while the supply falls at 1 V/us
+and the channel's own amplifiers have lost their bias. A trip held between 1.5
+and 1.62 V at every corner needs a reference that does not follow the
+threshold voltages, such as a bandgap, so the supply_dip row is open.
+
+At the ss_res_low crossing (``make crossings``, ``doc/crossings.rst``) the
+ripple at 10 MHz reaches 2.14 fC against 2 fC, because the input cascode's
+gate filter is too small there. A larger filter capacitor is not drawn yet.
 
 
 Stability
@@ -677,7 +927,7 @@ Stability
 The preamplifier's loop gain is read with a Tian probe between out and fb, as
 in the ``stab_preamp`` bench, at detector capacitances from 0 pF (the input
 open) to 330 pF. Run by ``signoff sim datasheet/gasdpet_datasheet.toml
-stab_sweep --corner tt,ss_cold,ff_hot``, extracted.
+stab_sweep --corner tt,ss_cold,ff_hot``, all leaves extracted.
 
 .. list-table:: Preamplifier phase margin (deg)
    :header-rows: 1
@@ -687,59 +937,58 @@ stab_sweep --corner tt,ss_cold,ff_hot``, extracted.
      - ss_cold
      - ff_hot
    * - 0 (open)
-     - 45.8
-     - 45.1
-     - 47.2
+     - 16.0
+     - 17.3
+     - 15.4
    * - 5
-     - 48.9
-     - 48.6
-     - 50.0
-   * - 7
-     - 50.8
-     - 50.6
-     - 51.7
+     - 33.3
+     - 34.2
+     - 33.1
+   * - 10
+     - 45.4
+     - 46.3
+     - 45.2
+   * - 15
+     - 54.2
+     - 55.1
+     - 53.8
    * - 20
-     - 61.9
-     - 62.1
-     - 62.4
+     - 60.8
+     - 61.7
+     - 60.3
    * - 150
-     - 96.7
-     - 97.1
-     - 96.9
+     - 93.2
+     - 94.9
+     - 90.8
    * - 330
-     - 105.6
-     - 102.8
-     - 108.8
+     - 95.9
+     - 98.1
+     - 93.1
 
-The margin grows with the detector capacitance at every corner and stays
-at 45 degrees or more down to the open input, so the smallest detector
-capacitance that keeps the preamplifier stable with 45 degrees is 0 pF at all
-three corners. The specification's 50 degrees, which it asks at 150 pF, holds
-from 6.1 pF up at tt, 6.4 pF at ss_cold and 5.0 pF at ff_hot, interpolated
-between the 5 and 7 pF points. The loop is never unstable in the sweep, and
-its unity-gain frequency falls from 308 MHz with the input open to 34 MHz at
-150 pF (tt).
+The margin grows with the detector capacitance at every corner. It keeps
+45 degrees from 9.8 pF up at tt, 9.4 pF at ss_cold and 9.9 pF at ff_hot, and
+the specification's 50 degrees, which it asks at 150 pF, from 12.6, 12.1 and
+12.8 pF (interpolated between the sweep's points). The loop stays stable in
+the whole sweep, but with the input open or on a small detector it rings,
+with only 15 to 17 degrees open. This is the price of the 2 pF output load
+that keeps the ENC within its row (before the input cascode the open input
+kept about 45 degrees). The unity-gain frequency falls from 336 MHz with the
+input open to 27 MHz at 150 pF (tt).
 
 The other loops were not swept. In the sign-off run the main amplifier's
-differential and common-mode loops keep 72.2 and 63.4 degrees and the
-preamplifier's replica loop 87.2 degrees, each at its worst corner (ff_hot).
+differential and common-mode loops keep 70.0 and 63.5 degrees (ff_hot) and
+the preamplifier's replica loop 80.3 degrees (tt), each at its worst corner.
 
 
 Layout
 ------
 
-Each drawn block has its own script under ``layout/``, and the pictures are made
-from its GDS by ``scripts/layout_png.py``. Each drawn cell has a configuration
-of its own (``signoff/gasdpet_blr.toml``, ``signoff/gasdpet_thresh.toml`` and
-``signoff/gasdpet_comp.toml``) with DRC, LVS and one row on the cell alone.
-
-The comparator's two input pairs are common-centroid rows (ABBA). The
-restorer's sense and gain pairs and the threshold stage's pair are
-interdigitated. Every pair has a shorted dummy at each end, and each PMOS
-pair sits in its own n-well tied to its source. The large squares are MIM capacitors. In the restorer, the
-2 x 2 array on the left is C_b (four 25 um plates, 5 pF to VSS) and the single
-plate beside it filters VOCM. In the comparator, the 32 um plate is the 2 pF
-of the power-up timer, which holds HIT low until it has charged.
+Every block of the channel is drawn, each by its own script under
+``layout/`` on the shared primitives of ``layout/draw.py``, and the pictures
+are made from its GDS by ``scripts/layout_png.py``. Each drawn cell has a
+configuration of its own (``signoff/gasdpet_CELL.toml``) with DRC, LVS and
+one row on the cell alone. Every cell passed DRC and LVS in its last
+``signoff run``, from which the rows below come. The blocks are not yet placed and wired as one channel.
 
 .. list-table:: Drawn cells, from their last ``signoff run``
    :header-rows: 1
@@ -749,6 +998,26 @@ of the power-up timer, which holds HIT low until it has charged.
      - Row
      - Limit
      - Result (extracted, worst corner)
+   * - gasdpet_preamp
+     - 290 x 297
+     - preamp_tau, input time constant at 150 pF
+     - 6.50 to 10.13 ns
+     - 7.03 to 8.89 ns
+   * - gasdpet_shaper
+     - 171 x 90
+     - shaper_peaking, peaking from a preamplifier step
+     - 4.7 to 7.3 ns
+     - 5.59 to 6.89 ns
+   * - gasdpet_bias
+     - 60 x 64
+     - bias_copies, worst copy against 10 uA over 1.62 and 1.98 V
+     - 7.4 %
+     - 5.61 % (ff_hot)
+   * - gasdpet_monitor
+     - 65 x 17
+     - monitor_gain, MON swing over IN swing into 5 pF
+     - at least 82 %
+     - 84.7 % (ss_cold)
    * - gasdpet_thresh
      - 61 x 52
      - thresh_gm, slope into 8.8 kohm
@@ -760,10 +1029,31 @@ of the power-up timer, which holds HIT low until it has charged.
      - 2 mV
      - 0.97 mV (ff_hot)
    * - gasdpet_comp
-     - 79 x 111
+     - 87 x 114
      - comp_delay at 10 mV overdrive
      - 6.3 ns
-     - 6.15 ns (ss_cold)
+     - 6.19 ns (ss_cold)
+
+The seven cells cover about 0.134 mm2 together, and the preamplifier alone
+0.086 mm2. The preamplifier's input device is drawn as rows of 140 fingers,
+and its MIM capacitors (Cf, and the shaper's pole-zero and feedback
+capacitors too) have their met4 plate only along three edges, so the
+extraction does not count the plate twice. The comparator's two input pairs
+are common-centroid rows (ABBA). The restorer's sense and gain pairs and the
+threshold stage's pair are interdigitated. Every pair has a shorted dummy at
+each end, and each PMOS pair sits in its own n-well tied to its source. In
+the restorer, the 2 x 2 array of MIM plates on the left is C_b (four 25 um
+plates, 5 pF to VSS) and the single plate beside it filters VOCM. In the
+comparator, the 32 um plate is the 2 pF of the supply detector's timer, which
+holds HIT low until it has charged.
+
+.. image:: layout/gasdpet_preamp.png
+   :alt: gasdpet_preamp layout
+   :width: 60 %
+
+.. image:: layout/gasdpet_shaper.png
+   :alt: gasdpet_shaper layout
+   :width: 60 %
 
 .. image:: layout/gasdpet_comp.png
    :alt: gasdpet_comp layout
@@ -777,6 +1067,36 @@ of the power-up timer, which holds HIT low until it has charged.
    :alt: gasdpet_thresh layout
    :width: 60 %
 
+.. image:: layout/gasdpet_bias.png
+   :alt: gasdpet_bias layout
+   :width: 40 %
+
+.. image:: layout/gasdpet_monitor.png
+   :alt: gasdpet_monitor layout
+   :width: 40 %
+
+
+Open items
+----------
+
+These stand in ``signoff/pending`` and are not met:
+
+- supply_dip: 2, 0 and 6 errors at tt, ss_cold and ff_hot, all with VDD
+  between the supply detector's trip and 1.5 V (see Supply). A trip held
+  within 1.5 to 1.62 V needs a bandgap reference.
+- Ripple at the ss_res_low crossing: 2.14 fC at 10 MHz against 2 fC, until a
+  larger filter capacitor on the input cascode's gate is drawn.
+- Peaking: with every leaf extracted the channel peaks at 17.9 ns at tt
+  (17.2 to 19.1 ns over the corners) against the nominal 16 ns at which the
+  specification gives the ENC. The shaper's time constants are not retuned
+  for the extraction, and retuning them spends ENC margin at ff_hot
+  (10,643 e against 11,000 e).
+- The four-channel macro's analog part (the shared threshold DAC and the trim
+  DACs) is not built.
+
+The stretch rows for walk (3.51 ns against 2.5 ns) and ENC (9,224 e against
+8,000 e at tt) are missed and gate nothing.
+
 
 What was not run
 ----------------
@@ -784,7 +1104,8 @@ What was not run
 The data benches ran at the three sign-off corners only, without mismatch,
 and with IBIAS at 20 uA. The crossings of the corners are in
 ``doc/crossings.rst`` and are not repeated here. Dark current was run at 0
-and 2 uA only, and the threshold curve was taken at rest rather than with
-pulses at each setting. No figure comes from an all-schematic channel, and
-the preamplifier and shaper are not drawn, so the wiring between blocks is
-the estimate in ``cells/gasdpet_channel.spice``.
+and 2 uA only. The pulse threshold was taken at four settings on the standard
+pulse only and without noise, and the ripple at 1 and 10 MHz only. Only the
+preamplifier loop was swept against the detector capacitance. The channel is
+not drawn as a whole, so the wiring between blocks is the estimate in
+``cells/gasdpet_channel.spice``, and its own extraction was not run.

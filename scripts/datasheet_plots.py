@@ -212,7 +212,7 @@ def plot_hit_time(plt):
     bottom.minorticks_off()
     top.set_ylabel("hit time (ns)")
     top.set_title("Hit time, threshold at 10 fC equivalent, model against transistors\n"
-                  "(transistors: discriminator extracted, other blocks schematic)", fontsize=9)
+                  "(transistors: all leaves extracted)", fontsize=9)
     top.legend(fontsize=7, ncol=3)
     bottom.set_ylabel("model error (ns)")
     bottom.set_xlabel("charge (pC); Icarus x, Verilator +")

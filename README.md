@@ -176,9 +176,9 @@ A setting of x fC is 10x mV of VTH - VTHREF. The effective threshold is the
 signal, in fC at that corner's G, that takes the comparator's input at rest
 to its trip point. For the standard pulse the threshold lies higher, because
 the comparator's finite speed needs some overdrive: the charge hit half the
-time is 5.6, 11.1, 21.7 and 52.2 fC at the 5, 10, 20 and 50 fC settings at tt
-(`pulse_threshold` data bench, doc/datasheet.rst gives every corner and the
-model beside it).
+time is 5.8, 11.7, 22.9 and 55.2 fC at the 5, 10, 20 and 50 fC settings at tt
+with 2 uA of dark current (`pulse_threshold` data bench; doc/datasheet.rst
+gives every corner and the model, which sits 0.8 to 2.5 fC higher).
 
 The rows still open, with their reasons, are listed in
 [signoff/pending](signoff/pending). Design notes are in [doc/](doc/): the design
@@ -208,9 +208,9 @@ detector alone). In the `supply_dip` bench (a dip to 1.0 V held 2 us, and a
 fall to 0.6 V and back over 12 us each, with 1 pC every 1 us), HIT stays low
 below the trip and answers every pulse from 5 us after the supply is back
 above 1.6 V, at every corner. With VDD between the trip and 1.5 V it still
-answers some pulses (2, 0 and 6 hits at tt, ss_cold and ff_hot, one of them
-at ff_hot with no pulse during the 1 V/us fall), which the row counts as
-errors. A step of the supply across its rated range in 1 us moves a 0.1 pC
+answers some pulses, and at ff_hot it gives one hit with no pulse at 1.31 V
+during the 1 V/us fall, which counts both as a hit below 1.5 V and as a hit
+with no pulse: the row reads 2, 0 and 6 errors at tt, ss_cold and ff_hot. A step of the supply across its rated range in 1 us moves a 0.1 pC
 hit by at most 0.69 ns (`supply_step`), and 10 mV of ripple at the
 regulator reaches the comparator as at most 0.34 fC at 1 MHz and 1.75 fC at
 10 MHz (`psrr`). 10 mV of VTH - VTHREF moves the threshold by about 1.0 fC
