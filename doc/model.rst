@@ -481,8 +481,8 @@ finely there and nowhere else. At tt it gave the same falls as a run with
 
 The figures come from one run of the bench at all three corners on the
 current netlist, with every block extracted,
-``signoff sim signoff/gasdpet.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3``,
-kept in ``build/helper_model2/final``. The committed parameters are that
+``signoff sim signoff/gasdpet.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3``.
+The committed parameters are that
 run's tt fit. Icarus and Verilator give the same times to the printed 1 ps at
 every corner, and the transistors hit once a pulse at every corner
 (``transistor_extra_hits`` 0).

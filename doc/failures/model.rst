@@ -289,7 +289,7 @@ Width short after 10 pC at ss_cold
   no longer an independent check. Its residual is 5 to 11 ns rms, and the
   model's plateau at ss_cold still sits at 890 mV against the transistors'
   665 mV, which was not explained. A real run of the bench at all three
-  corners on the same netlist (``build/helper_model2/final``) gave the same
+  corners on the same netlist gave the same
   figures as the saved folders: ``walk_err_ns`` 0.040, 0.076 and 0.121,
   ``fall_err_ns`` 0.49, 0.43 and 0.51, ``width_err_pct`` 4.3, 2.6 and 1.3, and
   no extra hits. The walk error at ff_hot rose from 0.073 ns, because the 1 pC
