@@ -80,6 +80,7 @@ module gasdpet_channel (
   real stage_1 = 0.0;
   real stage_2 = 0.0;
   real last_stage_2;
+  real change_ns;
   logic target = 1'b0;
   logic decided = 1'b0;
 
@@ -214,14 +215,14 @@ module gasdpet_channel (
       if (hold_v < BLR_LOW_V) hold_v = BLR_LOW_V;
       baseline_v = BLR_GAIN * hold_v;
 
-      // Threshold stage. While HIT is high the comparator trips back at the
-      // channel's static release point, so that HIT falls where the
+      // Threshold stage. Once the comparator has decided high it trips back
+      // at the channel's static release point, so that HIT falls where the
       // transistors' does. The rising trip COMP_TRIP_V comes from the step
       // delays instead and lies about 2.5 mV above the static trip.
       threshold_at_input = SLOPE_V_V * threshold_v - REST_V
                          + TRIM_STEP_FC * ($itor(trim) - 16.0) * GAIN_MV_FC * 1.0e-3;
       comparator_in = shaper_out - threshold_at_input;
-      trip_v = decided ? COMP_RELEASE_V : COMP_TRIP_V;
+      trip_v = target ? COMP_RELEASE_V : COMP_TRIP_V;
 
       // comparator, with its stages settled on the first step
       if (step_index == 0) begin
@@ -231,14 +232,20 @@ module gasdpet_channel (
       last_stage_2 = stage_2;
       stage_1 = DECAY_COMP * stage_1 + (1.0 - DECAY_COMP) * (comparator_in - trip_v);
       stage_2 = DECAY_COMP * stage_2 + (1.0 - DECAY_COMP) * stage_1;
+      // The release's delay is longer than the trip's, so a trip decided soon
+      // after a release can land before it. The output then never falls: the
+      // pending release is dropped and the trip is not scheduled.
       if ((stage_2 > 0.0) != target) begin
-        if (switch_count < 4) begin
-          switch_time[switch_count] = now_ns - STEP_NS * stage_2 / (stage_2 - last_stage_2)
-                                    + (target ? COMP_RELEASE_NS : COMP_DELAY_NS);
+        change_ns = now_ns - STEP_NS * stage_2 / (stage_2 - last_stage_2)
+                  + (target ? COMP_RELEASE_NS : COMP_DELAY_NS);
+        if (switch_count > 0 && change_ns <= switch_time[switch_count - 1])
+          switch_count = switch_count - 1;
+        else if (switch_count < 4) begin
+          switch_time[switch_count] = change_ns;
           switch_value[switch_count] = !target;
           switch_count = switch_count + 1;
         end else
-          $error("gasdpet_channel: more than 4 output changes within %0.2f ns", COMP_DELAY_NS);
+          $error("gasdpet_channel: more than 4 output changes within %0.2f ns", COMP_RELEASE_NS);
         target = !target;
       end
 

@@ -294,3 +294,14 @@ Width short after 10 pC at ss_cold
   ``fall_err_ns`` 0.49, 0.43 and 0.51, ``width_err_pct`` 4.3, 2.6 and 1.3, and
   no extra hits. The walk error at ff_hot rose from 0.073 ns, because the 1 pC
   hit now comes 0.12 ns late.
+
+Comparator chattering between its two trip points
+  With the release fitted to its own, longer delay, the logic bench failed 124
+  checks in Icarus (CI run): the model's comparator switched more than four
+  times within its delay on pulses near the threshold, and lost hits. The
+  hysteresis followed the delayed output, so an input between the release
+  and the trip points toggled the decision every time the output caught up,
+  and a trip decided soon after a release could be scheduled before it. The
+  hysteresis now follows the decision itself, and a trip that lands before a
+  pending release cancels it, so the output never falls. The logic bench
+  passes again, and the pulses of the model bench hit and fall as before.
