@@ -6,8 +6,9 @@ xdiode1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16
 xdiode2 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * one 10 uA unit per block
-* L = 2 um keeps the copies within about 1 % over the 0.8 to 1.2 V that the
-* blocks' PMOS diodes put on these drains
+* The blocks' PMOS diodes put 0.25 to 1.4 V on these drains, and at L = 2 um
+* the copies differ from 10 uA by up to 5.6 % over 1.62 to 1.98 V, the
+* threshold stage's at 1.62 V the most (bias_currents bench)
 xpa ib_pa ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsh ib_sh ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xblr ib_blr ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
