@@ -68,7 +68,7 @@ xq47 det stdpulse q=1p t0=47u
 .include loaded_channel.inc
 
 .control
-save v(hitbuf) v(vdd)
+save v(hitbuf) v(vdd) v(xchannel.supply_low)
 tran 0.1n 48u 0 2n
 
 let high = v(hitbuf) gt 0.5*v(vdd)
@@ -103,9 +103,18 @@ while k < 48
   let k = k + 1
 end
 
+* the detector's trip in the channel, from the slow fall and rise: the
+* supply where low crosses half of it, the rise taken above 1.0 V because
+* below about 0.8 V the pull-up is off and low is low
+let low_half = v(xchannel.supply_low) - 0.5*v(vdd)
+meas tran trip_time when low_half=0 rise=1 from=16u to=28u
+meas tran release_time when low_half=0 fall=1 from=32u to=40u
+meas tran trip_fall_v find v(vdd) at=trip_time
+meas tran trip_rise_v find v(vdd) at=release_time
+
 let errors = starved_hits + stray_hits + missed
 let back_dip_us = back_dip*1e6
 let back_slow_us = back_slow*1e6
-print errors starved_hits stray_hits missed checked back_dip_us back_slow_us
+print errors starved_hits stray_hits missed checked back_dip_us back_slow_us trip_fall_v trip_rise_v
 .endc
 .end

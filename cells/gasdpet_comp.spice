@@ -79,7 +79,7 @@ xmlowbp lowb low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=
 xrdettop vdd sense vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 160 k
 xrdetbottom sense vss vss sky130_fd_pr__res_high_po w=0.35 l=180 $ 195 k, sense at 0.55 vdd
 xmdet low sense vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74 $ long, for a steady threshold
-xmdetp low vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.95 l=4 nf=3 ad=0.566 as=0.566 pd=5.64 ps=5.64 $ trips near 1.22 V at ff and 1.49 V at ss (DC sweep of the detector alone); three fingers a side, so low follows a 1 us fall
+xmdetp low vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.95 l=4 nf=3 ad=0.566 as=0.566 pd=5.64 ps=5.64 $ in the channel low rises at 1.17 V (ff_hot) to 1.46 V (ss_cold) of a falling supply (supply_dip bench); three fingers a side, so low follows a 1 us fall
 xmokreset ok low vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ empties 2 pF within about 50 ns with low at 0.8 V, before the comparator's bias is gone
 
 * output nor, held low while nok is high

@@ -903,8 +903,10 @@ the regulator behind 0.2 ohm and 100 nF:
      - 6
      - 0
 
-The supply detector's trip follows the threshold voltages, from about 1.22 V
-at ff_hot to 1.49 V at ss_cold (DC sweep of the detector alone). Below the
+The supply detector's trip follows the threshold voltages. In the channel it
+lies at 1.31, 1.46 and 1.17 V of a falling supply at tt, ss_cold and ff_hot,
+and at 1.38, 1.51 and 1.26 V as the supply comes back (``supply_dip`` bench,
+``trip_fall_v`` and ``trip_rise_v``, run at this revision). Below the
 trip HIT stays low at every corner, and from 5 us after the supply is back
 above 1.6 V every pulse is answered. Between the trip and 1.5 V the channel
 still answers some pulses, which the row counts as errors. At ff_hot one of

@@ -263,7 +263,7 @@ configuration at tt, ss_cold and ff_hot, and its own model testbench.
      - The pull-up is a PMOS with its gate on vss, ``low`` raises nok
        directly and empties the timer and the restorer's hold node, and the
        timer source is shorter. The trip still follows the threshold voltages
-       (1.22 to 1.49 V), so HIT answers some pulses between the trip and
+       (1.17 to 1.46 V in the channel), so HIT answers some pulses between the trip and
        1.5 V (2, 0 and 6 at tt, ss_cold and ff_hot). That part is open.
      - ``supply_dip`` row at every corner, listed in ``signoff/pending``
        (``doc/failures/discriminator.rst``)

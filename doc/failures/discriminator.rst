@@ -183,7 +183,8 @@ Supply detector that needed the bias it guards
   trip and 1.5 V, and at tt one pulse missed 5 us after the dip, because the
   timer (0.3 uA into 2 pF) took 6 us to enable HIT (third attempt).
   At 0.65/4 um the trip lies at 1.22 V (ff) to 1.49 V (ss) in a DC sweep of
-  the detector, and a 1/3 um timer source enables HIT about 4.5 us after the
+  the detector alone (1.17 to 1.46 V of a falling supply in the channel, as
+  finally drawn), and a 1/3 um timer source enables HIT about 4.5 us after the
   supply returns. A 1/2 um timer source let the power-up excursion through at
   10.8 us (``function``, one false hit at tt and at ss_cold).
 

@@ -203,8 +203,9 @@ A supply detector, which needs no bias, holds HIT low while VDD is below its
 trip, empties the restorer's hold node and restarts a timer that keeps HIT low
 for about 4.5 us after the supply is back, so the restorer's start from the
 bottom of its range never produces a hit. The trip follows the threshold
-voltages, from about 1.22 V at ff_hot to 1.49 V at ss_cold (DC sweep of the
-detector alone). In the `supply_dip` bench (a dip to 1.0 V held 2 us, and a
+voltages: in the channel it lies at 1.31, 1.46 and 1.17 V of a falling supply
+at tt, ss_cold and ff_hot, and 0.05 to 0.09 V higher on the way back up
+(`supply_dip` bench). In the `supply_dip` bench (a dip to 1.0 V held 2 us, and a
 fall to 0.6 V and back over 12 us each, with 1 pC every 1 us), HIT stays low
 below the trip and answers every pulse from 5 us after the supply is back
 above 1.6 V, at every corner. With VDD between the trip and 1.5 V it still
