@@ -56,8 +56,8 @@ xmi2n d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 xmi2p d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bias timer
-* ok charges 2 pF from a small copy of ib, so hit is enabled about 3 us after
-* the bias and the supply are both there. The shaper output swings positive
+* ok charges 2 pF from a small copy of ib, so hit is enabled about 4.5 us
+* after the supply detector releases, with the bias there (supply_dip bench). The shaper output swings positive
 * while they come up, because ref lags out, and the restorer can hold it below
 * threshold only once they are there.
 xmokp ok ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.4 uA
