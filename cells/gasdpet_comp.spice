@@ -57,9 +57,10 @@ xmi2p d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4
 
 * bias timer
 * ok charges 2 pF from a small copy of ib, so hit is enabled about 4.5 us
-* after the supply detector releases, with the bias there (supply_dip bench). The shaper output swings positive
-* while they come up, because ref lags out, and the restorer can hold it below
-* threshold only once they are there.
+* after the supply detector releases, with the bias there (supply_dip bench).
+* The shaper output swings positive while the supply and bias come up,
+* because ref lags out, and the restorer can hold it below threshold only
+* once they are there.
 xmokp ok ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.4 uA
 xcok ok vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF to vss only, so ok starts at 0 V
 xmnokn nok ok nokx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
