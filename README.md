@@ -55,11 +55,12 @@ channel as a chip team reads it is in [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-The transistor figures come from `make signoff` (`signoff run` on every
-configuration in signoff/) on a clean clone of revision f2867df, whose
-circuits and benches are those of the CI run. The model rows come from the
-model bench at the three corners on the same netlist, with the model as
-committed (`signoff sim signoff/gasdpet.toml model`, doc/model.rst). Every
+All figures come from `.ci/run` (`make check`, which runs `signoff run` on
+every configuration in signoff/) on a clean clone of revision fa09242 with an
+empty HOME; later revisions change only documents. An earlier `make signoff`
+on f2867df, with the same circuits, gave the same transistor figures, and the
+model bench run on its own at the three corners gave the same model figures
+(doc/model.rst). Every
 leaf of the channel is simulated from its extracted layout, and only the wire
 loads between blocks are estimates. The model rows compare the real-number
 model with those transistors, and the logic rows come from the register's RTL
