@@ -33,7 +33,8 @@ extracted: layout
 	  python3 scripts/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 
 # every configuration in signoff/, whole. The drawn cells' own configurations
-# run on two cores beside the channel's, whose log is printed when it ends.
+# and the channel on its schematics run on two cores beside the channel's,
+# whose log is printed when it ends.
 CELL_CONFIGS = $(filter-out signoff/gasdpet.toml %.limits.toml,$(CONFIGS))
 signoff: extracted
 	@status=0; \
