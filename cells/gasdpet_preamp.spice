@@ -17,8 +17,8 @@ xmcopyc ncas ib scopyc vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.8
 xrscopyc vdd scopyc sky130_fd_pr__res_generic_po w=1 l=202
 xrncas ncas ncasd vss sky130_fd_pr__res_high_po w=0.35 l=45 $ 49 k, V_DS of about 0.45 V on xmin
 xmncas ncasd ncasd vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1/270 of xmincas, tracks its V_GS; lvt leaves xmcopyc its headroom at ss and 1.62 V
-xrncasf ncas ncasf vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 2 us with xcncasf; at 4 us its settling after power-up reached the comparator
-xcncasf ncasf vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF, 50 times the cascode's C_gd
+xrncasf ncas ncasf vss sky130_fd_pr__res_high_po w=0.35 l=25 $ 27 k, 0.8 us with xcncasf, so it settles within the supply ramp
+xcncasf ncasf vss sky130_fd_pr__cap_mim_m3_1 w=122 l=122 $ 30 pF, 75 times the cascode's C_gd
 
 * output cascode gate
 * The diode matches the cascode's current density and its body effect, so fold
@@ -39,9 +39,9 @@ xrscas scas vss sky130_fd_pr__res_generic_po w=1 l=186
 
 * gate filters
 * Every gate of a large copy sits behind about 2 us of res_high_po and MIM. Without
-* it the 10 uA diode's noise, copied 1:324 into xmsource, dominates the ENC.
+* it the 10 uA diode's noise, copied 1:388 into xmsource, dominates the ENC.
 xrbiasp ib biasp vss sky130_fd_pr__res_high_po w=0.35 l=125
-xcbiasp vdd biasp sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 13 pF plus 4 pF of gate, 2.1 us
+xcbiasp vdd biasp sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 13 pF plus 5 pF of gate, 2.3 us
 xrbiasn nbias biasn vss sky130_fd_pr__res_high_po w=0.35 l=165
 xcbiasn biasn vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF, 1.6 us
 xrbiascas casbias biascas vss sky130_fd_pr__res_high_po w=0.35 l=200
@@ -49,9 +49,9 @@ xcbiascas biascas vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, 1 us
 
 * folded cascode
 xmincas fold ncasf drain vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5 nf=50 ad=116 as=116 pd=832 ps=832 $ L = 0.5 um for a gain near 60, narrow for a small C_gd
-xmin drain in vss vss sky130_fd_pr__nfet_01v8 w=4200 l=0.15 nf=700 ad=1218 as=1218 pd=8806 ps=8806 $ 2.7 mA, gm 62 mS near weak inversion, wide for flicker
-xmsource fold biasp ssource vdd sky130_fd_pr__pfet_01v8 w=972 l=0.5 nf=324 ad=281.88 as=281.88 pd=2131.9 ps=2131.9 $ 3.0 mA, vdsat 0.21 V, gm 25 mS
-xrssource vdd ssource sky130_fd_pr__res_generic_po w=24 l=15 $ 30 ohm at 3 mA, 0.125 mA/um
+xmin drain in vss vss sky130_fd_pr__nfet_01v8 w=8400 l=0.15 nf=1400 ad=2436 as=2436 pd=17612 ps=17612 $ 3.3 mA near weak inversion, wide for flicker
+xmsource fold biasp ssource vdd sky130_fd_pr__pfet_01v8 w=1164 l=0.5 nf=388 ad=337.56 as=337.56 pd=2553 ps=2553 $ 3.6 mA, vdsat 0.21 V
+xrssource vdd ssource sky130_fd_pr__res_generic_po w=29 l=15 $ 25 ohm at 3.6 mA, 0.125 mA/um
 xrssink ssink vss sky130_fd_pr__res_generic_po w=4 l=24.7 $ 300 ohm at 0.3 mA
 xmcascode out biascas fold vdd sky130_fd_pr__pfet_01v8_lvt w=900 l=1 nf=150 ad=261 as=261 pd=1887 ps=1887 $ 0.3 mA; lvt for room at ss_cold, L = 0.5 um for its output resistance
 xmsink out biasn ssink vss sky130_fd_pr__nfet_01v8 w=54 l=1.5 nf=30 ad=15.66 as=15.66 pd=125.4 ps=125.4 $ vdsat 0.25 V fits the 0.48 V idle at ff_hot
@@ -60,7 +60,7 @@ xmsink out biasn ssink vss sky130_fd_pr__nfet_01v8 w=54 l=1.5 nf=30 ad=15.66 as=
 * Slows the loop back to a 6 to 7 ns input time constant. With the input
 * cascode the loop is faster, and the extra series noise it passes above the
 * shaper's band costs more ENC than the faster rise gains.
-xcload out vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2.0 pF
+xcload out vss sky130_fd_pr__cap_mim_m3_1 w=41 l=41 $ 3.4 pF
 
 * feedback
 xcf fb in sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 $ 3.0 pF
@@ -76,12 +76,12 @@ xrf5 rf4 in vss sky130_fd_pr__res_high_po w=0.35 l=1.445
 * A 1/100 copy of the input branch in unity feedback (reffb tied to refout
 * outside, where a stability bench can open the loop), so refout idles where
 * out does. xrref with xcref then keeps the replica's own noise out of the shaper.
-xmrin rdrain reffb vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=7 ad=12.18 as=12.18 pd=88.1 ps=88.1
+xmrin rdrain reffb vss vss sky130_fd_pr__nfet_01v8 w=84 l=0.15 nf=14 ad=24.36 as=24.36 pd=176.1 ps=176.1
 xmrcas rfold ncasf rdrain vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrsource rfold biasp srsource vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.5 nf=3 ad=2.78 as=2.78 pd=20.9 ps=20.9
+xmrsource rfold biasp srsource vdd sky130_fd_pr__pfet_01v8 w=11.6 l=0.5 nf=4 ad=3.36 as=3.36 pd=25.5 ps=25.5
 xmrcascode refout biascas rfold vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=1 nf=2 ad=2.61 as=2.61 pd=19.2 ps=19.2
 xmrsink refout biasn srsink vss sky130_fd_pr__nfet_01v8 w=0.54 l=1.5 nf=1 ad=0.16 as=0.16 pd=1.7 ps=1.7
-xrsrsource vdd srsource sky130_fd_pr__res_generic_po w=1 l=63 $ 3.1 kohm at 30 uA
+xrsrsource vdd srsource sky130_fd_pr__res_generic_po w=1 l=51 $ 2.5 kohm at 36 uA
 xrsrsink srsink vss sky130_fd_pr__res_generic_po w=1 l=619 $ 30 kohm at 3 uA
 xcrefout refout vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.3 pF keeps the replica loop overdamped
 xrref refout ref vss sky130_fd_pr__res_high_po w=0.35 l=40
