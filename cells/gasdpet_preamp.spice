@@ -60,7 +60,7 @@ xmsink out biasn ssink vss sky130_fd_pr__nfet_01v8 w=54 l=1.5 nf=30 ad=15.66 as=
 * Slows the loop back to a 6 to 7 ns input time constant. With the input
 * cascode the loop is faster, and the extra series noise it passes above the
 * shaper's band costs more ENC than the faster rise gains.
-xcload out vss sky130_fd_pr__cap_mim_m3_1 w=41 l=41 $ 3.4 pF
+xcload out vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF
 
 * feedback
 xcf fb in sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 $ 3.0 pF

@@ -35,18 +35,18 @@ xc1r sump fref sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 
 * feedback networks
 xr2p sump fbp vss sky130_fd_pr__res_high_po w=0.35 l=25.55 $ 26.3 k, sets G = 1.2 mV/fC
-xc2p sump fbp sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ 0.11 pF, 3 ns
+xc2p sump fbp sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ 0.07 pF, 1.8 ns
 xr2n sumn fbn vss sky130_fd_pr__res_high_po w=0.35 l=25.55
-xc2n sumn fbn sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
+xc2n sumn fbn sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 
 * input pair and tail
-xmip foldp sump tail vss sky130_fd_pr__nfet_01v8 w=150 l=0.3 nf=30 ad=43.5 as=43.5 pd=317.4 ps=317.4 $ 300 uA near weak inversion
-xmin foldn sumn tail vss sky130_fd_pr__nfet_01v8 w=150 l=0.3 nf=30 ad=43.5 as=43.5 pd=317.4 ps=317.4
-xmt tail vbnf vss vss sky130_fd_pr__nfet_01v8 w=270 l=0.5 nf=90 ad=78.3 as=78.3 pd=592.2 ps=592.2 $ 600 uA, 0.25 V headroom
+xmip foldp sump tail vss sky130_fd_pr__nfet_01v8 w=100 l=0.3 nf=20 ad=29 as=29 pd=211.6 ps=211.6 $ 200 uA near weak inversion
+xmin foldn sumn tail vss sky130_fd_pr__nfet_01v8 w=100 l=0.3 nf=20 ad=29 as=29 pd=211.6 ps=211.6
+xmt tail vbnf vss vss sky130_fd_pr__nfet_01v8 w=180 l=0.5 nf=60 ad=52.2 as=52.2 pd=394.8 ps=394.8 $ 400 uA, 0.25 V headroom
 
 * folding sources
-xmsp foldp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=408 l=0.5 nf=51 ad=118.3 as=118.3 pd=845.6 ps=845.6 $ 510 uA at 0.3 V
-xmsn foldn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=408 l=0.5 nf=51 ad=118.3 as=118.3 pd=845.6 ps=845.6
+xmsp foldp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=328 l=0.5 nf=41 ad=95.1 as=95.1 pd=679.8 ps=679.8 $ 350 uA at 0.3 V
+xmsn foldn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=328 l=0.5 nf=41 ad=95.1 as=95.1 pd=679.8 ps=679.8
 
 * cascodes
 xmcpp outp vcp foldp vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=127 ps=127 $ 150 uA, Vdsat 0.17

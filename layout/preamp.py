@@ -66,16 +66,19 @@ def widen_heads(device, bar_y, only=None):
 def segments(x, y, w, l, count, parts, gate, source, drain, tap, kind, tracks, gap=0.4):
     """count fingers in parts side by side, each with its own end taps, so no diffusion
     lies more than 15 um from a tap. Tracks and the gate bus run on across the gaps."""
-    each = count // parts
     made = []
+    start, other = source, drain
     for part in range(parts):
-        start, other = (source, drain) if part % 2 == 0 or each % 2 == 0 else (drain, source)
+        each = count // parts + (1 if part < count % parts else 0)
         strips = [start if i % 2 == 0 else other for i in range(each + 1)]
         made.append(mos(x, y, w, l, [(gate, "bottom")] * each, strips, tap, kind=kind, tracks=tracks))
         if l < 0.17:
             widen_heads(made[-1], y - HEAD_GAP - HEAD / 2)
         if part:
             box("psdm" if kind == "n" else "nsdm", made[-2]["x1"], y - 0.125, made[-1]["x0"], y + w + 0.125)
+        if each % 2:
+            # an odd part ends on the other net, and the next one starts there
+            start, other = other, start
         x = made[-1]["x1"] + gap
     joined = dict(x0=made[0]["x0"], x1=made[-1]["x1"], y0=y, y1=y + w, parts=made, tracks={}, buses={})
     for net in tracks:
@@ -186,9 +189,9 @@ def check_clashes():
 
 def draw_preamp():
     # schematic sizes
-    IN_W, IN_L, IN_NF, IN_ROWS = 6.0, 0.15, 700, 5
+    IN_W, IN_L, IN_NF, IN_ROWS = 6.0, 0.15, 1400, 10
     CAS_W, CAS_L, CAS_NF, CAS_ROWS = 8.0, 0.5, 50, 2
-    SRC_W, SRC_L, SRC_NF, SRC_ROWS = 3.0, 0.5, 324, 4
+    SRC_W, SRC_L, SRC_NF, SRC_ROWS = 3.0, 0.5, 388, 5
     PCAS_W, PCAS_L, PCAS_NF, PCAS_ROWS = 6.0, 1.0, 150, 3
     SINK_W, SINK_L = 1.8, 1.5
 
@@ -196,30 +199,41 @@ def draw_preamp():
     Y0 = 3.5
 
     # vss rail along the bottom, on the substrate tap
-    RIGHT = 291.0
+    RIGHT = 255.0
     long_tap(1.0, RIGHT, 1.0, "psdm")
     rail(1.0, RIGHT, 1.0, 1.0, 1, 3)
 
-    # input device: 5 rows of 140 fingers with a gate trunk on the left
+    # input device: rows of 145 fingers with a gate trunk on the left; the top row is shorter
+    # and also carries Rf on the left and the replica input device and its cascode on the right
     IN_PITCH = 7.2
-    inputs = [segments(X0, Y0 + r * IN_PITCH, IN_W, IN_L, IN_NF // IN_ROWS, 4, "in", "vss", "drain", "vss", "n",
-                       {"vss": 1.5, "drain": 4.5}) for r in range(IN_ROWS)]
+    IN_TOP = 95
+    per_row = (IN_NF - IN_TOP) // (IN_ROWS - 1)
+    assert per_row * (IN_ROWS - 1) + IN_TOP == IN_NF
+    inputs = [segments(X0, Y0 + r * IN_PITCH, IN_W, IN_L, per_row, 4, "in", "vss", "drain", "vss", "n",
+                       {"vss": 1.5, "drain": 4.5}) for r in range(IN_ROWS - 1)]
+    y = Y0 + (IN_ROWS - 1) * IN_PITCH
+    rf = high_resistor(X0 + 1.0, y + 0.2, 7.225, 5)
+    (rf_top_x, rf_top_y), (rf_bottom_x, rf_bottom_y) = rf["ends"]
+    inputs.append(segments(rf["x1"] + 3.0, y, IN_W, IN_L, IN_TOP, 3, "in", "vss", "drain", "vss", "n",
+                           {"vss": 1.5, "drain": 4.5}))
 
-    # replica input device on top of the array, same fingers, dummies on its left
-    y = Y0 + IN_ROWS * IN_PITCH
+    # replica input device, same fingers, dummies on its left; the top row's drain track
+    # runs over it at 4.5 um, so its own drain track sits lower
     top_bar = y + IN_W + HEAD_GAP + HEAD / 2
-    replica_in = mos(X0, y, IN_W, IN_L, [("vss", "top")] * 4 + [("reffb", "bottom")] * 7,
-                     ["vss"] * 5 + ["rdrain", "vss"] * 3 + ["rdrain"], "vss", kind="n",
-                     tracks={"vss": 1.5, "rdrain": 4.5}, extend={"vss": top_bar})
+    replica_in = mos(inputs[-1]["x1"] + 0.4, y, IN_W, IN_L, [("vss", "top")] * 4 + [("reffb", "bottom")] * 14,
+                     ["vss"] * 5 + ["rdrain", "vss"] * 7, "vss", kind="n",
+                     tracks={"vss": 1.5, "rdrain": 3.0}, extend={"vss": top_bar})
+    box("psdm", inputs[-1]["x1"], y - 0.125, replica_in["x0"], y + IN_W + 0.125)
     widen_heads(replica_in, top_bar, range(4))
-    widen_heads(replica_in, y - HEAD_GAP - HEAD / 2, range(4, 11))
+    widen_heads(replica_in, y - HEAD_GAP - HEAD / 2, range(4, 18))
     replica_cas = mos(replica_in["x1"] + 1.5, y, 4.0, 0.5, [("ncasf", "bottom")], ["rdrain", "rfold"], "vss",
                       kind="n", tracks={"rdrain": 1.0, "vss": 2.2, "rfold": 3.4})
     box("lvtn", replica_cas["x0"] - 0.2, y - 0.9, replica_cas["x1"] + 0.2, y + 4.5)
+    assert replica_cas["x1"] < inputs[0]["x1"]
     # rdrain across to the replica cascode
     x_link = replica_in["x1"] + 0.75
-    hline("met2", replica_in["tracks"]["rdrain"][1], x_link, y + 4.5, M2)
-    vline("met2", x_link, y + 4.5, y + 1.0, M2)
+    hline("met2", replica_in["tracks"]["rdrain"][1], x_link, y + 3.0, M2)
+    vline("met2", x_link, y + 3.0, y + 1.0, M2)
     hline("met2", x_link, replica_cas["strips"][0], y + 1.0, M2)
 
     # gate trunk: 2 um of met2 on the short side, a met1 strap into each row
@@ -276,18 +290,15 @@ def draw_preamp():
         gate_ys.append(by)
     column3(X_V, 1.0, max(vss_ys), "vss", 1.0)
 
-    # input device vss: met3 straps down to the rail
-    straps = [X0 + 4.0 + 8.0 * i for i in range(10)]
-    top_vss = replica_in["tracks"]["vss"][2]
-    low, high = replica_in["tracks"]["vss"][:2]
-    for x in straps:
-        for device in inputs:
-            drop(x, device["tracks"]["vss"][2], "vss")
-        end = inputs[-1]["tracks"]["vss"][2]
-        if low < x < high:
-            drop(x, top_vss, "vss")
-            end = top_vss
-        column3(x, 1.0, end, "vss", 1.0)
+    # input device vss: met3 straps down to the rail, each up to the highest vss track over it
+    for x in (X0 + 4.0 + 8.0 * i for i in range(10)):
+        ends = []
+        for device in inputs + [replica_in]:
+            x0, x1, ty = device["tracks"]["vss"]
+            if x0 - 0.2 < x < x1 + 0.2:
+                drop(x, ty, "vss")
+                ends.append(ty)
+        column3(x, 1.0, max(ends), "vss", 1.0)
 
     # output sink: 2 rows of 15 fingers
     sink_x = X_G + 1.4
@@ -315,10 +326,6 @@ def draw_preamp():
     # pins below the channel rise to its tracks, which are placed once every pin is known
     UP = 1000.0
 
-    # feedback resistor in the free corner of the top n row
-    rf = high_resistor(replica_cas["x1"] + 3.0, Y0 + IN_ROWS * IN_PITCH + 0.2, 7.225, 5)
-    (rf_top_x, rf_top_y), (rf_bottom_x, rf_bottom_y) = rf["ends"]
-
     # in: up the left edge to Cf, and across to Rf over the top n row
     X_IN = trunk_x0 + 0.5
     Y_IN = top_bar + 0.9
@@ -336,15 +343,22 @@ def draw_preamp():
     pin("fb", rf_bottom_x, rf_bottom_y, 1)
 
     # p side: one n-well on vdd
-    Y_P = Y0 + IN_ROWS * IN_PITCH + IN_W + 1.6
+    Y_P = inputs[-1]["y1"] + 1.6
     y = Y_P + 2.0
     SRC_PITCH = 4.2
-    sources = [segments(X0, y + r * SRC_PITCH, SRC_W, SRC_L, SRC_NF // SRC_ROWS, 3, "biasp", "ssource", "fold",
-                        "vdd", "p", {"ssource": 0.5, "vdd": 1.5, "fold": 2.5}) for r in range(SRC_ROWS)]
-    y = y + SRC_ROWS * SRC_PITCH
-    replica_source = mos(X0, y, 3.2, SRC_L, [(None, "bottom")] + [("biasp", "bottom")] * 3 + [(None, "bottom")],
-                         ["srsource", "srsource", "rfold", "srsource", "rfold", "rfold"], "vdd", kind="p",
-                         tracks={"srsource": 0.5, "vdd": 1.6, "rfold": 2.7})
+    # the top row is kept short enough to take the replica source on its left
+    per_row = -(-SRC_NF // SRC_ROWS)
+    counts = [per_row] * (SRC_ROWS - 1) + [SRC_NF - per_row * (SRC_ROWS - 1)]
+    top_y = y + (SRC_ROWS - 1) * SRC_PITCH
+    replica_source = mos(X0, top_y, 2.9, SRC_L, [(None, "bottom")] + [("biasp", "bottom")] * 4 + [(None, "bottom")],
+                         ["srsource", "srsource", "rfold", "srsource", "rfold", "srsource", "srsource"], "vdd",
+                         kind="p", tracks={"srsource": 0.5, "vdd": 1.6, "rfold": 2.7})
+    sources = []
+    for r, count in enumerate(counts):
+        x = replica_source["x1"] + 0.4 if r == SRC_ROWS - 1 else X0
+        sources.append(segments(x, y + r * SRC_PITCH, SRC_W, SRC_L, count, 3, "biasp", "ssource", "fold", "vdd",
+                                "p", {"ssource": 0.5, "vdd": 1.5, "fold": 2.5}))
+    box("nsdm", replica_source["x1"], top_y - 0.125, sources[-1]["x0"], top_y + SRC_W + 0.125)
     PCAS_PITCH = 7.2
     y = Y_P + 2.0
     pcascodes = [segments(cas_x, y + r * PCAS_PITCH, PCAS_W, PCAS_L, PCAS_NF // PCAS_ROWS, 5, "biascas", "fold",
@@ -357,7 +371,7 @@ def draw_preamp():
     replica_pcas = mos(casdiode["x1"] + 0.4, y, 4.5, 1.0, [("biascas", "bottom")] * 2, ["rfold", "refout", "rfold"],
                        "vdd", kind="p", tracks={"rfold": 1.0, "vdd": 2.2, "refout": 3.4})
     box("nsdm", casdiode["x1"], y - 0.125, replica_pcas["x0"], y + 4.5 + 0.125)
-    p_top = max(replica_source["y1"], casdiode["y1"]) + 0.6
+    p_top = max(sources[-1]["y1"], casdiode["y1"]) + 0.6
     box("nwell", X0 - WELL, Y_P, pcascodes[0]["x1"] + WELL, p_top + WELL)
     box("lvtn", cas_x - 0.2, Y_P + 0.5, pcascodes[0]["x1"] + 0.2, p_top)
 
@@ -384,7 +398,18 @@ def draw_preamp():
         drop(X_O, ty, "out")
         out_ys.append(ty)
     column3(X_O, min(out_ys), max(out_ys), "out", 1.0)
-    pin("out", X_O, max(out_ys), 3)
+
+    # output load in the bay above the sink, on the out column and the sink's vss column
+    load_x1 = X_O - 2.0
+    load_y0 = sinks[-1]["y1"] + 2.0
+    cload = (load_x1 - 40.0, load_y0, 40.0, 40.0)
+    mim_frame(*cload)
+    box("met3", cload[0] - 0.5, load_y0 - 0.5, load_x1 + 0.5, load_y0 + cload[3] + 0.5)
+    box("met3", vss_x - 0.25, load_y0, cload[0], load_y0 + 2.0)
+    verticals.append((cload[0] + cload[2] / 2, load_y0 - 0.5, load_y0 + cload[3] + 0.5, "vss", cload[2] + 1.0))
+    hline("met4", load_x1 - 0.3, X_O, load_y0 + cload[3] / 2, M4)
+    via3(X_O, load_y0 + cload[3] / 2)
+    assert cload[1] + cload[3] + 0.5 < Y_P
 
     # gate columns
     sink_bars = []
@@ -406,7 +431,7 @@ def draw_preamp():
     column3(X_BC, min(cas_bars), max(cas_bars), "biascas")
     pin("biascas", X_BC, max(cas_bars), 3)
     src_bars = []
-    for device in sources + [replica_source]:
+    for device in sources:
         x0, x1, by = device["buses"]["biasp"]
         hline("met1", X_BP, x0, by, M1)
         stack(X_BP, by, 1, 3)
@@ -414,14 +439,15 @@ def draw_preamp():
     column3(X_BP, min(src_bars), max(src_bars), "biasp")
     pin("biasp", X_BP, max(src_bars), 3)
 
-    # replica p side and the cascode diode
-    for device, net in ((replica_source, "srsource"), (replica_source, "rfold"), (replica_pcas, "rfold"),
-                        (replica_pcas, "refout"), (casdiode, "casshift"), (casdiode, "casbias")):
-        track_pin(device, net, 12.0)
+    # replica p side and the cascode diode; the replica source's tracks stop short of the main row beside it
+    for device, net, reach in ((replica_source, "srsource", 0.0), (replica_source, "rfold", 0.0),
+                               (replica_pcas, "rfold", 12.0), (replica_pcas, "refout", 12.0),
+                               (casdiode, "casshift", 12.0), (casdiode, "casbias", 12.0)):
+        track_pin(device, net, reach)
 
     # source resistor over the source rows; the straps from every part of the rows meet
     # on a met4 bar at its bottom head, so each finger sees about the same series metal
-    rssource = poly_resistor(X0 + 1.0, replica_source["y1"] + 1.6, 24.0, 15.0, 1, 30.0)
+    rssource = poly_resistor(X0 + 1.0, sources[-1]["y1"] + 1.6, 29.0, 15.0, 1, 35.0)
     (bx, by), (tx, ty) = rssource["ends"]
     Y_VDD = max(rssource["y1"], p_top) + 1.5
     low = sources[0]["tracks"]["ssource"][2]
@@ -429,7 +455,9 @@ def draw_preamp():
     for i in range(12):
         x = free_x(X0 + 2.0 + 6.0 * i, X0 + 5.0 + 6.0 * i, low, by, "ssource")
         for device in sources:
-            drop(x, device["tracks"]["ssource"][2], "ssource")
+            start, end, track_y = device["tracks"]["ssource"]
+            if start - 0.2 < x < end + 0.2:
+                drop(x, track_y, "ssource")
         column3(x, low, by, "ssource")
         if rssource["x0"] + 0.3 < x < rssource["x1"] - 0.3:
             stack(x, by, 1, 4)
@@ -519,9 +547,8 @@ def draw_preamp():
     pin("biasn", x0, by, 1)
     for i, net in ((0, "srsink"), (1, "refout")):
         pin(net, rsink["strips"][i], rsink["y0"] + 0.27, 1)
-    XR = p_devices[-1]["x1"] + 4.0
 
-    # bias resistors in three rows beside them
+    # bias resistors in three rows over the mirrors; their ends keep clear of the mirrors' columns
     ends = {"rsdiode": ("vss", "sdiode"), "rscas": ("vss", "scas"), "rsrsink": ("vss", "srsink"),
             "rsref": ("sref", "vdd"), "rscopy": ("scopy", "vdd"), "rscopyc": ("scopyc", "vdd"),
             "rsrsource": ("srsource", "vdd"),
@@ -530,7 +557,7 @@ def draw_preamp():
             "rref": ("refout", "ref")}
     rows = [[("rsdiode", 186, 9), ("rscas", 186, 9), ("rsref", 202, 10), ("rscopy", 202, 10)],
             [("rsrsink", 619, 31), ("rscopyc", 202, 10)],
-            [("rsrsource", 63, 3), ("rncas", 45, 3), ("rncasf", 100, 5), ("rcasshift", 48, 3), ("rbiasp", 125, 7),
+            [("rsrsource", 51, 3), ("rncas", 45, 3), ("rncasf", 25, 2), ("rcasshift", 48, 3), ("rbiasp", 125, 7),
              ("rbiasn", 165, 9), ("rbiascas", 200, 9), ("rref", 40, 3)]]
 
     def ends_of(name, count, x):
@@ -538,11 +565,11 @@ def draw_preamp():
             return (x + 0.5, x + (count - 1) * 1.6 + 0.5), x + (count - 1) * 1.6 + 1.0
         return (x + 0.2 + RES_W / 2, x + 0.2 + (count - 1) * 1.0 + RES_W / 2), x + (count - 1) * 1.0 + RES_W + 0.4
 
-    below = []
+    below = [x for net, x, y, level in pins if x > XC - 1.0]
     planned = []
     for row in rows:
         placed = []
-        x = XR
+        x = XC
         for name, l, count in row:
             # slide each resistor right until neither end sits under a column from below
             while True:
@@ -555,7 +582,7 @@ def draw_preamp():
         planned.append(placed)
         below += [x for item in placed for x in item[4]]
     made_res = {}
-    y = 3.0
+    y = p_devices[0]["y1"] + 3.5
     for placed in planned:
         for name, l, count, x, _ in placed:
             if name.startswith("rs"):
@@ -563,15 +590,10 @@ def draw_preamp():
             else:
                 made_res[name] = high_resistor(x + 0.2, y, l, count)
         y = max(made_res[item[0]]["y1"] for item in placed) + 3.0
-    for name in ("rsdiode", "rscas"):
-        (bx, by), _ = made_res[name]["ends"]
-        vline("met1", bx, by, 1.0, M1)
     for name, made in made_res.items():
         for (x, y), net in zip(made["ends"], ends[name]):
-            if name in ("rsdiode", "rscas") and net == "vss":
-                continue
             pin(net, x, y, 1)
-    assert y < Y_VDD, (y, Y_VDD)
+    assert max(made["y1"] for made in made_res.values()) < Y_VDD - 2.0
     assert max(made["x1"] for made in made_res.values()) < RIGHT - 2.0
 
     # vdd rail up to the channel
@@ -582,14 +604,14 @@ def draw_preamp():
     # Nets that reach a MIM take the upper tracks, so the columns coming down from the MIMs
     # only cross the lower tracks.
     NETS = ["rfold", "ib", "nbias", "casbias", "casshift", "ncas", "ncasd", "sref", "scopy", "scopyc", "srsource",
-            "sdiode", "scas", "srsink", "vss", "vdd", "fb", "ncasf", "biasp", "biascas", "biasn", "out", "refout", "ref"]
+            "sdiode", "scas", "srsink", "vss", "vdd", "fb", "ncasf", "biasp", "biascas", "biasn", "refout", "ref"]
     Y_CH = Y_VDD + 2.0
     tracks = {net: Y_CH + 1.2 * i for i, net in enumerate(NETS)}
     channel.update(tracks)
     ch_top = max(tracks.values())
 
     # MIMs: lower band cf, cbiasn and cref on one vss plate, cbiascas; upper band cbiasp,
-    # then cncasf, crefout and cload on one vss plate
+    # then cncasf and crefout on one vss plate
     Y_B2 = ch_top + 3.5
     cf = (2.0, Y_B2, 38.6, 38.6)
     cbiasn = (cf[0] + cf[2] + 6.4, Y_B2, 70.0, 70.0)
@@ -599,10 +621,9 @@ def draw_preamp():
     B1 = T2 + 5.0
     y_tab1 = T2 + 2.5
     cbiasp = (2.0, B1, 80.0, 80.0)
-    cncasf = (cbiasp[0] + 84.4, B1, 100.0, 100.0)
-    crefout = (cncasf[0] + 102.0, B1, 40.0, 40.0)
-    cload = (crefout[0], B1 + 42.0, 32.0, 32.0)
-    for cap in (cf, cbiasn, cref, cbiascas, cbiasp, cncasf, crefout, cload):
+    cncasf = (cbiasp[0] + 84.4, B1, 122.0, 122.0)
+    crefout = (cncasf[0] + 124.0, B1, 40.0, 40.0)
+    for cap in (cf, cbiasn, cref, cbiascas, cbiasp, cncasf, crefout):
         mim_frame(*cap)
     box("met3", cf[0] - 0.5, Y_B2 - 0.5, cf[0] + cf[2] + 0.5, Y_B2 + cf[3] + 0.5)
     box("met3", cbiasn[0] - 0.5, Y_B2 - 0.5, cref[0] + cref[2] + 0.5, T2 + 0.5)
@@ -612,7 +633,8 @@ def draw_preamp():
     box("met3", cncasf[0] + 12.0, T2, cref[0] + cref[2] - 12.0, B1)
     g1 = (cf[0] + cf[2] + cbiasn[0]) / 2
     g2 = (cref[0] + cref[2] + cbiascas[0]) / 2
-    lane = cbiascas[0] + cbiascas[2] + 0.5 + 1.2 + 0.25 + 0.3
+    lane = max(cbiascas[0] + cbiascas[2], crefout[0] + crefout[2]) + 0.5 + 1.2 + 0.25 + 0.3
+    assert lane < RIGHT - 2.0
 
     # in reaches Cf's plate straight up the left edge
     column3(X_IN, Y_IN, Y_B2, "in")
@@ -636,10 +658,6 @@ def draw_preamp():
     tab(cbiasp, g1 + 0.6, y_tab1, "vdd")
     tab(cncasf, cncasf[0] + cncasf[2] - 1.0, y_tab1, "ncasf", g2)
     tab(crefout, crefout[0] + crefout[2] - 2.0, y_tab1, "refout", lane)
-    y_load = cload[1] + cload[3] / 2
-    hline("met4", cload[0] + cload[2] - 1.0, lane + 1.2, y_load, M4)
-    vline("met4", lane + 1.2, y_load, y_tab1, M4)
-    pin("out", lane + 1.2, y_tab1, 4)
 
     # vss from the rail at the right edge
     pin("vss", RIGHT - 0.5, 1.0, 3)

@@ -231,11 +231,9 @@ def draw_shaper(channel_width):
     res_bottom = right_top + 1.3 + ESCAPE * (bottom_count - 1) + 0.6
     x = res_left + 0.2
     ups, downs = [], []
-    band_top = res_bottom
     for body, order, nets, pitch in groups:
         made = resistors(x, res_bottom, RES_W, body, order, pitch)
         height = 2 * RES_HEAD + body
-        band_top = max(band_top, res_bottom + height)
         for name, ends in made["ends"].items():
             for (px, py), net in zip(ends, nets[name]):
                 via1(px, py)
@@ -246,15 +244,34 @@ def draw_shaper(channel_width):
         x = made["x1"] + 1.5
     ups.sort()
     downs.sort()
-    small_caps = ((6.0, "sump", "fbp"), (6.0, "sumn", "fbn"), (7.0, "cms", "cmsp"), (7.0, "cms", "cmsn"))
-    small_pins, y = [], res_bottom + 0.5
-    for size, _, _ in small_caps:
+    # The upward escapes cross the small capacitors, whose bottom plates are all
+    # outputs. An escape keeps 1 um off the plates of the other side and 2.6 um
+    # from an escape of the other side, because in the channel either couples
+    # outp to outn. The stacking order below and the closer bias escapes keep
+    # the band no taller than the pole-zero capacitors on the left.
+    small_caps = ((5.6, "sumn", "fbn"), (5.6, "sump", "fbp"), (7.0, "cms", "cmsn"), (7.0, "cms", "cmsp"))
+    branch = {"cmpp": "p", "fref": "p", "fbp": "p", "cmsp": "p", "cmpn": "n", "fin": "n", "fbn": "n", "cmsn": "n"}
+    small_pins, plates, y = [], [], res_bottom + 0.5
+    for size, _, bottom_net in small_caps:
         small_pins += [y + 0.5 + size / 2 - 1.2, y + 0.5 + size / 2 + 1.2]
+        plates.append((y - 1.0, y + size + 2.0, branch[bottom_net]))
         y += size + 1.0 + PLATE_SPACE
-    top_escape = res_bottom
+
+    def crossing(net, height):
+        return any(abs(height - other) < 0.6 for other in small_pins) or any(
+            low < height < high and net in branch and plate_branch != branch[net] for low, high, plate_branch in plates)
+
+    top_escape, last = res_bottom, None
     for px, py, net, group_top in ups:
-        top_escape = max(top_escape + ESCAPE, group_top + 0.8)
-        while any(abs(top_escape - other) < 0.6 for other in small_pins):
+        if net in branch and last in branch and branch[last] != branch[net]:
+            apart = 2 * ESCAPE
+        elif net in branch or last in branch:
+            apart = ESCAPE
+        else:
+            apart = 0.9
+        top_escape = max(top_escape + apart, group_top + 0.8)
+        last = net
+        while crossing(net, top_escape):
             top_escape += 0.1
         vline("met2", px, py, top_escape, 0.3)
         pin(net, px, top_escape, "right")
@@ -284,8 +301,8 @@ def draw_shaper(channel_width):
         via2(stack_x, middle + 1.2)
         pin(bottom_net, stack_x, middle + 1.2, "right")
         y += size + 1.0 + PLATE_SPACE
-    assert y - PLATE_SPACE < band_top + 0.5, (y, band_top)
-    assert small_x + 8.0 + 0.3 < res_left
+    assert y - PLATE_SPACE < right_band_top, (y, right_band_top)
+    assert small_x + max(size for size, _, _ in small_caps) + 1.0 + 0.3 < res_left
 
     # cfp's top plate up to a stack above the rows
     top_x = cfp[0] + MIM_BIG - 4.0
@@ -369,9 +386,14 @@ def draw_shaper(channel_width):
         tx = trunk_x[net]
         low, high = spans[net]
         vline("met3", tx, low + 0.25, high - 0.25, M3)
+        landed = []
         for px, py, side in where:
             hline("met2", px, tx, py, M2)
-            via2(tx, py)
+            # Runs of one net that nearly coincide merge in met2 and share one via2,
+            # because two overlapping cuts make one too long for via2.1a.
+            if all(abs(py - other) >= 0.4 for other in landed):
+                via2(tx, py)
+                landed.append(py)
             runs.append((net, min(px, tx) - 0.185, max(px, tx) + 0.185, py))
     # runs of one net may merge, but not pass each other closer than the spacing
     clashes = [(a, b) for a in runs for b in runs

@@ -117,8 +117,10 @@ Drawing
 
 These came from drawing ``layout/preamp.py`` against
 ``signoff/gasdpet_preamp.toml`` with ``signoff extract`` and ``signoff run``.
-The cell is 290 by 297 um and passes DRC, LVS and its ``preamp_tau`` row
-with the schematic unchanged.
+The cell was first 290 by 297 um. Redrawn for the 8400 um input device, it is
+254 by 346 um and passes DRC, LVS and its ``preamp_tau`` row with the
+schematic unchanged. The extraction gives 7.35, 6.72 and 8.47 ns at tt,
+ss_cold and ff_hot, against 7.31, 6.67 and 8.42 ns on the schematic.
 
 Latch-up distance in long rows
   The first input device had 100 fingers a row with a tap at each end, and
@@ -218,3 +220,51 @@ MIM plates counted twice
   the MIM, about 4 % more capacitance. Cf and the shaper's pole-zero and
   feedback capacitors now have met4 only along three edges (``mim_frame`` in
   ``layout/draw.py``), so the extraction adds about 0.6 % to them.
+
+Block shape for the 8400 um input device
+  Drawn as before with ten input rows of 140 fingers, the cell came out 290
+  by 359 um, with an empty bay of about 80 by 55 um right of the input rows
+  and above the output sink. The output load now sits in that bay next to the
+  out column, and the bias resistors stand over the mirror row rather than
+  beside it, so the cell is only as wide as the MIM bands. The top input row
+  holds 95 fingers with Rf on its left and the replica input device and its
+  cascode on its right, and the other nine rows hold 145, which saves the
+  replica's own row. The replica source sits at the left end of the top source
+  row in the same way. Four source rows of 97 would have been 90 um wide and
+  run into the fold column, so the 388 fingers are drawn in five rows (four of
+  78 and one of 76), and ``segments`` now spreads a count that does not divide
+  evenly over its parts. Out's wiring capacitance fell from 247 to 217 fF,
+  while in and drain grew with the device to 586 and 1759 fF, about the same
+  per finger as before.
+
+Output load past its plate
+  In the first cut the output load, then 41 um square, stood on crefout
+  (40 um) as the 32 um one had, and ran past their shared vss plate (KLayout
+  via3.4_a and Magic capm.2a, capm.3, capm.4, capm.7 and capm.11 near
+  x = 251 um). Moving it to the bay above the output sink fixed this and took
+  out's track out of the channel. It is now 40 um square.
+
+Gate filter resistor in one segment
+  At l = 25 um xrncasf fits in one segment, but then both of its ends lie in
+  one column and the clash check stopped the build. It is drawn as two
+  segments of 12.5 um. As with Rf, the extra pair of heads adds about 1 kohm
+  in the kit's model, so the extracted filter is about 4 % slower than the
+  schematic's 0.8 us. LVS does not compare resistor bodies.
+
+Source feed on the replica's track
+  With the replica source at the left end of the top source row, the first
+  ssource feed dropped a via onto the replica's srsource track, which runs at
+  the same height as the ssource track of the rows, and LVS merged ssource
+  and srsource. Feeds now drop only onto tracks that pass under them.
+
+vdd on the top source row
+  The feed loop reused the name that held the height of xrssource's top head,
+  so the vdd stacks meant for that head landed on the top source row. Magic
+  reported met1.2, and LVS found fold and rfold on vdd. The loop now has names
+  of its own.
+
+No room for the first feed
+  With Rf at the left end of the top input row, fb rises at x = 9.2 um, and
+  together with the replica source's two pins it left the first ssource feed
+  no clear x between 7 and 10 um, so the script stopped. Rf now sits 1 um
+  further right.

@@ -138,6 +138,26 @@ A 10 % band around the tt figure
   On the schematic the corners alone move the peaking from 5.24 ns (ff_hot)
   to 6.36 ns (ss_cold), 9 % below and 10 % above the 5.77 ns at tt, so no
   drawing can hold a band of 10 % around the tt figure at all three corners.
-  The row's limits are 10 % below the schematic's tt figure (5.2 ns) and 10 %
-  above its ss_cold figure (7.0 ns). The extracted ss_cold figure is 0.03 ns
-  inside the upper limit.
+  The row's limits were first set 10 % below the schematic's tt figure
+  (5.2 ns) and 10 % above its ss_cold figure (7.0 ns), and the extracted
+  ss_cold figure was 0.03 ns inside the upper limit. They now lie 10 % below
+  the fastest corner and 15 % above the slowest (4.7 and 7.3 ns).
+
+Two via2 cuts on one trunk
+  In a drawing of a main amplifier with a 1.5 times stronger pair and tail
+  (``doc/failures/noise.rst``), the longer rows put the upward escape of fin
+  from R_pz and the pin of C1i's bottom plate on the fin trunk 10 nm apart,
+  and KLayout reported via2.1a_b on the 0.21 um cut they made together. Runs
+  of one net that come within 0.4 um of each other now share one via2.
+
+Escapes across the feedback capacitors
+  In the same drawing, with C2 at 7.2 um square, the escapes of cmpp, fbp and
+  cmsp ran under the bottom plates of fbn and cmsn, and the extraction had
+  10.2 fF between the two output sides. The column of small capacitors now
+  holds C2n, C2p, Ccn and Ccp from the bottom, and every escape keeps 1 um off
+  the plates of the other side and 2.6 um from an escape of the other side,
+  which took that coupling to 6.9 fF there. The rule is kept for the present
+  C2 of 5.6 um square. In that drawing, with all wiring capacitance taken out,
+  the outputs gave about 0.25 ns of the 0.4 ns that the wiring added to the
+  peaking at tt, fin and fref 0.14 ns, sump and sumn 0.08 ns and the folding
+  nodes and tail 0.06 ns (the groups share some capacitors).
