@@ -67,70 +67,76 @@ is given. The mismatch samples are not part of this target.
      - 0
    * - ENC (e rms)
      - 11,000
-     - 9,551
-     - 9,257
-     - 9,505
-     - 10,471
+     - 8,820
+     - 8,646
+     - 8,807
+     - 9,754
+   * - ENC on the schematic (e rms)
+     - 11,000
+     - 9,446
+     - 9,340
+     - 9,371
+     - 10,560
    * - peaking time (ns)
      - 
-     - 16.15
-     - 20.25
+     - 16.25
+     - 20.05
      - 20.65
      - 17.95
    * - G (mV/fC)
      - 
-     - 1.041
-     - 1.286
-     - 1.166
-     - 1.022
+     - 1.073
+     - 1.331
+     - 1.203
+     - 1.051
    * - walk (ns)
      - 4.0
-     - 3.05
-     - 3.63
-     - 3.75
-     - 3.26
+     - 3.08
+     - 3.64
+     - 3.81
+     - 3.21
    * - baseline shift (fC)
      - 3
-     - 0.22
-     - 1.41
-     - 1.84
      - 0.35
+     - 1.65
+     - 2.13
+     - 0.45
    * - preamplifier linearity (%)
      - 2
-     - 0.44
-     - 0.29
-     - 0.15
-     - 0.05
+     - 0.41
+     - 0.34
+     - 0.10
+     - 0.07
    * - preamplifier margin (deg)
      - 50
-     - 92.4
-     - 93.4
-     - 92.3
-     - 90.1
+     - 89.5
+     - 91.3
+     - 89.9
+     - 87.6
    * - preamplifier margin, input open (deg)
      - 
-     - 19.4
-     - 13.4
-     - 13.9
-     - 16.0
+     - 36.2
+     - 31.0
+     - 31.1
+     - 34.0
    * - replica loop margin (deg)
      - 50
-     - 79.6
-     - 81.1
-     - 80.8
-     - 80.6
+     - 77.8
+     - 79.2
+     - 79.2
+     - 78.5
    * - shaper differential margin (deg)
      - 50
-     - 71.8
-     - 74.4
-     - 75.0
-     - 71.5
+     - 69.4
+     - 71.3
+     - 72.3
+     - 69.2
    * - shaper common-mode margin (deg)
      - 50
-     - 72.2
-     - 61.6
-     - 69.4
-     - 74.8
+     - 71.6
+     - 60.8
+     - 68.8
+     - 74.4
    * - restorer decision width (mV)
      - 2
      - 0.54
@@ -139,22 +145,22 @@ is given. The mismatch samples are not part of this target.
      - 1.16
    * - headroom, worst of 1.62/1.98 V and 0/70 C (mV)
      - 50
-     - 53.0
-     - 78.4
-     - 53.0
-     - 78.4
+     - 52.9
+     - 78.3
+     - 52.9
+     - 78.3
    * - hysteresis (fC)
      - 
-     - 2.54
-     - 2.58
-     - 2.66
-     - 1.39
+     - 2.46
+     - 2.56
+     - 2.57
+     - 1.34
    * - effective threshold at the 10 fC setting (fC)
      - 
-     - 12.2
-     - 10.5
-     - 11.3
-     - 10.4
+     - 11.8
+     - 10.2
+     - 11.0
+     - 10.1
    * - supply step errors
      - 0
      - 0
@@ -163,42 +169,55 @@ is given. The mismatch samples are not part of this target.
      - 0
    * - supply step, shift of a 0.1 pC hit (ns)
      - 
-     - 0.71
-     - 0.56
      - 0.73
-     - 0.49
+     - 0.55
+     - 0.69
+     - 0.51
    * - ripple at 1 MHz (fC)
      - 1
      - 0.19
+     - 0.25
      - 0.26
-     - 0.28
-     - 0.12
+     - 0.11
    * - ripple at 10 MHz (fC)
      - 2
-     - **2.14**
-     - 1.10
-     - 1.60
-     - 1.63
+     - 1.88
+     - 0.87
+     - 1.29
+     - 1.39
    * - supply dip errors
      - 0
      - 0
-     - **6**
+     - **7**
      - **2**
      - **6**
 
-Two rows miss at the crossings. The ripple at 10 MHz reaches 2.14 fC at
-ss_res_low, against 2 fC. Slow transistors and low MIM leave the input
-cascode's gate filter a smaller share of the cascode's C_gd, so more of the
-fold node's swing reaches the input device. The supply dip gives 2 to 6
-errors, as it does at the sign-off corners: hits with VDD between the
-detector's trip and 1.5 V. Both are listed in ``signoff/pending``. Every
-other row holds. The walk at ss_hot (3.75 ns) is again the closest to its
+One row misses at the crossings. The supply dip gives 2 to 7 errors, as it
+does at the sign-off corners: hits with VDD between the detector's trip and
+1.5 V, one hit with no pulse during the fast fall at ff_res_high and
+ff_low_hot, and at ff_res_high and ss_hot one or two pulses missed 5 to 6 us
+after the dip to 1.0 V, where the first hit comes 7.4 us after the return at
+ff_res_high. The supply_dip row is listed in ``signoff/pending``. The
+supply_dip bench run by hand on the schematic at ff_res_high misses the pulse
+5.4 us after the return both with the present cells and with the cells as
+they were before the ENC was mended, so the late recovery is not new. Against the last record, ff_res_high gives one error more (7,
+against 6) and the sign-off corner ff_hot one fewer (5, against 6). Every
+other row holds. The walk at ss_hot (3.81 ns) is again the closest to its
 limit, because slow transistors at 70 C with high resistors and MIM stretch
 both the shaping and the comparator.
 
-The preamplifier's margin with its input open, which no row holds, is now 13
-to 19 degrees. The input cascode and the 2 pF output load that keeps the ENC
-within its row took it from about 46 degrees (``doc/failures/preamp.rst``).
+The ripple at 10 MHz at ss_res_low, which read 2.14 fC against 2 fC in the
+last record, is now 1.88 fC. The input cascode's gate filter grew from 20 to
+30 pF against the larger drain sensitivity of the wider input device, and
+slow transistors with low MIM had left that filter the smallest share of the
+cascode's C_gd. The ENC row is stated on the schematic, and the second ENC
+row of the table is the noise bench on the schematics at the crossings
+(``signoff sim crossings/gasdpet_crossings.toml noise --schematic``, same
+revision), whose worst case, ff_low_hot, peaks at 16.45 ns.
+
+The preamplifier's margin with its input open, which no row holds, is 31 to
+36 degrees. The input cascode took it from about 46 degrees, and the
+preamplifier's output load, now 3.2 pF, sets it (``doc/failures/preamp.rst``).
 
 Earlier runs of the same target found the cases that the ``headroom`` row
 now keeps. The preamplifier's source kept 38 mV at ss_res_low, 70 C, and

@@ -14,7 +14,8 @@ requirements, the register and its document. Its cases are its own
 simulations of the RTL and the routed netlist and its own timing runs on the
 routed layout. R27 to R31 come from a fourth review, of the signed-off
 channel, whose cases are its own hand decks and held-out runs of the channel's
-configuration at tt, ss_cold and ff_hot, and its own model testbench.
+configuration at tt, ss_cold and ff_hot, and its own model testbench. R32
+was found after sign-off, in a run of the noise bench on the schematics.
 
 .. list-table::
    :header-rows: 1
@@ -289,3 +290,9 @@ configuration at tt, ss_cold and ff_hot, and its own model testbench.
      - The datasheet gives the standard pulse's 50 % point against the
        setting, on transistors and on the model.
      - ``pulse_threshold`` data bench (``make datasheet``)
+   * - R32
+     - The ENC was held only on the extracted channel. On the schematic, as
+       specified, it read 11,535 e at ff_hot.
+     - blocks enc
+     - Wider, busier preamplifier input and C_2 5.6 um: 10,776 e.
+     - ``signoff/gasdpet_schematic.toml``

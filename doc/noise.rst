@@ -1,16 +1,17 @@
 Noise by block
 ==============
 
-The ENC at 150 pF is 9,224 e rms at tt, 9,043 e at ss_cold and 10,643 e at
-ff_hot, against the specification's 11,000 e at every corner (``noise``
-bench of the sign-off run, ``make signoff`` on a clean clone of revision
-f2867df, all leaves extracted). The specification gives the ENC at the
-nominal 16 ns peaking, but with every leaf extracted the channel peaks at
-17.95 ns at tt, 19.07 ns at ss_cold and 17.15 ns at ff_hot, and the ENC is
-taken at that peaking. The shaper's time constants are not retuned yet
-(``signoff/pending``). Every block is simulated from its capacitance-only
-extraction, the preamplifier, shaper, bias and monitor with the fingers of
-each device merged, and only the wires between blocks are estimates.
+The specification gives the ENC at 150 pF and the nominal 16 ns peaking as a
+.noise estimate on the schematic. With every block on its schematic the
+channel peaks at 16.25 ns at tt, and the ENC is 9,189 e rms at tt, 8,268 e
+at ss_cold and 10,776 e at ff_hot, against 11,000 e at every corner
+(``noise`` bench in ``signoff/gasdpet_schematic.toml``, ``make signoff`` on
+revision 72b6b44). The same bench with every leaf extracted, in
+``signoff/gasdpet.toml``, reads 8,522, 8,346 and 9,918 e, because the drawn
+blocks' wiring slows the shaper to 17.95, 19.03 and 17.15 ns of peaking and
+most of the ENC at 150 pF is series white noise (same run; the preamplifier,
+shaper, bias and monitor are simulated with the fingers of each device
+merged).
 
 The ``noise`` bench writes ngspice's per-device noise summary, integrated from
 1 kHz to 10 GHz, and ``scripts/noise_shares.py`` groups it by block instance
@@ -18,101 +19,124 @@ into the figures ``noise.noise_BLOCK_e``. Shares add in power, so each column
 adds in quadrature to the ENC above it. The restorer's hold node is held by
 1 F in this bench, so its loop adds nothing and only its devices count.
 
-.. list-table:: ENC share by block (e rms), sign-off run
+.. list-table:: ENC share by block (e rms), same run
    :header-rows: 1
 
    * - Block
-     - tt
-     - ss_cold
-     - ff_hot
+     - tt, schematic
+     - ss_cold, schematic
+     - ff_hot, schematic
+     - ff_hot, extracted
    * - preamplifier
-     - 7,409
-     - 7,195
-     - 8,601
+     - 6,958
+     - 6,164
+     - 8,271
+     - 7,698
    * - main amplifier
-     - 3,847
-     - 3,886
-     - 4,496
+     - 4,234
+     - 3,916
+     - 5,028
+     - 4,475
    * - detector source resistance (10 ohm, bench)
-     - 3,623
-     - 3,548
-     - 4,039
+     - 3,936
+     - 3,549
+     - 4,383
+     - 4,067
    * - threshold stage
-     - 1,361
-     - 1,409
-     - 1,468
+     - 1,482
+     - 1,451
+     - 1,625
+     - 1,427
    * - baseline restorer
-     - 491
-     - 464
-     - 593
-   * - bias
-     - 310
-     - 252
-     - 386
+     - 499
+     - 447
+     - 614
+     - 586
    * - comparator
-     - 243
-     - 219
-     - 299
+     - 283
+     - 264
+     - 326
+     - 291
+   * - bias
+     - 257
+     - 210
+     - 308
+     - 257
    * - monitor, bench sources
-     - under 120 each
      - under 80 each
+     - under 70 each
      - under 120 each
+     - under 100 each
    * - ENC
-     - 9,224
-     - 9,043
-     - 10,643
+     - 9,189
+     - 8,268
+     - 10,776
+     - 9,918
 
-``scripts/noise_shares.py`` stops at the block, so the split inside the
-preamplifier is no figure of the bench, and the merged extraction renames
-every device. The noise summaries of the same run (``noise_summary.txt``)
-still list each merged device. The largest terms, taken from them and
-matched to the schematic by size and nodes, are these, each as that device's
-own share of the ENC:
+On the schematic each device keeps its name, so the split inside the blocks
+can be read from ``noise_summary.txt`` in the same run. The largest terms are
+these, each as that device's own share of the ENC:
 
-.. list-table:: Largest terms inside the preamplifier (e rms), sign-off run
+.. list-table:: Largest device terms on the schematic (e rms), same run
    :header-rows: 1
 
-   * - Device (merged extracted instance)
+   * - Device
      - tt
      - ss_cold
      - ff_hot
-   * - input device ``xmin``, nfet_01v8 4200/0.15 um (X1)
-     - 6,694
-     - 6,619
-     - 7,572
-   * - PMOS source ``xmsource``, pfet_01v8 972/0.5 um (X0)
-     - 1,981
-     - 1,704
-     - 2,589
-   * - its degeneration resistor ``xrssource``, 30 ohm (X160)
-     - 1,870
-     - 1,743
-     - 2,261
-   * - output sink ``xmsink``, nfet_01v8 54/1.5 um (X25)
-     - 1,035
-     - 889
-     - 1,378
-   * - its resistor ``xrssink``, 300 ohm (X631)
-     - 624
-     - 577
-     - 770
-   * - input cascode ``xmincas``, nfet_01v8_lvt 400/0.5 um (X16)
-     - 606
-     - 457
-     - 1,008
+   * - input device ``xmin``, nfet_01v8 8400/0.15 um, channel noise
+     - 5,502
+     - 4,804
+     - 6,650
+   * - the same, flicker noise
+     - 2,582
+     - 2,594
+     - 2,430
+   * - PMOS source ``xmsource``, pfet_01v8 1164/0.5 um
+     - 1,965
+     - 1,553
+     - 2,583
+   * - its degeneration resistor ``xrssource``, 25 ohm
+     - 1,802
+     - 1,547
+     - 2,184
+   * - main amplifier input pair, ``xmip`` and ``xmin`` each
+     - 1,530
+     - 1,420
+     - 1,797
+   * - main amplifier follower sources, ``xmsfi`` and ``xmsfr`` each
+     - 1,225
+     - 1,114
+     - 1,460
+   * - main amplifier followers, ``xmfi`` and ``xmfr`` each
+     - 1,051
+     - 937
+     - 1,272
+   * - main amplifier common-mode sinks, ``xmkcp`` and ``xmkcn`` each
+     - 1,058
+     - 1,041
+     - 1,209
+   * - preamplifier output sink ``xmsink``
+     - 935
+     - 737
+     - 1,263
+   * - threshold stage tails, ``xmtailp`` and ``xmtailn`` each
+     - 800 and 748
+     - 786 and 709
+     - 867 and 809
 
-At tt the input device splits into 5,553 e of channel noise and 3,548 e of
-flicker noise. The input cascode adds almost only channel noise, and its
-share is largest at ff_hot, where it still adds only about 50 e to the ENC
-in quadrature. The RC filters on the bias gates
-work, since the bias block stays near 300 e.
-
-Two terms are larger than the plan carried. The main amplifier's own devices
-give about 3,800 e at tt where the plan counted 1,400 e of resistor noise.
-When it was last split, its input pair gave about 1,200 e per side and its
-follower current sources about 930 e per side. The threshold stage gives 1,360
-to 1,470 e, mostly from its two tail sources, whose current noise reaches
-cmpp and cmpn without degeneration.
+The input device is wide for its flicker noise, which falls with its width
+while its channel noise, near weak inversion, hangs on its current. Its
+source's noise is set by the drop it is given (about 0.3 V between its
+V_DSAT and its resistor), so more drop would cost the headroom that the
+bias block's copy for the preamplifier leaves at ss_cold. The main amplifier's
+own devices give about 5,000 e at ff_hot, of which the pair, the followers'
+current sources and the common-mode sinks are the larger parts. The
+threshold stage's tail sources reach cmpp and cmpn without degeneration, but
+they have only about 0.19 V across them at ss_cold and 1.62 V, so a source
+of lower transconductance does not fit there. The attempts on each of these
+are in ``doc/failures/noise.rst``.
 
 With the detector capacitance swept from 20 to 330 pF, the ENC grows by about
-42 e per pF at tt (``enc_sweep`` data bench, ``doc/datasheet.rst``).
+42 e per pF at tt (``enc_sweep`` data bench, ``doc/datasheet.rst``, every
+leaf extracted).

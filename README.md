@@ -35,7 +35,9 @@ device merged into one instance (`scripts/merge_fingers.py`), which runs
 several times faster. The discriminator keeps one instance a finger, so its
 mismatch is drawn finger by finger as the threshold dispersion row assumes.
 The wire loads between blocks are still estimates, because the channel is not
-yet drawn as a whole.
+yet drawn as a whole. The ENC, which the specification states on the
+schematic, is also held with every block on its schematic, in a configuration
+of its own (`signoff/gasdpet_schematic.toml`).
 
 The preamplifier's input device sits under an NMOS cascode whose gate is
 referred to VSS, so V(IN) holds when the supply moves, and a supply detector
@@ -56,62 +58,64 @@ channel as a chip team reads it is in [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 All figures come from `.ci/run` (`make check`, which runs `signoff run` on
-every configuration in signoff/) on a clean clone of revision fa09242 with an
-empty HOME; later revisions change only documents. An earlier `make signoff`
-on f2867df, with the same circuits, gave the same transistor figures, and the
-model bench run on its own at the three corners gave the same model figures
-(doc/model.rst). Every
-leaf of the channel is simulated from its extracted layout, and only the wire
-loads between blocks are estimates. The model rows compare the real-number
-model with those transistors, and the logic rows come from the register's RTL
-and its routed layout. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
-0 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 70 C, resistors and MIM
-low). The worst corner is given.
+every configuration in signoff/) on a clean clone of revision @@REV@@ with an
+empty HOME. Every leaf of the channel is simulated from its extracted layout,
+and only the wire loads between blocks are estimates, except in the rows
+marked schematic, where every block is simulated from its schematic
+(`signoff/gasdpet_schematic.toml`). The model rows compare the real-number
+model with the extracted transistors, and the logic rows come from the
+register's RTL and its routed layout. The corners are tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, 0 C, resistors and MIM high) and ff_hot (ff, 1.98 V,
+70 C, resistors and MIM low). The worst corner is given.
 
 | Row | Limit | Result | Worst corner | Bench |
 |---|---|---|---|---|
 | function_tt | 0 missed or false hits | 0 | tt | function |
 | function | 0 missed or false hits | 0 at every corner | all | function |
-| enc | 11,000 e rms | 10,643 e; 9,224 e at tt | ff_hot | noise |
-| walk | 4.0 ns | 3.51 ns; 3.30 ns at tt | ss_cold | walk |
-| thr_sigma | 4 fC | 2.85 fC, 30 samples | tt | threshold |
-| blr_shift | 3 fC | 1.64 fC | ss_cold | rate |
-| pa_linearity | 2 % | 0.20 % | ss_cold | linearity |
-| pm_preamp | 50 deg | 90.8 deg | ff_hot | stab_preamp |
-| pm_shaper_dm | 50 deg | 70.0 deg | ff_hot | stab_shaper |
-| pm_shaper_cm | 50 deg | 63.5 deg | ff_hot | stab_shaper |
-| power | 12 mW at tt | 10.09 mW | tt | function |
-| model_walk | 0.5 ns | 0.121 ns; 0.040 ns at tt, 0.076 ns at ss_cold | ff_hot | model |
+| enc, on the schematic | 11,000 e rms | 10,776 e; 9,189 e at tt | ff_hot | noise (schematic) |
+| enc | 11,000 e rms | 9,918 e; 8,522 e at tt | ff_hot | noise |
+| walk | 4.0 ns | 3.37 ns; 3.25 ns at tt | ss_cold | walk |
+| thr_sigma | 4 fC | 2.28 fC, 30 samples | tt | threshold |
+| blr_shift | 3 fC | 2.00 fC | ss_cold | rate |
+| pa_linearity | 2 % | 0.27 % | ff_hot | linearity |
+| pm_preamp | 50 deg | 88.3 deg | ff_hot | stab_preamp |
+| pm_shaper_dm | 50 deg | 67.5 deg | ff_hot | stab_shaper |
+| pm_shaper_cm | 50 deg | 63.0 deg | ff_hot | stab_shaper |
+| power | 12 mW at tt | 11.26 mW | tt | function |
+| model_walk | 0.5 ns | 0.076 ns; 0.067 ns at tt, 0.033 ns at ff_hot | ss_cold | model |
 | logic_bench | 0 failures | 0 in 384 checks, each in Icarus and Verilator | once | logic |
 | logic_reset | 0 unknown outputs | 0 | once, Icarus | logic |
 | flow_violations | 0 | 0 routing DRC and antenna violations | once | flow |
 | flow_setup | 0 ns | 4.35 ns; 7.04 ns at fast | slow, 5 % derate | flow |
 | flow_hold | 0 ns | 0.087 ns; 0.150 ns at slow | fast, 5 % derate | flow |
-| walk_stretch | 2.5 ns | 3.51 ns (stretch, missed) | ss_cold | walk |
-| enc_stretch | 8,000 e at tt | 9,224 e (stretch, missed) | tt | noise |
+| walk_stretch | 2.5 ns | 3.37 ns (stretch, missed) | ss_cold | walk |
+| enc_stretch | 8,000 e at tt | 8,522 e (stretch, missed) | tt | noise |
 
-The ENC row names the nominal 16 ns peaking. With every leaf extracted the
-channel peaks later, at 17.9 ns at tt (17.2 to 19.1 ns over the corners,
-from 16.75 ns at tt when only the discriminator was drawn), and the ENC is
-given at that peaking; the shaper's time constants are not retuned yet
-(`signoff/pending`).
+The ENC row names the nominal 16 ns peaking and the schematic. On the
+schematic the channel peaks at 16.25 ns at tt (15.75 to 17.25 ns over the
+corners), and the row `enc_peaking` of the same configuration holds the tt
+figure within 15.7 to 16.3 ns. With every leaf extracted the drawn blocks'
+wiring slows the shaper, so the channel peaks at 17.95 ns at tt (17.15 to
+19.03 ns) and the locked row, which runs on the extracted blocks, reads about
+900 e lower at ff_hot ([doc/noise.rst](doc/noise.rst), `signoff/pending`).
 
 The project's own rows, in the same run:
 
 | Row | Limit | Result | Worst corner | Bench |
 |---|---|---|---|---|
 | blr_decision | 2 mV | 0.97 mV | ff_hot | blr |
-| headroom | 50 mV | 53.0 mV over 1.62 and 1.98 V, 0 and 70 C | ss_cold, 1.62 V, 0 C | oppoint |
-| pm_replica | 50 deg | 80.3 deg | tt | stab_preamp |
+| enc_peaking | 15.7 to 16.3 ns at tt | 16.25 ns, on the schematic | tt | noise (schematic) |
+| headroom | 50 mV | 52.9 mV over 1.62 and 1.98 V, 0 and 70 C | ss_cold, 1.62 V, 0 C | oppoint |
+| pm_replica | 50 deg | 78.2 deg | ff_hot | stab_preamp |
 | powerup | 0 missed or false hits | 0 at every corner | all | powerup |
 | function_mm | 0 in every sample | 0 in all 30 samples | tt | function |
 | supply_step | 0 errors | 0 at every corner | all | supply_step |
-| psrr_1mhz | 1 fC | 0.34 fC | ss_cold | psrr |
-| psrr_10mhz | 2 fC | 1.75 fC | ff_hot | psrr |
-| supply_dip | 0 errors | 2, 0 and 6 at tt, ss_cold and ff_hot (open) | ff_hot | supply_dip |
+| psrr_1mhz | 1 fC | 0.32 fC | ss_cold | psrr |
+| psrr_10mhz | 2 fC | 1.54 fC | ff_hot | psrr |
+| supply_dip | 0 errors | 2, 0 and 5 at tt, ss_cold and ff_hot (open) | ff_hot | supply_dip |
 | model_extra_hits | 0 | 0 at every corner, in both simulators | all | model |
-| model_width | 10 % | 4.3 %; 2.6 % at ss_cold, 1.3 % at ff_hot | tt | model |
-| model_fall | 1 ns | 0.51 ns; 0.49 ns at tt, 0.43 ns at ss_cold | ff_hot | model |
+| model_width | 10 % | 6.5 %; 2.6 % at tt, 1.2 % at ff_hot | ss_cold | model |
+| model_fall | 1 ns | 0.57 ns; 0.52 ns at tt, 0.48 ns at ss_cold | ff_hot | model |
 
 The supply_dip errors are all hits with VDD between the supply detector's trip
 and 1.5 V; the row is open in `signoff/pending`. Every drawn cell has a
@@ -120,8 +124,8 @@ from their last `signoff run`:
 
 | Cell | Size (um) | Row | Limit | Result (extracted, worst corner) |
 |---|---|---|---|---|
-| gasdpet_preamp | 290 x 297 | preamp_tau, input time constant at 150 pF | 6.50 to 10.13 ns | 7.03 to 8.89 ns |
-| gasdpet_shaper | 171 x 90 | shaper_peaking, peaking from a preamplifier step | 4.7 to 7.3 ns | 5.59 to 6.89 ns |
+| gasdpet_preamp | 254 x 346 | preamp_tau, input time constant at 150 pF | 6.50 to 10.13 ns | 6.72 to 8.47 ns |
+| gasdpet_shaper | 168 x 90 | shaper_peaking, peaking from a preamplifier step | 4.7 to 7.3 ns | 5.47 to 6.76 ns |
 | gasdpet_bias | 60 x 64 | bias_copies, worst copy against 10 uA over 1.62 and 1.98 V | 7.4 % | 5.61 % (ff_hot) |
 | gasdpet_monitor | 65 x 17 | monitor_gain, MON swing over IN swing into 5 pF | at least 82 % | 84.7 % (ss_cold) |
 | gasdpet_thresh | 61 x 52 | thresh_gm, slope into 8.8 kohm | 115 to 156 mV/V | 126.7 to 132.9 mV/V |
@@ -132,32 +136,32 @@ Other figures of the same run:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| G (mV/fC) | 1.213 | 1.226 | 1.097 | noise |
-| peaking time (ns) | 17.95 | 19.07 | 17.15 | noise |
-| input time constant (ns) | 6.68 | 6.34 | 7.47 | noise |
-| hit time at 0.1 / 2 pC (ns) | 8.28 / 4.98 | 8.96 / 5.46 | 7.90 / 4.81 | walk |
-| restorer settled after power-up (us from the ramp start) | 16.3 | 16.8 | 14.8 | function |
-| V_b less VOCM, settled (mV) | -156 | -168 | -140 | function |
-| largest v(cmpp,cmpn) after VDD passes 1.62 V (mV) | 10 | -15 | 231 | function |
-| the same with only the supply ramping (mV) | 49 | -15 | 296 | powerup |
-| share of the period above zero, 1 pC at 5 MHz | 0.50 | 0.53 | 0.47 | rate |
-| restorer ripple at rest, peak to peak (mV) | 0.60 | 0.58 | 0.00 | rate |
-| MON / preamplifier swing at 2 pC (mV) | 406 / 449 | 349 / 416 | 417 / 464 | function |
-| preamplifier margin, input open (deg) | 16.0 | 17.3 | 15.4 | stab_preamp |
-| shift of a 0.1 pC hit through the supply steps (ns) | 0.37 | 0.58 | 0.69 | supply_step |
-| channel power at idle (mW) | 10.09 | 8.29 | 12.10 | function |
+| G (mV/fC) | 1.255 | 1.272 | 1.130 | noise |
+| peaking time (ns) | 17.95 | 19.03 | 17.15 | noise |
+| input time constant (ns) | 6.33 | 6.07 | 7.02 | noise |
+| hit time at 0.1 / 2 pC (ns) | 8.33 / 5.08 | 8.97 / 5.60 | 8.00 / 4.89 | walk |
+| restorer settled after power-up (us from the ramp start) | 16.2 | 16.9 | 14.8 | function |
+| V_b less VOCM, settled (mV) | -147 | -162 | -129 | function |
+| largest v(cmpp,cmpn) after VDD passes 1.62 V (mV) | -7 | -15 | 244 | function |
+| the same with only the supply ramping (mV) | 42 | -15 | -15 | powerup |
+| share of the period above zero, 1 pC at 5 MHz | 0.50 | 0.53 | 0.48 | rate |
+| restorer ripple at rest, peak to peak (mV) | 0.59 | 0.58 | 0.00 | rate |
+| MON / preamplifier swing at 2 pC (mV) | 412 / 456 | 360 / 423 | 424 / 472 | function |
+| preamplifier margin, input open (deg) | 32.9 | 33.6 | 33.2 | stab_preamp |
+| shift of a 0.1 pC hit through the supply steps (ns) | 0.34 | 0.62 | 0.68 | supply_step |
+| channel power at idle (mW) | 11.26 | 9.32 | 13.39 | function |
 
 The model bench refits the model at each corner and runs it in Icarus and
 Verilator, which give the same hit times at every point:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| walk from 0.1 to 2 pC, transistors / model (ns) | 3.275 / 3.289 | 3.496 / 3.538 | 3.091 / 3.070 |
-| worst hit-time error of the model (ns) | 0.040 | 0.076 | 0.121 |
-| worst error of the time HIT falls, 0.1 to 2 pC (ns) | 0.49 | 0.43 | 0.51 |
-| HIT's width at 10 pC, transistors / model (ns) | 122 / 117 | 186 / 191 | 91 / 89 |
-| HIT's width at 100 pC, transistors / model (ns) | 876 / 884 | 1,164 / 1,178 | 673 / 681 |
-| static hysteresis at the comparator input (mV) | 2.50 | 3.17 | 2.25 |
+| walk from 0.1 to 2 pC, transistors / model (ns) | 3.288 / 3.260 | 3.470 / 3.514 | 3.111 / 3.086 |
+| worst hit-time error of the model (ns) | 0.067 | 0.076 | 0.033 |
+| worst error of the time HIT falls, 0.1 to 2 pC (ns) | 0.52 | 0.48 | 0.57 |
+| HIT's width at 10 pC, transistors / model (ns) | 119 / 116 | 180 / 192 | 89 / 90 |
+| HIT's width at 100 pC, transistors / model (ns) | 865 / 873 | 1,148 / 1,163 | 666 / 673 |
+| static hysteresis at the comparator input (mV) | 2.49 | 3.23 | 2.20 |
 
 The model drops a strike whose charge is not finite or lies outside 0 to
 1000 pC with an error and keeps working (a test in `make test`, in both
