@@ -11,11 +11,12 @@ The charge-sensitive preamplifier integrates the detector charge on its
 feedback capacitor. Its input device sits under an NMOS cascode whose gate is
 referred to VSS, so V(IN) holds when the supply moves. The main amplifier
 cancels the preamplifier's decay and shapes the pulse to a CR-RC^2-like form
-that peaks about 18 ns after the charge arrives (16 ns nominal, see Open
-items) and dips about 5 % below the baseline on its tail. A baseline restorer
-servoes the median of the shaper's output to zero by steering a fixed 0.5 uA
-into or out of a 5 pF MIM capacitor, so the baseline holds under high rates
-without the shift of a mean servo. The threshold stage injects VTH - VTHREF as
+that peaks about 16 ns after the charge arrives on the schematic (about 18 ns
+with every block extracted, see Open items) and dips about 5 % below the
+baseline on its tail. A baseline restorer servoes the median of the shaper's
+output to zero by steering a fixed 0.5 uA into or out of a 5 pF MIM
+capacitor, so the baseline holds under high rates without the shift of a mean
+servo. The threshold stage injects VTH - VTHREF as
 a differential current into the shaper's output resistors, and the comparator
 fires when the pulse crosses it. A supply detector, which needs no bias, holds
 HIT low while VDD is below its trip, empties the restorer's hold node and
@@ -23,7 +24,7 @@ restarts a timer that keeps HIT low for about 4.5 us after the supply is back,
 so the restorer's start from the bottom of its range gives no hit.
 
 Each figure below gives its corner, its source and the run that made it. The
-source is one of two:
+source is one of three:
 
 - *all leaves extracted*: every block of the channel (``gasdpet_preamp``,
   ``gasdpet_shaper``, ``gasdpet_bias``, ``gasdpet_monitor``, ``gasdpet_blr``,
@@ -34,7 +35,12 @@ source is one of two:
   a finger, so its mismatch is drawn finger by finger. The channel is not
   drawn as a whole, so the wires between the blocks are the estimates in
   ``cells/gasdpet_channel.spice``. Every transistor figure in this datasheet
-  is of this kind. No figure comes from a schematic.
+  is of this kind unless it is marked *schematic*.
+- *schematic*: every block is simulated from its netlist in ``cells/``, with
+  the same estimated wires between the blocks. The specification states the
+  ENC on the schematic, so the ENC row and the peaking it names are held this
+  way, in a configuration of their own (``signoff/gasdpet_schematic.toml``).
+  Only the ``noise`` bench runs on the schematic.
 - *model*: the real-number SystemVerilog model in ``model/gasdpet_channel.sv``,
   fitted at the same corner from that corner's block simulations.
 
@@ -66,24 +72,28 @@ The corners are those of the sign-off:
 
 The figures come from three kinds of run:
 
-- *sign-off run*: ``make signoff`` on a clean clone of revision f2867df,
-  which extracts the drawn blocks and runs ``signoff run`` on the channel's
-  configuration, ``signoff/gasdpet.toml``. Its circuits and benches are
-  those of this revision. The sign-off command's
-  table labels the channel's rows "on the schematic", but the netlist it
-  simulated (``cells.spice`` in each run folder) holds the extracted blocks.
+- *sign-off run*: ``.ci/run`` (``make check``) on a clean clone of revision
+  303a59d, which extracts the drawn blocks and runs ``signoff run`` on every
+  configuration in ``signoff/``. The channel's rows come from
+  ``signoff/gasdpet.toml`` with all leaves extracted, the ENC on the
+  schematic and its peaking from ``signoff/gasdpet_schematic.toml``, and the
+  drawn cells' rows from each cell's own configuration. The sign-off
+  command's table labels the channel's rows "on the schematic", but the
+  netlist it simulated for ``signoff/gasdpet.toml`` (``cells.spice`` in each
+  run folder) holds the extracted blocks.
 - *data benches*: the benches in ``benches/datasheet/``, run through
   ``datasheet/gasdpet_datasheet.toml``, which includes ``signoff/gasdpet.toml``,
   so the cells, the extraction and the corners are those of the sign-off.
   ``make datasheet`` runs them, then the ``walk`` and ``model`` benches, and
   draws the plots in ``doc/datasheet/`` with ``scripts/datasheet_plots.py``.
-  It is not part of CI. They were run at this revision, whose layout scripts
-  differ from f2867df only in sharing primitives through ``layout/draw.py``.
-  The data benches repeat the sign-off run's ENC and walk to the last digit.
-- *model bench*: ``signoff sim signoff/gasdpet.toml model --corner
-  tt,ss_cold,ff_hot`` on the same netlist, with the model as committed
-  (``doc/model.rst``). Its run inside ``make datasheet`` at this revision
-  gave the same hit times and widths to the last digit.
+  It is not part of CI. They were run at revision 303a59d too, on the same
+  circuits, with all leaves extracted. The data benches repeat the sign-off
+  run's extracted ENC and walk to the last digit.
+- *model bench*: the ``model`` bench of the sign-off run
+  (``signoff/gasdpet.toml``, corners tt, ss_cold and ff_hot) on the same
+  netlist, with the model as committed (``doc/model.rst``). Its run inside
+  ``make datasheet`` gave the same hit times, falls and widths to the last
+  digit.
 
 
 Ports
@@ -105,7 +115,7 @@ Ports
    * - MON
      - output
      - Preamplifier monitor, a source follower that drives 5 pF. It swings
-       406 mV at 2 pC (tt) against 449 mV at the preamplifier output.
+       412 mV at 2 pC (tt) against 456 mV at the preamplifier output.
    * - HIT
      - output
      - CMOS timing hit, high while the pulse is above threshold. It drives one
@@ -148,7 +158,7 @@ Operating conditions
    * - Signal charge
      - 0.1 to 2 pC
      - at tt the comparator input's peak at 0.5 pC is 7 % below five times
-       its 0.1 pC peak, and at 2 pC it is flat near 1.47 V
+       its 0.1 pC peak, and at 2 pC it is flat about 1.48 V above its rest
    * - Dark current
      - up to 2 uA
      - the rated dark current, DC leaving IN
@@ -161,17 +171,17 @@ Operating conditions
      - no other level was run
    * - Rate
      - 1 pC at 5 MHz
-     - baseline shift at most 1.64 fC (``rate`` bench)
+     - baseline shift at most 2.00 fC (``rate`` bench)
 
 The rated dark current is 2 uA. The restorer's correction range is 150 mV
 either way at the shaper output (V_b within 0.5 V of VOCM), and by the design
-estimate 2 uA needs about 58 mV of it. With 2 uA present, V_b settles 156 mV
-below VOCM at tt, 168 mV at ss_cold and 140 mV at ff_hot (``function`` bench
-of the sign-off run and the ``settling`` data bench), so about a third of the
-range is in use. Only 0 and 2 uA were run. The ``function``, ``powerup``,
-``oppoint``, ``supply_step`` and ``supply_dip`` benches and the ``settling``
-and ``pulse_threshold`` data benches carry the 2 uA, and every other bench
-here runs without dark current.
+estimate 2 uA needs about 58 mV of it. With 2 uA present, V_b settles 147 mV
+below VOCM at tt, 162 mV at ss_cold and 129 mV at ff_hot (``function`` bench
+of the sign-off run and the ``settling`` data bench), so a quarter to a third
+of the range is in use. Only 0 and 2 uA were run. The ``function``,
+``powerup``, ``oppoint``, ``supply_step`` and ``supply_dip`` benches and the
+``settling`` and ``pulse_threshold`` data benches carry the 2 uA, and every
+other bench here runs without dark current.
 
 
 Results
@@ -205,80 +215,94 @@ section gives them.
      - function
    * - enc
      - 11,000 e rms
-     - 10,643 e, 9,224 e at tt
+     - 10,776 e, 9,189 e at tt
+     - ff_hot
+     - schematic, .noise estimate
+     - noise (schematic configuration)
+   * - enc, extracted
+     - 11,000 e rms
+     - 9,918 e, 8,522 e at tt
      - ff_hot
      - all leaves extracted, .noise estimate
      - noise
    * - walk
      - 4.0 ns
-     - 3.51 ns, 3.30 ns at tt
+     - 3.37 ns, 3.25 ns at tt
      - ss_cold
      - all leaves extracted
      - walk
    * - thr_sigma
      - 4 fC
-     - 2.85 fC, 30 samples
+     - 2.28 fC, 30 samples
      - tt
      - all leaves extracted
      - threshold
    * - blr_shift
      - 3 fC
-     - 1.64 fC
+     - 2.00 fC
      - ss_cold
      - all leaves extracted
      - rate
    * - pa_linearity
      - 2 %
-     - 0.20 %
-     - ss_cold
+     - 0.27 %
+     - ff_hot
      - all leaves extracted
      - linearity
    * - pm_preamp
      - 50 deg
-     - 90.8 deg
+     - 88.3 deg
      - ff_hot
      - all leaves extracted
      - stab_preamp
    * - pm_shaper_dm
      - 50 deg
-     - 70.0 deg
+     - 67.5 deg
      - ff_hot
      - all leaves extracted
      - stab_shaper
    * - pm_shaper_cm
      - 50 deg
-     - 63.5 deg
+     - 63.0 deg
      - ff_hot
      - all leaves extracted
      - stab_shaper
    * - power
      - 12 mW at tt
-     - 10.09 mW
+     - 11.26 mW
      - tt
      - all leaves extracted
      - function
    * - model_walk
      - 0.5 ns
-     - 0.121 ns, 0.040 ns at tt
-     - ff_hot
+     - 0.076 ns, 0.067 ns at tt
+     - ss_cold
      - model against all leaves extracted
      - model
    * - walk_stretch
      - 2.5 ns
-     - 3.51 ns (stretch, missed)
+     - 3.37 ns (stretch, missed)
      - ss_cold
      - all leaves extracted
      - walk
    * - enc_stretch
      - 8,000 e at tt
-     - 9,224 e (stretch, missed)
+     - 8,522 e (stretch, missed)
      - tt
      - all leaves extracted, .noise estimate
      - noise
 
-The ENC row names the nominal 16 ns peaking. The channel peaks at 17.9 ns at
-tt (17.2 to 19.1 ns over the corners), and the ENC is given at that peaking
-(see Open items).
+The ENC row names the nominal 16 ns peaking and the schematic, so its figure
+is the ``noise`` bench of ``signoff/gasdpet_schematic.toml``. On the
+schematic the channel peaks at 16.25 ns at tt (15.75 to 17.25 ns over the
+corners), and the row enc_peaking of the same configuration holds the tt
+figure within 15.7 to 16.3 ns. With every leaf extracted the drawn blocks'
+wiring slows the shaper to 17.95 ns of peaking at tt (17.15 to 19.03 ns).
+Most of the ENC at 150 pF is series white noise, which the slower shaping
+passes less of, so the extracted channel reads 667 e lower at tt and 858 e
+lower at ff_hot. At ss_cold it reads 78 e higher. The extracted figure is the
+locked enc row of ``signoff/gasdpet.toml`` (see Open items and
+``doc/noise.rst``).
 
 The project's own rows, from the same runs:
 
@@ -298,16 +322,22 @@ The project's own rows, from the same runs:
      - ff_hot
      - extracted restorer
      - blr
+   * - enc_peaking
+     - 15.7 to 16.3 ns at tt
+     - 16.25 ns
+     - tt
+     - schematic
+     - noise (schematic configuration)
    * - headroom
      - 50 mV
-     - 53.0 mV over 1.62 and 1.98 V, 0 and 70 C
+     - 52.9 mV over 1.62 and 1.98 V, 0 and 70 C
      - ss_cold, 1.62 V, 0 C
      - all leaves extracted
      - oppoint
    * - pm_replica
      - 50 deg
-     - 80.3 deg
-     - tt
+     - 78.2 deg
+     - ff_hot
      - all leaves extracted
      - stab_preamp
    * - powerup
@@ -330,19 +360,19 @@ The project's own rows, from the same runs:
      - supply_step
    * - psrr_1mhz
      - 1 fC
-     - 0.34 fC
+     - 0.32 fC
      - ss_cold
      - all leaves extracted
      - psrr
    * - psrr_10mhz
      - 2 fC
-     - 1.75 fC
+     - 1.54 fC
      - ff_hot
      - all leaves extracted
      - psrr
    * - supply_dip
      - 0 errors
-     - 2, 0 and 6 at tt, ss_cold and ff_hot (open)
+     - 2, 0 and 5 at tt, ss_cold and ff_hot (open)
      - ff_hot
      - all leaves extracted
      - supply_dip
@@ -354,13 +384,13 @@ The project's own rows, from the same runs:
      - model
    * - model_width
      - 10 %
-     - 4.3 %, 2.6 % at ss_cold, 1.3 % at ff_hot
-     - tt
+     - 6.5 %, 2.6 % at tt, 1.2 % at ff_hot
+     - ss_cold
      - model against all leaves extracted
      - model
    * - model_fall
      - 1 ns
-     - 0.51 ns, 0.49 ns at tt, 0.43 ns at ss_cold
+     - 0.57 ns, 0.52 ns at tt, 0.48 ns at ss_cold
      - ff_hot
      - model against all leaves extracted
      - model
@@ -375,60 +405,88 @@ The project's own rows, from the same runs:
      - ff_hot
      - Bench
    * - G (mV/fC)
-     - 1.213
-     - 1.226
-     - 1.097
+     - 1.255
+     - 1.272
+     - 1.130
      - noise
    * - peaking time (ns)
      - 17.95
-     - 19.07
+     - 19.03
      - 17.15
      - noise
    * - input time constant (ns)
-     - 6.68
-     - 6.34
-     - 7.47
+     - 6.33
+     - 6.07
+     - 7.02
      - noise
    * - hit time at 0.1 / 2 pC (ns)
-     - 8.28 / 4.98
-     - 8.96 / 5.46
-     - 7.90 / 4.81
+     - 8.33 / 5.08
+     - 8.97 / 5.60
+     - 8.00 / 4.89
      - walk
    * - baseline shift, 1 pC at 5 MHz (fC)
-     - 0.98
-     - 1.64
-     - 0.21
+     - 1.17
+     - 2.00
+     - 0.32
      - rate
    * - share of the period above zero, 1 pC at 5 MHz
      - 0.50
      - 0.53
-     - 0.47
+     - 0.48
      - rate
    * - restorer ripple at rest, peak to peak (mV)
-     - 0.60
+     - 0.59
      - 0.58
      - 0.00
      - rate
    * - preamplifier peak against linear, 0.1 to 1.2 pC (%)
-     - 0.05
-     - 0.20
-     - 0.19
+     - 0.06
+     - 0.15
+     - 0.27
      - linearity
    * - MON / preamplifier swing at 2 pC (mV)
-     - 406 / 449
-     - 349 / 416
-     - 417 / 464
+     - 412 / 456
+     - 360 / 423
+     - 424 / 472
      - function
    * - largest v(cmpp,cmpn) after VDD passes 1.62 V (mV)
-     - 10
+     - -7
      - -15
-     - 231
+     - 244
      - function
    * - channel power at idle (mW)
-     - 10.09
-     - 8.29
-     - 12.10
+     - 11.26
+     - 9.32
+     - 13.39
      - function
+
+.. list-table:: Noise bench on the schematic, sign-off run (schematic configuration)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ENC (e rms)
+     - 9,189
+     - 8,268
+     - 10,776
+   * - G (mV/fC)
+     - 1.331
+     - 1.355
+     - 1.185
+   * - peaking time (ns)
+     - 16.25
+     - 17.25
+     - 15.75
+   * - input time constant (ns)
+     - 6.21
+     - 5.96
+     - 6.89
+
+The same bench splits these figures by block, and ``doc/noise.rst`` gives the
+split.
 
 
 Pulse shape
@@ -440,11 +498,11 @@ Pulse shape
 The plot shows the comparator input for 0.1, 0.5 and 2 pC at tt with the
 nominal setting of 100 mV (``signoff sim datasheet/gasdpet_datasheet.toml
 pulse_shape --corner tt``, all leaves extracted). At rest the input sits at
--15.4 mV, and the comparator trips 10.7 fC above that (see Threshold below),
-which is 13.0 mV and lies close to the dashed zero line. The peaks above rest
-are 127 mV at 0.1 pC (at 17.75 ns) and 591 mV at 0.5 pC (at 18.25 ns). At
-2 pC the shaper clips at 1,474 mV, the top moves to 23.25 ns, and the input
-then undershoots to 134 mV below rest at 52 ns.
+-15.4 mV, and the comparator trips 10.3 fC above that (see Threshold below),
+which is 12.9 mV and lies close to the dashed zero line. The peaks above rest
+are 131 mV at 0.1 pC (at 17.75 ns) and 610 mV at 0.5 pC (at 18.25 ns). At
+2 pC the shaper clips 1,480 mV above rest, the top moves to 23.25 ns, and the
+input then undershoots to 155 mV below rest at 52 ns.
 
 .. list-table:: HIT at the buffer output, tt, same run
    :header-rows: 1
@@ -453,18 +511,18 @@ then undershoots to 134 mV below rest at 52 ns.
      - Hit time (ns)
      - HIT width (ns)
    * - 0.1
-     - 8.33
-     - 30.6
+     - 8.36
+     - 29.9
    * - 0.5
-     - 6.17
-     - 35.2
+     - 6.24
+     - 34.6
    * - 2
-     - 5.03
-     - 43.2
+     - 5.08
+     - 42.4
 
 The hit time is taken from the pulse start. These hit times are at the
 100 mV setting, whereas the ``walk`` bench sets exactly 10 fC equivalent from
-its own G and gives 8.28 ns at 0.1 pC.
+its own G and gives 8.33 ns at 0.1 pC.
 
 
 Hit time and walk
@@ -472,12 +530,12 @@ Hit time and walk
 
 The ``walk`` bench sets the threshold at exactly 10 fC equivalent from its own
 G and the threshold stage's slope, and then runs 0.1, 0.2, 0.5, 1 and 2 pC.
-In the sign-off run the hit time ran from 8.28 ns at 0.1 pC to 4.98 ns at
-2 pC at tt, from 8.96 to 5.46 ns at ss_cold and from 7.90 to 4.81 ns at
-ff_hot. The walk is 3.30 ns at tt and 3.51 ns at ss_cold, the worst corner,
+In the sign-off run the hit time ran from 8.33 ns at 0.1 pC to 5.08 ns at
+2 pC at tt, from 8.97 to 5.60 ns at ss_cold and from 8.00 to 4.89 ns at
+ff_hot. The walk is 3.25 ns at tt and 3.37 ns at ss_cold, the worst corner,
 against the limit of 4 ns. The stretch of 2.5 ns is missed. The ``walk``
 bench was run again through the datasheet's configuration (``make
-datasheet``) and gave the same figures (3.297, 3.508 and 3.090 ns).
+datasheet``) and gave the same figures (3.254, 3.373 and 3.110 ns).
 
 .. image:: datasheet/hit_time.png
    :alt: hit time against charge at three corners, model and transistors
@@ -501,48 +559,49 @@ corner.
      - ff_hot, transistors
      - ff_hot, model
    * - 0.1
-     - 8.260
-     - 8.246
-     - 8.953
-     - 8.943
-     - 7.898
-     - 7.955
+     - 8.367
+     - 8.303
+     - 9.068
+     - 9.036
+     - 8.000
+     - 7.990
    * - 0.2
-     - 7.188
-     - 7.148
-     - 7.775
-     - 7.757
-     - 6.890
-     - 6.929
+     - 7.264
+     - 7.216
+     - 7.838
+     - 7.861
+     - 6.972
+     - 6.961
    * - 0.5
-     - 6.095
-     - 6.079
-     - 6.685
-     - 6.609
-     - 5.850
-     - 5.932
+     - 6.223
+     - 6.156
+     - 6.769
+     - 6.719
+     - 5.944
+     - 5.958
    * - 1
-     - 5.491
-     - 5.461
-     - 6.008
-     - 5.946
-     - 5.235
-     - 5.356
+     - 5.558
+     - 5.543
+     - 6.066
+     - 6.060
+     - 5.344
+     - 5.377
    * - 2
-     - 4.985
-     - 4.957
-     - 5.457
-     - 5.405
-     - 4.807
-     - 4.885
+     - 5.079
+     - 5.043
+     - 5.598
+     - 5.522
+     - 4.889
+     - 4.904
 
-The model's walk is 3.289 ns at tt, 3.538 ns at ss_cold and 3.070 ns at
-ff_hot, against 3.275, 3.496 and 3.091 ns on transistors. Its worst error at
-any charge is 0.121 ns (ff_hot, 1 pC, model late) against the 0.5 ns that
-model_walk allows, and 0.040 ns at tt and 0.076 ns at ss_cold. The model
-bench's transistor hit times lie within 0.021 ns of the ``walk`` bench's at
-every corner and charge, although the two decks measure G with different time
-steps.
+The model's walk is 3.260 ns at tt, 3.514 ns at ss_cold and 3.086 ns at
+ff_hot, against 3.288, 3.470 and 3.111 ns on transistors. Its worst error at
+any charge is 0.076 ns (ss_cold, 2 pC, model early) against the 0.5 ns that
+model_walk allows, and 0.067 ns at tt and 0.033 ns at ff_hot. The model
+bench's transistor hit times lie within 0.033 ns of the ``walk`` bench's at
+every charge at tt and ff_hot, and within 0.096 ns at ss_cold, where the
+model bench's hit at 0.1 pC is the later one. The two decks measure G with
+different time steps, and each sets its threshold from its own G.
 
 The model also follows the transistors beyond the range. For the standard
 pulse at 10 and 100 pC the transistors give one hit each, and so does the
@@ -556,15 +615,15 @@ model.
      - ss_cold, transistors / model
      - ff_hot, transistors / model
    * - 10
-     - 122 / 117
-     - 186 / 191
-     - 91 / 89
+     - 119 / 116
+     - 180 / 192
+     - 89 / 90
    * - 100
-     - 876 / 884
-     - 1,164 / 1,178
-     - 673 / 681
+     - 865 / 873
+     - 1,148 / 1,163
+     - 666 / 673
 
-The time HIT falls, from 0.1 to 2 pC, is within 0.49, 0.43 and 0.51 ns of
+The time HIT falls, from 0.1 to 2 pC, is within 0.52, 0.48 and 0.57 ns of
 the transistors' at tt, ss_cold and ff_hot. A strike whose charge is not
 finite or lies outside 0 to 1000 pC is dropped with an error, and the model
 keeps working.
@@ -593,46 +652,48 @@ capacitance. Run by ``signoff sim datasheet/gasdpet_datasheet.toml enc_sweep
      - G at tt (mV/fC)
      - peaking at tt (ns)
    * - 20
-     - 3,595
-     - 3,686
-     - 3,983
-     - 1.641
-     - 12.35
+     - 3,615
+     - 3,698
+     - 4,015
+     - 1.684
+     - 12.85
    * - 50
-     - 4,782
-     - 4,749
-     - 5,538
-     - 1.573
+     - 4,665
+     - 4,623
+     - 5,403
+     - 1.610
      - 13.95
    * - 100
-     - 6,995
-     - 6,896
-     - 8,176
-     - 1.392
-     - 16.45
+     - 6,586
+     - 6,471
+     - 7,758
+     - 1.433
+     - 16.35
    * - 150
-     - 9,224
-     - 9,043
-     - 10,643
-     - 1.213
+     - 8,522
+     - 8,346
+     - 9,918
+     - 1.255
      - 17.95
    * - 220
-     - 12,186
-     - 11,836
-     - 14,026
-     - 1.023
-     - 19.25
+     - 11,128
+     - 10,797
+     - 12,915
+     - 1.061
+     - 19.15
    * - 330
-     - 16,514
-     - 15,908
-     - 19,060
-     - 0.824
-     - 20.65
+     - 14,918
+     - 14,339
+     - 17,390
+     - 0.858
+     - 20.55
 
-At 150 pF the sweep gives the same figures as the signed-off noise bench.
-The ENC grows nearly linearly with the detector capacitance, by about 42 e
-per pF at tt, as it does where series noise dominates. The split by block
-is in ``doc/noise.rst``.
+At 150 pF the sweep gives the same figures as the ``noise`` bench of the
+sign-off run with all leaves extracted, which lie below the ENC on the
+schematic at tt and ff_hot (see Results). The sweep was not run on the
+schematic. The ENC grows nearly linearly with the detector capacitance, by
+about 36 e per pF at tt, as it does where series noise dominates. The split
+by block is in ``doc/noise.rst``.
 
 
 Threshold
@@ -656,50 +717,51 @@ Run by ``signoff sim datasheet/gasdpet_datasheet.toml threshold_sweep
      - ss_cold
      - ff_hot
    * - 20
-     - 2.1
-     - 2.4
+     - 2.0
+     - 2.3
      - 1.9
    * - 50
-     - 5.3
-     - 5.6
+     - 5.1
      - 5.4
+     - 5.2
    * - 100
+     - 10.3
      - 10.7
-     - 11.0
-     - 11.2
+     - 10.8
    * - 150
-     - 16.0
-     - 16.3
-     - 16.9
+     - 15.5
+     - 15.9
+     - 16.4
    * - 200
-     - 21.4
-     - 21.7
-     - 22.7
+     - 20.6
+     - 21.0
+     - 22.0
    * - 300
-     - 32.0
-     - 32.3
-     - 34.1
+     - 30.9
+     - 31.3
+     - 33.1
    * - 400
-     - 42.5
-     - 42.7
-     - 45.4
+     - 41.0
+     - 41.5
+     - 44.0
    * - 500
-     - 52.7
-     - 53.0
-     - 56.1
+     - 50.9
+     - 51.5
+     - 54.5
    * - 600
-     - 62.3
-     - 62.8
-     - 65.7
+     - 60.2
+     - 61.1
+     - 63.8
 
-At tt the effective threshold runs up to 2.7 fC above 10 mV a fC (at the
-50 fC setting), and at ss_cold up to 3.0 fC. At ff_hot, where G is
-1.094 mV/fC against 1.211 mV/fC at tt in the same runs, it runs up to 6.1 fC
-high. The hysteresis is 2.03 fC at tt, 2.57 fC at ss_cold and 1.95 fC at
-ff_hot. The ``scale`` bench of the sign-off revision (run on its own, every
-leaf extracted) gives the same figures at 5, 10, 20 and 50 fC. The threshold
-dispersion over mismatch is 2.85 fC rms at the nominal setting (thr_sigma
-above).
+At tt the effective threshold runs up to 1.0 fC above 10 mV a fC (at the
+40 fC setting), and at ss_cold up to 1.5 fC. At ff_hot, where G is
+1.127 mV/fC against 1.253 mV/fC at tt in the same runs, it runs up to 4.5 fC
+high (at 50 fC). The hysteresis is 1.96 fC at tt, 2.48 fC at ss_cold and
+1.88 fC at ff_hot. The sign-off run leaves out the ``scale`` bench, because
+no row uses it. Run on its own at revision 303a59d (every leaf extracted,
+the README's scale table), it gives the same figures at 5, 10, 20 and 50 fC
+and the same hysteresis. The threshold dispersion over mismatch is 2.28 fC
+rms at the nominal setting (thr_sigma above).
 
 
 Pulse threshold
@@ -728,34 +790,34 @@ Icarus).
      - ss_cold
      - ff_hot
    * - 5
-     - 5.83 / 7.74
-     - 6.56 / 8.10
-     - 5.97 / 8.26
+     - 6.10 / 7.49
+     - 6.50 / 7.82
+     - 5.80 / 8.02
    * - 10
-     - 11.72 / 13.12
-     - 12.24 / 13.52
-     - 12.14 / 14.09
+     - 11.56 / 12.70
+     - 11.79 / 13.06
+     - 11.80 / 13.68
    * - 20
-     - 22.88 / 23.87
-     - 23.61 / 24.37
-     - 24.14 / 25.72
+     - 22.64 / 23.11
+     - 22.79 / 23.55
+     - 23.46 / 24.99
    * - 50
-     - 55.21 / 56.16
-     - 55.58 / 56.97
-     - 58.22 / 60.71
+     - 53.38 / 54.41
+     - 53.75 / 55.07
+     - 56.53 / 58.87
 
-On transistors the standard pulse needs 0.8 to 1.6 fC more than the setting
-at 5 fC, and 5 to 8 fC more at 50 fC. Against the effective threshold at rest
-(the table above) that is about 1 fC more at the 10 fC setting and 2.1 to
-2.6 fC more at 50 fC, the overdrive that the comparator needs to fire within
-the pulse. A pulse just above the setting can therefore be missed, and at the
-nominal 10 fC setting the channel hits every pulse from about 11.7 fC at tt,
-12.2 fC at ss_cold and 12.1 fC at ff_hot.
+On transistors the standard pulse needs 0.8 to 1.5 fC more than the setting
+at 5 fC, and 3.4 to 6.5 fC more at 50 fC. Against the effective threshold at
+rest (the table above) that is 1.0 to 1.2 fC more at the 10 fC setting and
+2.1 to 2.5 fC more at 50 fC, the overdrive that the comparator needs to fire
+within the pulse. A pulse just above the setting can therefore be missed, and
+at the nominal 10 fC setting the channel hits every pulse from about 11.6 fC
+at tt and 11.8 fC at ss_cold and ff_hot.
 
 The model puts the 50 % point higher than the transistors at every corner
-and setting, by 1.0 to 1.9 fC at tt, 0.8 to 1.5 fC at ss_cold and 1.6 to
-2.5 fC at ff_hot. The gap is largest in relative terms at 5 fC (1.5 to
-2.3 fC, 23 to 38 %). The model is fitted to the hit times at 0.1 to 2 pC,
+and setting, by 0.5 to 1.4 fC at tt, 0.8 to 1.3 fC at ss_cold and 1.5 to
+2.3 fC at ff_hot. The gap is largest in relative terms at 5 fC (1.3 to
+2.2 fC, 20 to 38 %). The model is fitted to the hit times at 0.1 to 2 pC,
 far above threshold, and no row of the model bench holds it near the
 threshold. A top-level study of efficiency near threshold on the model is
 therefore pessimistic by about that much. The cause was not looked into.
@@ -772,13 +834,14 @@ together over 10 us, as in the ``function`` bench. The restorer's hold node
 V_b starts at 0 V, below its range, so the correction starts at its negative
 limit and the comparator input approaches its rest level from below. V_b
 then climbs at the restorer's fixed slew and settles within 10 mV of its
-final value at 16.3 us (tt), 16.8 us (ss_cold) and 14.7 us (ff_hot) from the
+final value at 16.2 us (tt), 16.9 us (ss_cold) and 14.8 us (ff_hot) from the
 start of the ramp. The comparator input swings well away from zero during the
-ramp (up to 231 mV above it at ff_hot, and below the plot's lower edge at tt
-and ss_cold), while the supply detector and its timer still hold HIT low, and
-no hit occurs in any of the three runs. The input then sits at -15.3, -15.6
-and -15.0 mV. Run by ``signoff sim datasheet/gasdpet_datasheet.toml settling
---corner tt,ss_cold,ff_hot``, all leaves extracted.
+ramp (below the plot's lower edge at tt and ss_cold, and at ff_hot up to
+244 mV above it in the ``function`` bench of the sign-off run), while the
+supply detector and its timer still hold HIT low, and no hit occurs in any of
+the three runs. The input then sits at -15.3, -15.6 and -15.0 mV. Run by
+``signoff sim datasheet/gasdpet_datasheet.toml settling --corner
+tt,ss_cold,ff_hot``, all leaves extracted.
 
 
 Power
@@ -799,21 +862,21 @@ the 20 uA IBIAS input at the pin's voltage.
      - ss_cold
      - ff_hot
    * - preamplifier (gasdpet_preamp)
-     - 5.75
-     - 5.06
-     - 6.38
+     - 6.91
+     - 6.08
+     - 7.66
    * - main amplifier with its followers (gasdpet_shaper)
-     - 2.22
+     - 2.23
      - 1.66
-     - 2.89
+     - 2.90
    * - comparator and supply detector (gasdpet_comp)
      - 1.03
      - 0.78
      - 1.40
    * - monitor (gasdpet_monitor)
      - 0.75
-     - 0.52
-     - 1.02
+     - 0.53
+     - 1.03
    * - baseline restorer (gasdpet_blr)
      - 0.26
      - 0.20
@@ -827,9 +890,9 @@ the 20 uA IBIAS input at the pin's voltage.
      - 0.03
      - 0.04
    * - channel
-     - 10.09
-     - 8.29
-     - 12.10
+     - 11.26
+     - 9.32
+     - 13.39
 
 The channel total agrees with the ``function`` bench's power figure at every
 corner. The specification's limit of 12 mW applies at tt only.
@@ -839,10 +902,11 @@ Supply
 ------
 
 The input cascode fixes the input device's V_DS against the supply, and its
-gate is referred to VSS through a diode and resistor and held by 20 pF. A
-2 pF load on the preamplifier's output slows the loop back, so the ENC stays
-within its row. Three benches of the sign-off run cover the supply, each with
-the regulator behind 0.2 ohm and 100 nF:
+gate is referred to VSS through a diode and resistor and filtered by 27 kohm
+and 30 pF. A 3.2 pF load on the preamplifier's output slows the loop, so the
+input time constant stays within the preamplifier's row. Three benches of the
+sign-off run cover the supply, each with the regulator behind 0.2 ohm and
+100 nF:
 
 - ``supply_step``: VDD from its corner level to 1.62 V in 1 us, then to
   1.98 V in 1 us, with 0.1 and 1 pC alternating every 0.5 us.
@@ -868,24 +932,24 @@ the regulator behind 0.2 ohm and 100 nF:
      - 0
      - 0
    * - supply step: largest shift of a 0.1 pC hit (ns)
-     - 0.37
-     - 0.58
-     - 0.69
+     - 0.34
+     - 0.62
+     - 0.68
      -
    * - ripple at 1 MHz (fC)
-     - 0.30
-     - 0.34
-     - 0.10
+     - 0.29
+     - 0.32
+     - 0.09
      - 1
    * - ripple at 10 MHz (fC)
-     - 1.64
-     - 1.45
-     - 1.75
+     - 1.39
+     - 1.19
+     - 1.54
      - 2
    * - supply dip: rises of HIT with VDD below 1.5 V
      - 2
      - 0
-     - 5
+     - 4
      -
    * - supply dip: hits that follow no pulse
      - 0
@@ -900,24 +964,26 @@ the regulator behind 0.2 ohm and 100 nF:
    * - supply dip: errors, as the row counts them
      - 2
      - 0
-     - 6
+     - 5
      - 0
 
 The supply detector's trip follows the threshold voltages. In the channel it
 lies at 1.31, 1.46 and 1.17 V of a falling supply at tt, ss_cold and ff_hot,
 and at 1.38, 1.51 and 1.26 V as the supply comes back (``supply_dip`` bench,
-``trip_fall_v`` and ``trip_rise_v``, run at this revision). Below the
-trip HIT stays low at every corner, and from 5 us after the supply is back
-above 1.6 V every pulse is answered. Between the trip and 1.5 V the channel
-still answers some pulses, which the row counts as errors. At ff_hot one of
-the six is a hit at 1.31 V with no pulse, while the supply falls at 1 V/us
-and the channel's own amplifiers have lost their bias. A trip held between 1.5
-and 1.62 V at every corner needs a reference that does not follow the
-threshold voltages, such as a bandgap, so the supply_dip row is open.
+``trip_fall_v`` and ``trip_rise_v``, sign-off run). Below the trip HIT stays
+low at every corner, and from 5 us after the supply is back above 1.6 V every
+pulse is answered. Between the trip and 1.5 V the channel still answers some
+pulses, which the row counts as errors. At ff_hot one of the five is a hit
+with no pulse, while the supply falls at 1 V/us and the channel's own
+amplifiers have lost their bias. A trip held between 1.5 and 1.62 V at every
+corner needs a reference that does not follow the threshold voltages, such
+as a bandgap, so the supply_dip row is open.
 
-At the ss_res_low crossing (``make crossings``, ``doc/crossings.rst``) the
-ripple at 10 MHz reaches 2.14 fC against 2 fC, because the input cascode's
-gate filter is too small there. A larger filter capacitor is not drawn yet.
+At the crossings the ripple at 10 MHz is largest at ss_res_low, 1.88 fC
+against 2 fC (the last ``make crossings`` on these circuits, all leaves
+extracted, ``doc/crossings.rst``). Slow transistors with low MIM leave the
+input cascode's gate filter its smallest share of the cascode's C_gd there,
+and the filter's 30 pF keeps the figure within the row.
 
 
 Stability
@@ -939,47 +1005,49 @@ stab_sweep --corner tt,ss_cold,ff_hot``, all leaves extracted.
      - ss_cold
      - ff_hot
    * - 0 (open)
-     - 16.0
-     - 17.3
-     - 15.4
+     - 32.9
+     - 33.5
+     - 33.2
    * - 5
-     - 33.3
-     - 34.2
-     - 33.1
+     - 42.1
+     - 42.5
+     - 42.7
    * - 10
-     - 45.4
-     - 46.3
-     - 45.2
+     - 49.7
+     - 50.1
+     - 50.3
    * - 15
-     - 54.2
-     - 55.1
-     - 53.8
+     - 55.9
+     - 56.2
+     - 56.3
    * - 20
      - 60.8
-     - 61.7
-     - 60.3
+     - 61.2
+     - 61.1
    * - 150
-     - 93.2
-     - 94.9
-     - 90.8
+     - 90.7
+     - 92.4
+     - 88.3
    * - 330
-     - 95.9
-     - 98.1
-     - 93.1
+     - 93.5
+     - 96.0
+     - 90.2
 
 The margin grows with the detector capacitance at every corner. It keeps
-45 degrees from 9.8 pF up at tt, 9.4 pF at ss_cold and 9.9 pF at ff_hot, and
-the specification's 50 degrees, which it asks at 150 pF, from 12.6, 12.1 and
-12.8 pF (interpolated between the sweep's points). The loop stays stable in
-the whole sweep, but with the input open or on a small detector it rings,
-with only 15 to 17 degrees open. This is the price of the 2 pF output load
-that keeps the ENC within its row (before the input cascode the open input
-kept about 45 degrees). The unity-gain frequency falls from 336 MHz with the
-input open to 27 MHz at 150 pF (tt).
+45 degrees from 6.8 pF up at tt, 6.5 pF at ss_cold and 6.4 pF at ff_hot, and
+the specification's 50 degrees, which it asks at 150 pF, from 10.2, 9.9 and
+9.8 pF (interpolated between the sweep's points by
+``scripts/datasheet_plots.py``). The loop stays stable in the whole sweep,
+but with the input open or on a small detector it rings, with only 33 to
+34 degrees open. The preamplifier's output load, now 3.2 pF, sets this
+margin. Before the input cascode and its output load the open input kept
+about 45 degrees, a figure of that earlier circuit on its schematic
+(``doc/failures/preamp.rst``) that was not rerun. The unity-gain frequency
+falls from 218 MHz with the input open to 27 MHz at 150 pF (tt).
 
 The other loops were not swept. In the sign-off run the main amplifier's
-differential and common-mode loops keep 70.0 and 63.5 degrees (ff_hot) and
-the preamplifier's replica loop 80.3 degrees (tt), each at its worst corner.
+differential and common-mode loops keep 67.5 and 63.0 degrees and the
+preamplifier's replica loop 78.2 degrees, each at its worst corner, ff_hot.
 
 
 Layout
@@ -989,10 +1057,11 @@ Every block of the channel is drawn, each by its own script under
 ``layout/`` on the shared primitives of ``layout/draw.py``, and the pictures
 are made from its GDS by ``scripts/layout_png.py``. Each drawn cell has a
 configuration of its own (``signoff/gasdpet_CELL.toml``) with DRC, LVS and
-one row on the cell alone. Every cell passed DRC and LVS in its last
-``signoff run``, from which the rows below come. The blocks are not yet placed and wired as one channel.
+one row on the cell alone. The sign-off run runs each of these
+configurations, every cell passed DRC and LVS there, and the rows below come
+from it. The blocks are not yet placed and wired as one channel.
 
-.. list-table:: Drawn cells, from their last ``signoff run``
+.. list-table:: Drawn cells, sign-off run
    :header-rows: 1
 
    * - Cell
@@ -1001,15 +1070,15 @@ one row on the cell alone. Every cell passed DRC and LVS in its last
      - Limit
      - Result (extracted, worst corner)
    * - gasdpet_preamp
-     - 290 x 297
+     - 254 x 346
      - preamp_tau, input time constant at 150 pF
      - 6.50 to 10.13 ns
-     - 7.03 to 8.89 ns
+     - 6.72 to 8.47 ns
    * - gasdpet_shaper
-     - 171 x 90
+     - 168 x 90
      - shaper_peaking, peaking from a preamplifier step
      - 4.7 to 7.3 ns
-     - 5.59 to 6.89 ns
+     - 5.47 to 6.76 ns
    * - gasdpet_bias
      - 60 x 64
      - bias_copies, worst copy against 10 uA over 1.62 and 1.98 V
@@ -1036,8 +1105,9 @@ one row on the cell alone. Every cell passed DRC and LVS in its last
      - 6.3 ns
      - 6.19 ns (ss_cold)
 
-The seven cells cover about 0.134 mm2 together, and the preamplifier alone
-0.086 mm2. The preamplifier's input device is drawn as rows of 140 fingers,
+The seven cells cover about 0.135 mm2 together, and the preamplifier alone
+0.088 mm2. The preamplifier's input device is drawn in nine rows of
+145 fingers and a top row of 95, which it shares with Rf and the replica,
 and its MIM capacitors (Cf, and the shaper's pole-zero and feedback
 capacitors too) have their met4 plate only along three edges, so the
 extraction does not count the plate twice. The comparator's two input pairs
@@ -1083,28 +1153,29 @@ Open items
 
 These stand in ``signoff/pending`` and are not met:
 
-- supply_dip: 2, 0 and 6 errors at tt, ss_cold and ff_hot, all with VDD
+- supply_dip: 2, 0 and 5 errors at tt, ss_cold and ff_hot, all with VDD
   between the supply detector's trip and 1.5 V (see Supply). A trip held
   within 1.5 to 1.62 V needs a bandgap reference.
-- Ripple at the ss_res_low crossing: 2.14 fC at 10 MHz against 2 fC, until a
-  larger filter capacitor on the input cascode's gate is drawn.
-- Peaking: with every leaf extracted the channel peaks at 17.9 ns at tt
-  (17.2 to 19.1 ns over the corners) against the nominal 16 ns at which the
-  specification gives the ENC. The shaper's time constants are not retuned
-  for the extraction, and retuning them spends ENC margin at ff_hot
-  (10,643 e against 11,000 e).
+- Peaking: with every leaf extracted the channel peaks at 17.95 ns at tt
+  (17.15 to 19.03 ns over the corners) against the nominal 16 ns at which the
+  specification gives the ENC, because the drawn blocks' wiring slows the
+  shaper. The shaper's time constants are set on the schematic, where the
+  channel peaks at 16.25 ns at tt and the ENC row is held.
 - The four-channel macro's analog part (the shared threshold DAC and the trim
   DACs) is not built.
 
-The stretch rows for walk (3.51 ns against 2.5 ns) and ENC (9,224 e against
-8,000 e at tt) are missed and gate nothing.
+The stretch rows for walk (3.37 ns against 2.5 ns) and ENC (8,522 e with all
+leaves extracted against 8,000 e at tt, and 9,189 e on the schematic) are
+missed and gate nothing.
 
 
 What was not run
 ----------------
 
-The data benches ran at the three sign-off corners only, without mismatch,
-and with IBIAS at 20 uA. The crossings of the corners are in
+The data benches ran at the three sign-off corners only, with all leaves
+extracted, without mismatch, and with IBIAS at 20 uA. Only the ``noise``
+bench was run on the schematic, so the ENC sweep and every other figure here
+are of the extracted channel. The crossings of the corners are in
 ``doc/crossings.rst`` and are not repeated here. Dark current was run at 0
 and 2 uA only. The pulse threshold was taken at four settings on the standard
 pulse only and without noise, and the ripple at 1 and 10 MHz only. Only the

@@ -250,10 +250,10 @@ was found after sign-off, in a run of the noise bench on the schematics.
        at the comparator.
      - blocks use on a board
      - An NMOS cascode on the input device, its gate referred to vss and held
-       by 20 pF, fixes the input device's V_DS against the supply. A 2 pF
-       load on the output keeps the ENC within its row. The ripple at 10 MHz
-       is 1.45 to 1.75 fC at the corners and 2.14 fC at the ss_res_low
-       crossing, which is open.
+       by 30 pF, fixes the input device's V_DS against the supply. A 3.2 pF
+       load on the output keeps the input time constant within its row. The
+       ripple at 10 MHz is 1.19 to 1.54 fC at the corners and 1.88 fC at the
+       ss_res_low crossing.
      - ``supply_step`` and ``psrr`` rows at every corner
        (``doc/failures/preamp.rst``)
    * - R28

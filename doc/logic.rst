@@ -218,9 +218,9 @@ mask, MISO and the four models' hits) that is X or Z in reset with the clock
 stopped, in reset with the clock running and after release, and again
 through a second reset after other values were written.
 
-Results of ``signoff sim signoff/gasdpet.toml logic`` (Icarus 13.0,
-Verilator 5.046), on the channel model with the tt parameters in this
-revision:
+Results of the ``logic`` bench in ``.ci/run`` on a clean clone of revision
+303a59d (Icarus 13.0, Verilator 5.046), on the channel model with the tt
+parameters of that revision:
 
 .. list-table::
    :header-rows: 1
@@ -238,14 +238,14 @@ revision:
      - 0
      - not run (two-state)
    * - charge threshold at trim 16 (fC, model)
-     - 20.570
-     - 20.570
+     - 20.594
+     - 20.594
    * - charge threshold step from trim 16 to 17 (fC, model)
      - 0.505
      - 0.505
    * - step over 16 codes, trim 16 to 0 (fC per step, model)
-     - 0.506
-     - 0.506
+     - 0.505
+     - 0.505
 
 The four channels' thresholds agree within 0.005 fC, two steps of the
 search. The run takes about 1 minute

@@ -78,7 +78,7 @@ Preamplifier
   times Cf. While Cf is full the loop takes only what Rf lets off it,
   PA_SAT_PC / PA_TAU_NS, and the rest of the pulse waits on the input node,
   which Rf now also drains with PA_DRAIN_NS. A 100 pC pulse therefore reaches
-  the shaper as a flat current of PA_SAT_PC / PA_TAU_NS (65 uA at tt) for
+  the shaper as a flat current of PA_SAT_PC / PA_TAU_NS (63 uA at tt) for
   close to a microsecond, and HIT stays high until the input node is nearly
   empty. Once the input node has emptied, the flat current dies away with
   PA_RECOVER_NS instead of stopping at once, because the transistors' shaper
@@ -100,7 +100,7 @@ Shaper
   a 2 pC pulse high for several nanoseconds longer than the pole pair would.
   The output resistors' pole comes last, as R_o C_o does in the cell. Its
   time constant is TAU_OUT_NS (1 + (v / SLOW_V)^2) at an output of v, a mild
-  slowing (SLOW_V is 0.84 to 1.15 V over the corners). The peaking time is a result
+  slowing (SLOW_V is 0.79 to 1.03 V over the corners). The peaking time is a result
   of the time constants and the pair, not a parameter.
 
 Restorer
@@ -125,7 +125,7 @@ Comparator
   upwards, and falls COMP_RELEASE_NS after it crosses back, with the crossing
   interpolated between grid points. Two poles with a fixed delay give the
   familiar fall of delay with overdrive. On the comparator bench at tt the
-  extracted comparator takes 9.3 ns at 2 mV and 1.2 ns at 500 mV, and the fit
+  extracted comparator takes 9.4 ns at 2 mV and 1.2 ns at 500 mV, and the fit
   follows its eight steps within 0.024 ns rms. COMP_RELEASE_V is the
   channel's static release point, the comparator input at rest where HIT
   falls in a slow sweep, so a slowly falling signal releases HIT where the
@@ -135,7 +135,8 @@ Comparator
 Parameters
 ----------
 
-The values are the committed tt fit. The model bench prints the measured
+The values are the committed tt fit, from the sign-off run given under
+the hit-time tables below. The model bench prints the measured
 figures behind them (``model.gain_mv_fc``, ``model.blr_up_ua`` and so on).
 
 .. list-table::
@@ -146,49 +147,49 @@ figures behind them (``model.gain_mv_fc``, ``model.blr_up_ua`` and so on).
      - tt
      - Fitted from
    * - GAIN_MV_FC
-     - 1.257 mV/fC
+     - 1.256 mV/fC
      - ``channel.sp``: peak of v(cmpp,cmpn) for a 50 fC standard pulse, as G is defined
    * - TAU_OUT_NS
-     - 2.61 ns
-     - ``channel.sp``: the pole that takes the 50 fC pulse at outp/outn (``sense``) to v(cmpp,cmpn), rms error (0.16 mV)
+     - 2.60 ns
+     - ``channel.sp``: the pole that takes the 50 fC pulse at outp/outn (``sense``) to v(cmpp,cmpn), rms error (0.18 mV)
    * - TAU_IN_NS, PAIR_TAU_NS, PAIR_Q
-     - 4.29 ns, 5.73 ns, 0.770
-     - ``channel.sp``: both edges of the 50 fC response and the leading edge of the 2 pC one, in time at fixed levels (0.049 ns rms), with the voltage error over the whole 50 fC pulse (0.75 mV rms against a 60.8 mV peak), TAU_OUT_NS held
+     - 4.19 ns, 5.67 ns, 0.790
+     - ``channel.sp``: both edges of the 50 fC response and the leading edge of the 2 pC one, in time at fixed levels (0.069 ns rms), with the voltage error over the whole 50 fC pulse (0.95 mV rms against a 62.8 mV peak), TAU_OUT_NS held
    * - DELAY_NS
-     - 1.20 ns
+     - 1.30 ns
      - as above (transit delay of the chain)
    * - PA_SAT_PC, PA_TAU_NS, PA_DRAIN_NS
-     - 3.96 pC, 60.9 ns, 852 ns
-     - ``channel.sp``: charge left on the input node (150 pF times its drop) during 10 and 100 pC pulses, in time at 70 to 5 % of its top (1.7 % rms of the recovery time)
+     - 4.28 pC, 67.7 ns, 789 ns
+     - ``channel.sp``: charge left on the input node (150 pF times its drop) during 10 and 100 pC pulses, in time at 70 to 5 % of its top (1.5 % rms of the recovery time)
    * - PA_RECOVER_NS
-     - 5.23 ns
-     - ``channel.sp``: final fall of v(cmpp,cmpn) after the 10 and 100 pC pulses, in time at 30 to 5 % of each top (7.1 ns rms)
+     - 6.24 ns
+     - ``channel.sp``: final fall of v(cmpp,cmpn) after the 10 and 100 pC pulses, in time at 30 to 5 % of each top (6.1 ns rms)
    * - CLIP_V
-     - 1.74 V
-     - ``channel.sp``: top of ``sense`` in the 2 pC response (1.57 V)
+     - 1.72 V
+     - ``channel.sp``: top of ``sense`` in the 2 pC response (1.58 V)
    * - SLEW_V_NS, SLOW_V
-     - 67.6 mV/ns, 0.844 V
-     - ``channel.sp``: the times at which the 2 pC response at v(cmpp,cmpn) falls through 70 to 1 % of its top (1.47 V), fitted together (0.49 ns rms)
+     - 69.4 mV/ns, 0.793 V
+     - ``channel.sp``: the times at which the 2 pC response at v(cmpp,cmpn) falls through 70 to 1 % of its top (1.48 V), fitted together (0.52 ns rms)
    * - SLOPE_V_V, REST_V
      - 0.1294, -2.37 mV
      - ``channel.sp``: rest of v(cmpp,cmpn) at two settings (0.1 and 0.2 V)
    * - COMP_TAU_NS, COMP_DELAY_NS, COMP_TRIP_V
-     - 0.752 ns, 0.706 ns, +0.10 mV
-     - ``comparator.sp``: hit times for steps of 2 to 500 mV from the channel's rest (0.023 ns rms)
+     - 0.748 ns, 0.713 ns, +0.10 mV
+     - ``comparator.sp``: hit times for steps of 2 to 500 mV from the channel's rest (0.024 ns rms)
    * - COMP_RELEASE_V
-     - -4.93 mV
+     - -4.92 mV
      - ``hysteresis.sp``: comparator input at rest where HIT falls in a slow sweep
    * - COMP_RELEASE_NS
-     - 1.73 ns
-     - ``channel.sp``: lags of HIT's fall times in the walk sequence behind the model's own release decisions, midway between the smallest and the largest (0.34 ns rms about it)
+     - 1.70 ns
+     - ``channel.sp``: lags of HIT's fall times in the walk sequence behind the model's own release decisions, midway between the smallest and the largest (0.38 ns rms about it)
    * - BLR_UP_UA, BLR_DOWN_UA
-     - 0.547 uA, 0.575 uA
+     - 0.547 uA, 0.576 uA
      - ``correction.sp``: current into the hold node within 0.2 V of rest, either sign
    * - BLR_HOLD_PF
      - 5.38 pF
      - the steered currents over the slews of ``restorer.sp`` (101.5 and 107.2 mV/us)
    * - BLR_GAIN, BLR_LOW_V, BLR_HIGH_V
-     - 0.263, -0.90 V, +0.50 V
+     - 0.262, -0.90 V, +0.50 V
      - ``correction.sp``: shaper output against the hold voltage, and where its slope halves
 
 The edges of the comparator input alone cannot tell TAU_IN_NS from
@@ -199,8 +200,8 @@ the shape fit finds the rest. The split matters for large pulses, since the
 clip and the slew act between the two poles. At every corner the pole comes
 out between 2.5 and 2.7 ns, and the slowing from ``sense`` to the comparator
 input is mild. Driven with the transistors' own 2 pC ``sense``, the output
-pole follows their comparator input within 7 mV rms at ss_cold with SLOW_V =
-1.5 V.
+pole follows their comparator input within 8 mV rms over the first 150 ns at
+ss_cold with SLOW_V = 1.5 V.
 
 The decks are in ``benches/model/``. ``channel.sp``, ``correction.sp`` and
 ``hysteresis.sp`` run the whole channel (``cells/gasdpet_channel.spice`` with
@@ -211,11 +212,12 @@ resistors). The discriminator is extracted in all of them, as it is in the
 sign-off configuration.
 
 The comparator bench rests where the channel's comparator input rests at the
-walk threshold (-15.1 mV at tt, measured by ``channel.sp`` just before the
+walk threshold (-14.9 mV at tt, measured by ``channel.sp`` just before the
 first pulse) and steps up from there. This matters more than one would
-expect. Resting at -22 mV, as a first version of the bench did, made every
-step about 0.25 ns slower than the same comparator in the channel, so the
-model's hits came 0.2 to 0.37 ns late at tt and ss_cold. The comparator's
+expect. On an earlier circuit, resting at -22 mV, as a first version of the
+bench did, made every step about 0.25 ns slower than the same comparator in
+the channel, so the model's hits came 0.2 to 0.37 ns late at tt and ss_cold.
+That comparison was not rerun after the change. The comparator's
 internal nodes recover more slowly from a deeper rest, which two linear
 poles cannot follow, so we fit the comparator at the rest it will see.
 
@@ -229,10 +231,11 @@ rest runs from -9 to +6 mV and back at about 2 mV/us, and reads the settings
 at which HIT rises and falls. The comparator input at rest at the falling
 setting is COMP_RELEASE_V (``model.static_release_mv``), and the difference of
 the two settings times SLOPE_V_V is the static hysteresis
-(``model.hysteresis_mv``). The sweep's rate matters. At tt a sweep twice as
-fast read 2.70 mV of hysteresis and one half as fast 2.50 mV, against 2.52 mV.
-The table below comes from the runs before the preamplifier's saturation was
-modelled. The hysteresis read 2.47 mV at tt in the last run.
+(``model.hysteresis_mv``). The sweep's rate matters. On an earlier circuit
+at tt, a sweep twice as fast read 2.70 mV of hysteresis and one half as fast
+2.50 mV, against 2.52 mV at the bench's own rate. That study was not rerun
+after the change. The hysteresis, its charge and the node shift in the table
+below come from the sign-off run given under the hit-time tables.
 
 .. list-table:: Static hysteresis, ``hysteresis.sp`` against the scale bench
    :header-rows: 1
@@ -243,35 +246,38 @@ modelled. The hysteresis read 2.47 mV at tt in the last run.
      - Scale bench
      - Node shift
    * - tt
-     - 2.52 mV
-     - 1.99 fC
-     - 1.95 fC
+     - 2.49 mV
+     - 1.98 fC
+     - 1.96 fC
      - 4.70 mV
    * - ss_cold
-     - 3.25 mV
-     - 2.58 fC
+     - 3.23 mV
      - 2.56 fC
+     - 2.48 fC
      - 4.72 mV
    * - ff_hot
-     - 2.18 mV
-     - 1.90 fC
-     - 1.83 fC
+     - 2.20 mV
+     - 1.96 fC
+     - 1.88 fC
      - 4.52 mV
 
-The charge divides the hysteresis by the corner's G. The scale bench's figures are
-those of the datasheet (``hysteresis_fc`` of ``benches/scale.sp``), which
-sweeps the whole channel's threshold more slowly and converts with the local
-slope. It was not rerun here.
+The charge divides the hysteresis by the corner's G. The scale bench's
+figures are ``hysteresis_fc`` of ``benches/scale.sp``, which sweeps the whole
+channel's threshold more slowly and converts with the local slope. The sign-off
+run does not run the scale bench, so these come from
+``signoff sim signoff/gasdpet.toml scale --corner tt,ss_cold,ff_hot`` on the
+same circuits, every leaf extracted.
 
 The sweep also gives the static trip point, as the comparator input at rest
-where HIT rises (``model.static_trip_mv``): -2.43, -2.16 and -2.71 mV at tt,
-ss_cold and ff_hot (-2.38 mV at tt in the last run). COMP_TRIP_V sits about
-2.5 mV higher (+0.09 mV at tt), because it is fitted to the step delays and
-not to the static trip. With the trip held at the static level, a hand fit on
-the tt run's comparator steps left 0.55 ns rms against 0.024 ns, so the step
-delays keep it. A signal that creeps up to the threshold therefore trips the
-transistors about 2 fC earlier than the model. Detector pulses cross the
-threshold far faster, and the walk error covers them. The release is not tied
+where HIT rises (``model.static_trip_mv``): -2.43, -2.18 and -2.71 mV at tt,
+ss_cold and ff_hot. COMP_TRIP_V sits about 2.5 mV higher (+0.10 mV at tt),
+because it is fitted to the step delays and not to the static trip. With the
+trip held at the static level, a hand fit on the comparator steps of an
+earlier circuit at tt left 0.55 ns rms against 0.024 ns, so the step delays
+keep it. That fit was run once and not repeated after the change. A signal
+that creeps up to the threshold therefore trips the transistors about 2 fC
+earlier than the model. Detector pulses cross the threshold far faster, and
+the walk error covers them. The release is not tied
 to the trip, so the model's static hysteresis is about 5 mV where the
 transistors' is 2.5 mV. We chose to get the release point right, because it
 sets HIT's width and with it the dead time.
@@ -289,9 +295,10 @@ committed tt file is regenerated from a tt run of the bench with::
 
     python3 scripts/fit_model.py build/signoff/gasdpet.sim.model/spec/model/tt model/gasdpet_channel_params.svh --corner tt
 
-and its first line records that command. Note that every run of the bench
-clears the run folders of all corners, so a fit must be copied out before the
-next run.
+and its first line records that command. In a sign-off run the folder is
+``build/signoff/gasdpet/spec/model/tt`` instead, which is where the committed
+file comes from. Note that every run of the bench clears the run folders of
+all corners, so a fit must be copied out before the next run.
 
 Agreement with the transistors
 ------------------------------
@@ -322,7 +329,8 @@ transistor run is the whole channel as the sign-off configuration nets it.
      - the same on the transistors
 
 The bench writes ``hit_times.csv``, ``fall_times.csv`` and ``widths.csv`` in
-the run folder ``build/signoff/gasdpet.sim.model/spec/model/CORNER/``. The rows
+the run folder ``build/signoff/gasdpet.sim.model/spec/model/CORNER/``
+(``build/signoff/gasdpet/spec/model/CORNER/`` in a sign-off run). The rows
 hold ``walk_err_ns`` to 0.5 ns (model_walk), ``fall_err_ns`` to 1.0 ns
 (model_fall), ``width_err_pct`` to 10 % (model_width) and ``extra_hits`` to 0
 (model_extra_hits) at every corner.
@@ -331,8 +339,9 @@ HIT falls on the slow tail of the pulse, where the simulator would take 1 ns
 steps and the fall times would come out up to 0.6 ns off. ``run.py`` therefore
 writes ``grid.inc``, a source on a node of its own whose corners lie 0.1 ns
 apart from 25 to 75 ns after each walk pulse, so that the walk run steps
-finely there and nowhere else. At tt it gave the same falls as a run with
-0.1 ns steps throughout, within 0.03 ns, in 86 s instead of about 5 minutes.
+finely there and nowhere else. On an earlier circuit at tt it gave the same
+falls as a run with 0.1 ns steps throughout, within 0.03 ns, in 86 s instead
+of about 5 minutes. That comparison was not rerun after the change.
 
 .. list-table:: Hit times in ns, model against transistors
    :header-rows: 1
@@ -345,46 +354,46 @@ finely there and nowhere else. At tt it gave the same falls as a run with
      - ff_hot transistors
      - ff_hot model
    * - 0.1 pC
-     - 8.260
-     - 8.246
-     - 8.953
-     - 8.943
-     - 7.898
-     - 7.955
+     - 8.367
+     - 8.303
+     - 9.068
+     - 9.036
+     - 8.000
+     - 7.990
    * - 0.2 pC
-     - 7.188
-     - 7.148
-     - 7.775
-     - 7.757
-     - 6.890
-     - 6.929
+     - 7.264
+     - 7.216
+     - 7.838
+     - 7.861
+     - 6.972
+     - 6.961
    * - 0.5 pC
-     - 6.095
-     - 6.079
-     - 6.685
-     - 6.609
-     - 5.850
-     - 5.932
+     - 6.223
+     - 6.156
+     - 6.769
+     - 6.719
+     - 5.944
+     - 5.958
    * - 1 pC
-     - 5.491
-     - 5.461
-     - 6.008
-     - 5.946
-     - 5.235
-     - 5.356
+     - 5.558
+     - 5.543
+     - 6.066
+     - 6.060
+     - 5.344
+     - 5.377
    * - 2 pC
-     - 4.985
-     - 4.957
-     - 5.457
-     - 5.405
-     - 4.807
-     - 4.885
+     - 5.079
+     - 5.043
+     - 5.598
+     - 5.522
+     - 4.889
+     - 4.904
    * - walk_err_ns
-     - 0.040
+     - 0.067
      -
      - 0.076
      -
-     - 0.121
+     - 0.033
      -
 
 .. list-table:: HIT fall times in ns from the pulse start, model against transistors
@@ -398,46 +407,46 @@ finely there and nowhere else. At tt it gave the same falls as a run with
      - ff_hot transistors
      - ff_hot model
    * - 0.1 pC
-     - 39.11
-     - 38.82
-     - 42.63
-     - 42.20
-     - 37.65
-     - 37.14
+     - 38.48
+     - 38.15
+     - 41.83
+     - 41.35
+     - 37.20
+     - 36.63
    * - 0.2 pC
-     - 40.48
-     - 40.35
-     - 43.90
-     - 43.63
-     - 39.25
-     - 38.92
+     - 39.83
+     - 39.58
+     - 43.07
+     - 42.67
+     - 38.70
+     - 38.37
    * - 0.5 pC
-     - 41.60
-     - 41.59
-     - 44.84
-     - 44.69
-     - 40.53
-     - 40.46
+     - 40.87
+     - 40.74
+     - 43.97
+     - 43.67
+     - 39.98
+     - 39.91
    * - 1 pC
-     - 43.01
-     - 42.52
-     - 46.95
-     - 47.38
-     - 41.72
-     - 41.22
+     - 42.36
+     - 41.84
+     - 46.15
+     - 46.64
+     - 41.19
+     - 40.71
    * - 2 pC
-     - 48.05
-     - 48.54
-     - 56.38
-     - 56.00
-     - 44.66
-     - 45.17
+     - 47.57
+     - 48.09
+     - 54.93
+     - 54.87
+     - 44.24
+     - 44.81
    * - fall_err_ns
-     - 0.49
+     - 0.52
      -
-     - 0.43
+     - 0.48
      -
-     - 0.51
+     - 0.57
      -
 
 .. list-table:: HIT's width in ns after a large pulse, model against transistors
@@ -451,25 +460,25 @@ finely there and nowhere else. At tt it gave the same falls as a run with
      - ff_hot transistors
      - ff_hot model
    * - 10 pC
-     - 121.8
-     - 116.6
-     - 186.4
-     - 191.3
-     - 90.7
-     - 89.5
+     - 118.8
+     - 115.7
+     - 180.3
+     - 192.1
+     - 89.0
+     - 90.0
    * - 100 pC
-     - 876.2
-     - 884.1
-     - 1164.1
-     - 1177.9
-     - 673.4
-     - 681.2
+     - 865.3
+     - 873.3
+     - 1148.1
+     - 1163.2
+     - 666.3
+     - 672.9
    * - width_err_pct
-     - 4.29
-     -
      - 2.59
      -
-     - 1.32
+     - 6.54
+     -
+     - 1.20
      -
    * - extra_hits
      - 0
@@ -479,21 +488,23 @@ finely there and nowhere else. At tt it gave the same falls as a run with
      - 0
      -
 
-The figures come from one run of the bench at all three corners on the
-current netlist, with every block extracted,
-``signoff sim signoff/gasdpet.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3``.
-The committed parameters are that
-run's tt fit. Icarus and Verilator give the same times to the printed 1 ps at
-every corner, and the transistors hit once a pulse at every corner
-(``transistor_extra_hits`` 0).
+The figures come from one run of the bench at all three corners inside the
+sign-off run (``make check``, ``signoff run signoff/gasdpet.toml``) on a clean
+clone of revision 303a59d, with every block extracted as the sign-off
+configuration has it. The committed parameters are that run's tt fit. Icarus
+and Verilator give the same times to the printed 1 ps at every corner, and
+the transistors hit once a pulse at every corner (``transistor_extra_hits``
+0). The largest width error is at ss_cold, where the model holds HIT 12 ns
+longer than the transistors after 10 pC.
 
 The walk sequence also shows why the comparator's release was not the
 problem at ss_cold. On the transistors, HIT falls a fixed time after the
 comparator input (node shift taken off) crosses the static release point,
-within 0.3 ns over the five charges at each corner (about 3.1, 3.7 and
-2.6 ns at tt, ss_cold and ff_hot). A constant COMP_RELEASE_NS is therefore
-right, as long as the model's comparator input falls where the transistors'
-does. That is what the slew and the mild output slowing are for.
+within about 0.4 ns over the five charges at each corner (2.7 to 3.1 ns at
+tt, 3.5 to 3.9 ns at ss_cold and 2.5 to 2.6 ns at ff_hot). A constant
+COMP_RELEASE_NS is therefore right, as long as the model's comparator input
+falls where the transistors' does. That is what the slew and the mild output
+slowing are for.
 
 HIT's fall is fitted rather than predicted. COMP_RELEASE_NS comes from the
 same five falls that ``fall_err_ns`` judges, so the figure is half the spread
@@ -502,19 +513,26 @@ The widths at 10 and 100 pC are no independent check either. PA_RECOVER_NS
 is fitted to the comparator input's final fall in the same large-pulse run
 whose HIT gives the widths.
 
-The run above took about 7 minutes for the three corners side by side,
-nearly all of it in ngspice. The fit takes under a minute of CPU a corner,
-most of it in the overload, preamplifier and recovery fits, which step their
-sections sample by sample.
+On an earlier circuit a run of the bench alone took about 7 minutes for the
+three corners side by side, nearly all of it in ngspice. The sign-off run
+does not time the bench on its own, so that figure was not repeated. The fit
+takes about 30 s of CPU a corner on the sign-off run's folders, most of it in
+the preamplifier fit, which steps its section sample by sample, and the
+shape fit.
 
-A planted fault checks that the model sees the blocks.
-``tests/faults/preamp_source_half.patch`` draws the preamplifier's current
-source with half its fingers. On a patched copy at tt the model bench gave G =
+A planted fault weakens the preamplifier.
+``tests/faults/preamp_source_quarter.patch`` draws its current source with a
+quarter of its fingers (97 of 388), in the schematic and the drawing alike.
+It replaces ``preamp_source_half.patch``, which on the present circuits left
+the extracted ENC at 10,999 e at ff_hot and so no longer failed the enc row.
+The row it must fail is enc, whose limit is 11,000 e, and on the patched copy
+it reads 10,872, 10,254 and 13,137 e at tt, ss_cold and ff_hot (all leaves
+extracted, the faults check of the sign-off run). The model bench was not
+run on a copy with the new fault. The only model figures of a weakened source
+come from the half-finger fault on an earlier circuit, with the model before
+the pole pair, and were not rerun after the change. On that patched copy at tt the model bench gave G =
 1.159 mV/fC (1.268 clean) and a peaking time of 17.4 ns (16.8 clean), and the
-model still followed the transistors (``walk_err_ns`` 0.058). These figures
-come from the model before the pole pair, and the patched copy was not rerun
-with it. The row it fails is enc: 10,096 e at tt and 11,845 e at ff_hot on the
-patched copy (``signoff sim ... noise``), against 11,000 e.
+model still followed the transistors (``walk_err_ns`` 0.058).
 
 Long records
 ------------
@@ -522,7 +540,9 @@ Long records
 Two make targets run the model with the committed tt parameters in both
 simulators, through ``scripts/model_records.py`` and
 ``benches/model/records.sv``. Both draw their events from one seeded
-xorshift generator (seed 7), so the simulators see the same pulses.
+xorshift generator (seed 7), so the simulators see the same pulses. The
+figures in this section come from the tt parameters of an earlier circuit,
+and neither target was rerun after the change.
 
 ``make trains`` runs Poisson trains of 1 pC pulses at 1, 2 and 5 MHz, and at
 10 MHz beyond the rating, 1000 pulses each, over 0.1 pC dark counts at
@@ -569,25 +589,26 @@ HIT is still high from the one before is lost.
      - 0.000 fC
 
 Both simulators gave the same rows. The hit fraction falls with rate because
-of pile-up. HIT stays high for 37.8 ns after a lone 1 pC pulse in the model at
-tt, against 37.1 ns on the transistors (the model bench's fall and hit times).
-With HIT released at the static release point and after COMP_RELEASE_NS, the
-hit fractions went down from 94.0, 89.9, 82.3 and 67.4 % and the mean shifts
-grew from -0.06, -0.11, -0.29 and -0.74 fC, because HIT stays high about
-3 ns longer. Before the shaper had its pole pair, HIT stayed high for 51 ns
-and the hit fractions were 92.0, 86.7, 74.7 and 57.4 %. The
-worst shift comes from bursts of a Poisson train, during which the output is
-positive for more than half the time and the restorer walks the baseline down.
-These are model figures for Poisson trains. The specification's baseline shift
-(row blr_shift) is judged on the transistors with a periodic train, in the
-rate bench.
+of pile-up. In the sign-off run above, HIT stays high for 36.3 ns after a lone
+1 pC pulse in the model at tt, against 36.8 ns on the transistors (the model
+bench's fall and hit times). With HIT released at the static release point and
+after COMP_RELEASE_NS, the hit fractions went down from 94.0, 89.9, 82.3 and
+67.4 % and the mean shifts grew from -0.06, -0.11, -0.29 and -0.74 fC, because
+HIT stays high about 3 ns longer. Before the shaper had its pole pair, HIT
+stayed high for 51 ns and the hit fractions were 92.0, 86.7, 74.7 and 57.4 %.
+The worst shift comes from bursts of a Poisson train, during which the output
+is positive for more than half the time and the restorer walks the baseline
+down. These are model figures for Poisson trains. The specification's baseline
+shift (row blr_shift) is judged on the transistors with a periodic train, in
+the rate bench.
 
 ``make histograms`` strikes 1000 isolated pulses, 400 ns apart, with charges
 drawn log-uniformly from 0.1 to 2 pC, and plots the hit times into
 ``doc/model/walk_histogram.png``. The hit times run from 4.950 to 8.225 ns
-(3.28 ns of walk, median 6.20 ns) in both simulators with the current tt
-parameters. The picture is still that of the earlier fit (4.723 to 7.818 ns),
-because matplotlib was missing when the histograms were last run.
+(3.28 ns of walk, median 6.20 ns) in both simulators with the tt parameters
+of the earlier circuit. The picture is older still, from an earlier fit
+(4.723 to 7.818 ns), because matplotlib was missing when the histograms were
+last run.
 
 .. image:: model/walk_histogram.png
    :alt: Histogram of hit times from 4.7 to 7.8 ns, and hit time against charge
@@ -611,8 +632,10 @@ of the simulator run (build excluded), on one core:
      - 611 to 626 us per CPU second
      - 617 us per CPU second
 
-The figures are from the model with the saturating preamplifier, with other
-simulations running beside it. They move between runs on the shared machine.
+The figures are from the model with the saturating preamplifier and the tt
+parameters of an earlier circuit, with other simulations running beside it,
+and were not rerun after the change. They move between runs on the shared
+machine.
 The model without the preamplifier's saturation gave Icarus 14.3 to 14.8 and
 Verilator 540 to 615 us per CPU second, and the model before the pole pair
 gave Icarus
@@ -625,18 +648,23 @@ What was not run
 ----------------
 
 The model bench ran at the three sign-off corners only, not at the crossings.
-The trains and histograms ran with the tt parameters only, and the histogram
-picture was not redrawn. The planted fault's model figures come from the
-model bench at tt on a patched copy, before the pole pair and the
-preamplifier's saturation, and were not rerun. Its enc figures come from the
-noise bench at tt and ff_hot, not ss_cold. The scale bench was not rerun for
-the hysteresis comparison, and the comparator bench's own static hysteresis
-is not measured by the model bench. The trains' hit fractions and shifts above
-come from the model before the slew and the preamplifier's recovery, and
-``make trains`` was not rerun with them. At ss_cold the model's plateau after
-a 10 pC pulse sits at about 890 mV against the transistors' 665 mV, which was
-not explained. Charges between 2 and 10 pC and above 100 pC were
-not run on the transistors. Mismatch is not modelled, and the model has no
-noise. The comparator is fitted at the rest it sees at the walk threshold, so
-at a much higher threshold setting, where it rests deeper, the model's hits
-may come early. That case was not run.
+Every figure of the model bench in this note comes from the sign-off run of
+revision 303a59d, except those said to come from an earlier circuit. These
+were not rerun after the change to the preamplifier and the main amplifier's
+C_2: the long records of ``make trains`` and ``make histograms``, the speed
+figures, the sweep-rate study of the hysteresis, the comparator bench's
+first rest at -22 mV, the fine-step check of ``grid.inc``, the hand fit with
+the trip held at its static level and the time the bench takes on its own.
+The histogram picture is older than the histograms' figures and was not
+redrawn. The trains' hit fractions and shifts above also predate the slew
+and the preamplifier's recovery. The model bench was not run on a copy with
+the planted quarter-source fault, and the half-finger figures quoted come
+from an earlier circuit and the model before the pole pair and the
+preamplifier's saturation. The comparator bench's own static hysteresis is not
+measured by the model bench. At ss_cold
+the model's plateau after a 10 pC pulse sits at about 880 mV against the
+transistors' 705 mV, which was not explained. Charges between 2 and 10 pC and
+above 100 pC were not run on the transistors. Mismatch is not modelled, and
+the model has no noise. The comparator is fitted at the rest it sees at the
+walk threshold, so at a much higher threshold setting, where it rests deeper,
+the model's hits may come early. That case was not run.

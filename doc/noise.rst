@@ -5,8 +5,8 @@ The specification gives the ENC at 150 pF and the nominal 16 ns peaking as a
 .noise estimate on the schematic. With every block on its schematic the
 channel peaks at 16.25 ns at tt, and the ENC is 9,189 e rms at tt, 8,268 e
 at ss_cold and 10,776 e at ff_hot, against 11,000 e at every corner
-(``noise`` bench in ``signoff/gasdpet_schematic.toml``, ``make signoff`` on
-revision 72b6b44). The same bench with every leaf extracted, in
+(``noise`` bench in ``signoff/gasdpet_schematic.toml``, ``.ci/run`` on a
+clean clone of revision 303a59d). The same bench with every leaf extracted, in
 ``signoff/gasdpet.toml``, reads 8,522, 8,346 and 9,918 e, because the drawn
 blocks' wiring slows the shaper to 17.95, 19.03 and 17.15 ns of peaking and
 most of the ENC at 150 pF is series white noise (same run; the preamplifier,
@@ -138,5 +138,5 @@ of lower transconductance does not fit there. The attempts on each of these
 are in ``doc/failures/noise.rst``.
 
 With the detector capacitance swept from 20 to 330 pF, the ENC grows by about
-42 e per pF at tt (``enc_sweep`` data bench, ``doc/datasheet.rst``, every
+36 e per pF at tt (``enc_sweep`` data bench, ``doc/datasheet.rst``, every
 leaf extracted).

@@ -58,8 +58,8 @@ channel as a chip team reads it is in [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 All figures come from `.ci/run` (`make check`, which runs `signoff run` on
-every configuration in signoff/) on a clean clone of revision @@REV@@ with an
-empty HOME. Every leaf of the channel is simulated from its extracted layout,
+every configuration in signoff/) on a clean clone of revision 303a59d with an
+empty HOME; later revisions change only documents. Every leaf of the channel is simulated from its extracted layout,
 and only the wire loads between blocks are estimates, except in the rows
 marked schematic, where every block is simulated from its schematic
 (`signoff/gasdpet_schematic.toml`). The model rows compare the real-number
@@ -174,16 +174,16 @@ corners at the same revision (every leaf extracted):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| effective threshold at 5 / 10 / 20 / 50 fC settings (fC) | 5.3 / 10.7 / 21.4 / 52.7 | 5.6 / 11.0 / 21.7 / 53.0 | 5.4 / 11.2 / 22.7 / 56.1 |
-| hysteresis (fC) | 2.03 | 2.57 | 1.95 |
+| effective threshold at 5 / 10 / 20 / 50 fC settings (fC) | 5.1 / 10.3 / 20.6 / 50.9 | 5.4 / 10.7 / 21.0 / 51.5 | 5.2 / 10.8 / 22.0 / 54.5 |
+| hysteresis (fC) | 1.96 | 2.48 | 1.88 |
 
 A setting of x fC is 10x mV of VTH - VTHREF. The effective threshold is the
 signal, in fC at that corner's G, that takes the comparator's input at rest
 to its trip point. For the standard pulse the threshold lies higher, because
 the comparator's finite speed needs some overdrive: the charge hit half the
-time is 5.8, 11.7, 22.9 and 55.2 fC at the 5, 10, 20 and 50 fC settings at tt
+time is 6.1, 11.6, 22.6 and 53.4 fC at the 5, 10, 20 and 50 fC settings at tt
 with 2 uA of dark current (`pulse_threshold` data bench; doc/datasheet.rst
-gives every corner and the model, which sits 0.8 to 2.5 fC higher).
+gives every corner and the model, which sits 0.5 to 2.3 fC higher).
 
 The rows still open, with their reasons, are listed in
 [signoff/pending](signoff/pending). Design notes are in [doc/](doc/): the design
@@ -214,12 +214,12 @@ at tt, ss_cold and ff_hot, and 0.05 to 0.09 V higher on the way back up
 fall to 0.6 V and back over 12 us each, with 1 pC every 1 us), HIT stays low
 below the trip and answers every pulse from 5 us after the supply is back
 above 1.6 V, at every corner. With VDD between the trip and 1.5 V it still
-answers some pulses, and at ff_hot it gives one hit with no pulse at 1.31 V
-during the 1 V/us fall, which counts both as a hit below 1.5 V and as a hit
-with no pulse: the row reads 2, 0 and 6 errors at tt, ss_cold and ff_hot. A step of the supply across its rated range in 1 us moves a 0.1 pC
-hit by at most 0.69 ns (`supply_step`), and 10 mV of ripple at the
-regulator reaches the comparator as at most 0.34 fC at 1 MHz and 1.75 fC at
-10 MHz (`psrr`). 10 mV of VTH - VTHREF moves the threshold by about 1.0 fC
+answers some pulses, and at ff_hot it gives one hit with no pulse at 1.39 V
+during the 1 V/us fall (read from the bench's waveforms, run on its own), which counts both as a hit below 1.5 V and as a hit
+with no pulse: the row reads 2, 0 and 5 errors at tt, ss_cold and ff_hot. A
+step of the supply across its rated range in 1 us moves a 0.1 pC hit by at
+most 0.68 ns (`supply_step`), and 10 mV of ripple at the regulator reaches
+the comparator as at most 0.32 fC at 1 MHz and 1.54 fC at 10 MHz (`psrr`). 10 mV of VTH - VTHREF moves the threshold by about 1.0 fC
 (see the scale table above).
 
 ## Files
@@ -233,7 +233,7 @@ regulator reaches the comparator as at most 0.34 fC at 1 MHz and 1.75 fC at
 | flow/ | the register's settings, constraints and script for the stock OpenROAD flow |
 | benches/ | ngspice decks, one a row family, with the detector model and bench sources; the model bench, the logic bench and the datasheet's data benches |
 | scripts/ | post scripts of the benches (noise split, operating-point headroom), the model's fit and long records, and the generators of the layout pictures and the datasheet's plots |
-| signoff/ | the sign-off configurations (the channel, and one for each drawn cell), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the channel, the channel on its schematics, and one for each drawn cell), the locked limits and the pending list |
 | crossings/ | a configuration that adds the crossing corners, for `make crossings` |
 | datasheet/ | a configuration of the datasheet's data benches, for `make datasheet` |
 | tests/ | known-answer decks and unit tests for the bench parts, and the planted faults |
