@@ -74,9 +74,11 @@ xmlowbn lowb low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=
 xmlowbp lowb low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * supply detector, re-arms the timer and empties the restorer's hold node
-* low rises and empties ok whenever vdd falls below its trip. The pull-up is a
-* PMOS with its gate on vss, not a copy of ib, because ib is gone by the time
-* the supply is low enough to matter.
+* low rises and empties ok when vdd falls below its trip, as long as vdd is
+* high enough for the detector to work. The pull-up is a PMOS with its gate on
+* vss, not a copy of ib, because ib is gone by the time the supply is low
+* enough to matter. The trip weighs xmdet against xmdetp, and at the kit's fs
+* corner it lies above the rated supply.
 xrdettop vdd sense vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 160 k
 xrdetbottom sense vss vss sky130_fd_pr__res_high_po w=0.35 l=180 $ 195 k, sense at 0.55 vdd
 xmdet low sense vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74 $ long, for a steady threshold

@@ -19,9 +19,11 @@ capacitor, so the baseline holds under high rates without the shift of a mean
 servo. The threshold stage injects VTH - VTHREF as
 a differential current into the shaper's output resistors, and the comparator
 fires when the pulse crosses it. A supply detector, which needs no bias, holds
-HIT low while VDD is below its trip, empties the restorer's hold node and
-restarts a timer that keeps HIT low for about 4.5 us after the supply is back,
-so the restorer's start from the bottom of its range gives no hit.
+HIT low from the point where it has supply enough to work up to its trip,
+empties the restorer's hold node and restarts a timer that keeps HIT low for
+about 4.5 us after the supply is back, so after a dip that leaves the supply
+above 0.6 V the restorer's start from the bottom of its range gives no hit.
+The Supply section gives the cases where this does not hold.
 
 Each figure below gives its corner, its source and the run that made it. The
 source is one of three:
@@ -970,14 +972,27 @@ sign-off run cover the supply, each with the regulator behind 0.2 ohm and
 The supply detector's trip follows the threshold voltages. In the channel it
 lies at 1.31, 1.46 and 1.17 V of a falling supply at tt, ss_cold and ff_hot,
 and at 1.38, 1.51 and 1.26 V as the supply comes back (``supply_dip`` bench,
-``trip_fall_v`` and ``trip_rise_v``, sign-off run). Below the trip HIT stays
-low at every corner, and from 5 us after the supply is back above 1.6 V every
-pulse is answered. Between the trip and 1.5 V the channel still answers some
-pulses, which the row counts as errors. At ff_hot one of the five is a hit
-with no pulse, while the supply falls at 1 V/us and the channel's own
-amplifiers have lost their bias. A trip held between 1.5 and 1.62 V at every
-corner needs a reference that does not follow the threshold voltages, such
-as a bandgap, so the supply_dip row is open.
+``trip_fall_v`` and ``trip_rise_v``, sign-off run). In this bench, whose
+supply never falls below 0.6 V, HIT stays low below the trip at every corner,
+and from 5 us after the supply is back above 1.6 V every pulse is answered.
+Between the trip and 1.5 V the channel still answers some pulses, which the
+row counts as errors. At ff_hot one of the five is a hit with no pulse, while
+the supply falls at 1 V/us and the channel's own amplifiers have lost their
+bias. A trip held between 1.5 and 1.62 V at every corner needs a reference
+that does not follow the threshold voltages, such as a bandgap, so the
+supply_dip row is open.
+
+Three cases fall outside what the detector covers:
+
+- After the supply has been off, the detector cannot empty the restorer's
+  hold node, which keeps its charge. The channel can then give false hits and
+  miss pulses for several microseconds after the timer releases.
+- The detector needs some supply itself. It holds HIT low from the point
+  where it has supply enough to work up to its trip, so on a slow ramp HIT can
+  rise once, well below the rated supply.
+- The trip weighs an NMOS against a PMOS. At the kit's fs corner the supply
+  detector reads every rated supply as low and holds HIT low, so the channel
+  gives no hits there.
 
 At the crossings the ripple at 10 MHz is largest at ss_res_low, 1.88 fC
 against 2 fC (the last ``make crossings`` on these circuits, all leaves
@@ -1181,4 +1196,9 @@ and 2 uA only. The pulse threshold was taken at four settings on the standard
 pulse only and without noise, and the ripple at 1 and 10 MHz only. Only the
 preamplifier loop was swept against the detector capacitance. The channel is
 not drawn as a whole, so the wiring between blocks is the estimate in
-``cells/gasdpet_channel.spice``, and its own extraction was not run.
+``cells/gasdpet_channel.spice``, and its own extraction was not run. At the
+kit's fs corner the supply detector reads every rated supply as low and holds
+HIT low, so the channel gives no hits there. The sf and fs corners are not
+otherwise run. No bench switches the supply off and back on, and the slowest
+supply ramp run is the 10 us power-up of the ``function`` and ``powerup``
+benches.

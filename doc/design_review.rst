@@ -15,7 +15,8 @@ simulations of the RTL and the routed netlist and its own timing runs on the
 routed layout. R27 to R31 come from a fourth review, of the signed-off
 channel, whose cases are its own hand decks and held-out runs of the channel's
 configuration at tt, ss_cold and ff_hot, and its own model testbench. R32
-was found after sign-off, in a run of the noise bench on the schematics.
+was found after sign-off, in a run of the noise bench on the schematics, and
+R33 in runs of the supply detector beyond the supply_dip bench.
 
 .. list-table::
    :header-rows: 1
@@ -296,3 +297,10 @@ was found after sign-off, in a run of the noise bench on the schematics.
      - blocks enc
      - Wider, busier preamplifier input and C_2 5.6 um: 10,776 e.
      - ``signoff/gasdpet_schematic.toml``
+   * - R33
+     - The documents said HIT stays low below the trip and every pulse is
+       answered after a dip. At fs there are no hits, after a power-off false
+       hits, on a slow ramp one.
+     - misleads users
+     - Statements narrowed
+     - documents only

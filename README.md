@@ -42,7 +42,7 @@ of its own (`signoff/gasdpet_schematic.toml`).
 The preamplifier's input device sits under an NMOS cascode whose gate is
 referred to VSS, so V(IN) holds when the supply moves, and a supply detector
 that needs no bias holds HIT low, empties the bias timer and the restorer's
-hold node whenever the supply falls below its trip.
+hold node when the supply dips below its trip.
 
 For top-level simulations the channel has a real-number SystemVerilog model,
 `model/gasdpet_channel.sv`, which runs unchanged in Icarus and Verilator. The
@@ -204,23 +204,31 @@ of the drawn cells in [doc/layout/](doc/layout/).
 | IBIAS | input | 20 uA into the pin |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
-A supply detector, which needs no bias, holds HIT low while VDD is below its
-trip, empties the restorer's hold node and restarts a timer that keeps HIT low
-for about 4.5 us after the supply is back, so the restorer's start from the
-bottom of its range never produces a hit. The trip follows the threshold
-voltages: in the channel it lies at 1.31, 1.46 and 1.17 V of a falling supply
-at tt, ss_cold and ff_hot, and 0.05 to 0.09 V higher on the way back up
-(`supply_dip` bench). In the `supply_dip` bench (a dip to 1.0 V held 2 us, and a
-fall to 0.6 V and back over 12 us each, with 1 pC every 1 us), HIT stays low
-below the trip and answers every pulse from 5 us after the supply is back
-above 1.6 V, at every corner. With VDD between the trip and 1.5 V it still
-answers some pulses, and at ff_hot it gives one hit with no pulse at 1.39 V
-during the 1 V/us fall (read from the bench's waveforms, run on its own), which counts both as a hit below 1.5 V and as a hit
-with no pulse: the row reads 2, 0 and 5 errors at tt, ss_cold and ff_hot. A
-step of the supply across its rated range in 1 us moves a 0.1 pC hit by at
-most 0.68 ns (`supply_step`), and 10 mV of ripple at the regulator reaches
-the comparator as at most 0.32 fC at 1 MHz and 1.54 fC at 10 MHz (`psrr`). 10 mV of VTH - VTHREF moves the threshold by about 1.0 fC
-(see the scale table above).
+A supply detector, which needs no bias, holds HIT low from the point where it
+has supply enough to work up to its trip, empties the restorer's hold node and
+restarts a timer that keeps HIT low for about 4.5 us after the supply is back,
+so after a dip that leaves the supply above 0.6 V the restorer's start from
+the bottom of its range produces no hit. After the supply has been off, the
+hold node keeps its charge, and the channel can give false hits and miss
+pulses for several microseconds after the timer releases. On a slow ramp HIT
+can rise once, well below the rated supply. The detector weighs an NMOS
+against a PMOS, and at the kit's fs corner it reads every rated supply as low
+and holds HIT low, so the channel gives no hits there. The sf and fs corners
+are not otherwise run. The trip follows the threshold voltages: in the channel
+it lies at 1.31, 1.46 and 1.17 V of a falling supply at tt, ss_cold and
+ff_hot, and 0.05 to 0.09 V higher on the way back up (`supply_dip` bench). In
+the `supply_dip` bench (a dip to 1.0 V held 2 us, and a fall to 0.6 V and back
+over 12 us each, with 1 pC every 1 us), HIT stays low below the trip and
+answers every pulse from 5 us after the supply is back above 1.6 V, at the
+three sign-off corners. With VDD between the trip and 1.5 V it still answers
+some pulses, and at ff_hot it gives one hit with no pulse at 1.39 V during the
+1 V/us fall (read from the bench's waveforms, run on its own), which counts
+both as a hit below 1.5 V and as a hit with no pulse: the row reads 2, 0 and 5
+errors at tt, ss_cold and ff_hot. A step of the supply across its rated range
+in 1 us moves a 0.1 pC hit by at most 0.68 ns (`supply_step`), and 10 mV of
+ripple at the regulator reaches the comparator as at most 0.32 fC at 1 MHz and
+1.54 fC at 10 MHz (`psrr`). 10 mV of VTH - VTHREF moves the threshold by about
+1.0 fC (see the scale table above).
 
 ## Files
 
