@@ -63,13 +63,16 @@ Preamplifier source degeneration
 
 Ripple at 10 MHz with a busier input
   The wider input device and its larger current raise the ripple that
-  reaches IN through the input device's drain. With the input cascode's gate
-  filter as it was (20 pF) the ``psrr`` bench read 1.95 fC at 10 MHz at
-  ff_hot, against 2 fC, and 0.99 fC at the ss_res_low crossing against
-  0.80 fC before. At 30 pF the filter holds 1.74 fC (1.73 fC before). With its
-  old 109 kohm the 30 pF filter settled in 3 us, and the comparator input
-  swung 1.1 V at ff_hot after the supply passed 1.62 V, against 0.39 V before.
-  With 27 kohm it settles in 0.8 us and the swing is 0.44 V.
+  reaches IN through the input device's drain. With the stronger main
+  amplifier pair of the entry above and the input cascode's gate filter as it
+  was (20 pF), the ``psrr`` bench read 1.95 fC at 10 MHz at ff_hot, against
+  2 fC, and 0.99 fC at the ss_res_low crossing, against 0.80 fC before. At
+  30 pF the filter held 1.74 fC at ff_hot (1.73 fC before). With its old
+  109 kohm the 30 pF filter settled in 3 us, and the comparator input swung
+  1.1 V at ff_hot after the supply passed 1.62 V, against 0.39 V before. With
+  27 kohm it settles in 0.8 us and the swing is 0.44 V. With the pair as it was
+  the schematic reads 1.67 fC at ff_hot, and every leaf extracted 1.54 fC at
+  ff_hot and 1.88 fC at ss_res_low (``doc/crossings.rst``).
 
 Fix
   The input device is twice as wide (8400 um) for half its flicker noise,
@@ -84,5 +87,6 @@ Fix
 Supply dip on the schematic
   Every change above, each on its own, turned the schematic's supply dip at
   ff_hot from 2 errors into 4: a hit with no pulse at 1.36 V during the
-  1 V/us fall, which counts as a hit below 1.5 V as well. The extracted
-  channel already gave this hit before (6 errors at ff_hot).
+  1 V/us fall, which counts as a hit below 1.5 V as well. The final circuit
+  gives 4 there too. The extracted channel already gave this hit before, and
+  reads 5 errors at ff_hot now against 6 before.
