@@ -59,7 +59,7 @@ channel as a chip team reads it is in [doc/datasheet.rst](doc/datasheet.rst).
 
 All figures come from `.ci/run` (`make check`, which runs `signoff run` on
 every configuration in signoff/) on a clean clone of revision 303a59d with an
-empty HOME; later revisions change only documents. Every leaf of the channel is simulated from its extracted layout,
+empty HOME; later revisions change only documents and comments. Every leaf of the channel is simulated from its extracted layout,
 and only the wire loads between blocks are estimates, except in the rows
 marked schematic, where every block is simulated from its schematic
 (`signoff/gasdpet_schematic.toml`). The model rows compare the real-number
