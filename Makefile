@@ -3,10 +3,11 @@ CORNER ?= tt
 CONFIG = signoff/gasdpet.toml
 BENCHES = function powerup noise walk threshold scale rate linearity stab_preamp stab_shaper blr oppoint supply_step supply_dip psrr model
 CROSSINGS = ss_res_low,ff_res_high,ss_hot,ff_low_hot
+SKEWED = fs_typ,fs_cold,fs_hot,sf_cold,sf_hot
 PYTHON_EXE ?= python3
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: $(BENCHES) test layout signoff check crossings
+.PHONY: $(BENCHES) test layout signoff check crossings skewed
 
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -49,6 +50,10 @@ check: test signoff
 # once, outside CI: every bench but the mismatch runs, at the crossings
 crossings:
 	signoff sim crossings/gasdpet_crossings.toml function powerup noise walk scale rate linearity stab_preamp stab_shaper blr oppoint supply_step supply_dip psrr --corner $(CROSSINGS) --samples 0 -j 8 | tee build/crossings.txt
+
+# once, outside CI: the whole channel at the kit's skewed corners
+skewed:
+	signoff sim crossings/gasdpet_crossings.toml function powerup supply_dip --corner $(SKEWED) --samples 0 -j 8 | tee build/skewed.txt
 
 # once, outside CI: long records on the channel model with the committed tt parameters, in Icarus and Verilator
 .PHONY: trains histograms

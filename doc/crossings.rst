@@ -219,6 +219,66 @@ The preamplifier's margin with its input open, which no row holds, is 31 to
 36 degrees. The input cascode took it from about 46 degrees, and the
 preamplifier's output load, now 3.2 pF, sets it (``doc/failures/preamp.rst``).
 
+Skewed corners
+--------------
+
+The supply detector's trip sets an NMOS against a PMOS, so ``make skewed``
+runs the function, powerup and supply_dip benches at the kit's fs and sf
+corners, with typical resistors and MIM, through the same configuration.
+It is run once by hand and writes ``build/skewed.txt``. The figures are from
+its run at the revision that adds this text (every leaf extracted).
+
+.. list-table:: Results at the skewed corners
+   :header-rows: 1
+
+   * - Corner
+     - Supply, temperature
+     - function errors
+     - powerup errors
+     - V_b less VOCM, settled (mV)
+     - supply dip
+   * - fs_typ
+     - 1.8 V, 27 C
+     - **3**
+     - **3**
+     - -871
+     - no trip found
+   * - fs_cold
+     - 1.62 V, 0 C
+     - **3**
+     - **3**
+     - -787
+     - no trip found
+   * - fs_hot
+     - 1.98 V, 70 C
+     - **3**
+     - **3**
+     - -950
+     - no release found
+   * - sf_cold
+     - 1.62 V, 0 C
+     - 0
+     - **1**
+     - -153
+     - no trip found
+   * - sf_hot
+     - 1.62 V, 70 C
+     - 0
+     - 0
+     - -155
+     - no trip found
+
+At fs the detector reads every rated supply as low. It holds HIT low and
+keeps the restorer's hold node near 0 V, so V_b settles 0.8 to 0.95 V below
+VOCM and every one of the three pulses of each sequence is missed. At sf the
+channel works, but the detector never trips during the supply_dip bench's
+slow fall to 0.6 V, so the bench finds no trip and reports no figure. At
+sf_cold the supply-only power-up gives one hit before the restorer has
+settled. The same bench on the schematic at sf_cold gives that hit with the
+cells as they were before the ENC was mended as well. A detector whose trip
+does not follow the transistors is not built, and the item stands in
+``signoff/pending``.
+
 Earlier runs of the same target found the cases that the ``headroom`` row
 now keeps. The preamplifier's source kept 38 mV at ss_res_low, 70 C, and
 the restorer's sense pair went 27 mV into triode at ff_res_high, 70 C,

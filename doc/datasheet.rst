@@ -992,7 +992,10 @@ Three cases fall outside what the detector covers:
   rise once, well below the rated supply.
 - The trip weighs an NMOS against a PMOS. At the kit's fs corner the supply
   detector reads every rated supply as low and holds HIT low, so the channel
-  gives no hits there.
+  gives no hits there. At sf the channel works, but the detector does not
+  trip during a slow fall to 0.6 V, and at sf, 1.62 V and 0 C a supply-only
+  power-up gives one hit before the restorer has settled (``make skewed``,
+  ``doc/crossings.rst``).
 
 At the crossings the ripple at 10 MHz is largest at ss_res_low, 1.88 fC
 against 2 fC (the last ``make crossings`` on these circuits, all leaves
@@ -1176,6 +1179,15 @@ These stand in ``signoff/pending`` and are not met:
   specification gives the ENC, because the drawn blocks' wiring slows the
   shaper. The shaper's time constants are set on the schematic, where the
   channel peaks at 16.25 ns at tt and the ENC row is held.
+- Supervisor: at the kit's fs corner the supply detector reads every rated
+  supply as low and the channel gives no hits, and at sf it does not trip on
+  a slow fall (see Supply). A trip from a reference that does not follow the
+  transistors is not built.
+- Gate resistance: the input device's gate wiring has a series resistance
+  that the capacitance-only extraction drops, and it is not yet carried in
+  the channel's netlist, so the ENC does not count its noise.
+- Model rows: model_fall and model_width judge the charges that the fit uses,
+  and the model's pulse threshold lies 0.5 to 2.3 fC above the transistors'.
 - The four-channel macro's analog part (the shared threshold DAC and the trim
   DACs) is not built.
 
@@ -1188,17 +1200,16 @@ What was not run
 ----------------
 
 The data benches ran at the three sign-off corners only, with all leaves
-extracted, without mismatch, and with IBIAS at 20 uA. Only the ``noise``
-bench was run on the schematic, so the ENC sweep and every other figure here
-are of the extracted channel. The crossings of the corners are in
-``doc/crossings.rst`` and are not repeated here. Dark current was run at 0
-and 2 uA only. The pulse threshold was taken at four settings on the standard
+extracted, without mismatch, and with IBIAS at 20 uA. Only the ``noise`` bench
+was run on the schematic, so the ENC sweep and every other figure here are of
+the extracted channel. The crossings of the corners are in
+``doc/crossings.rst`` and are not repeated here. Dark current was run at 0 and
+2 uA only. The pulse threshold was taken at four settings on the standard
 pulse only and without noise, and the ripple at 1 and 10 MHz only. Only the
 preamplifier loop was swept against the detector capacitance. The channel is
 not drawn as a whole, so the wiring between blocks is the estimate in
 ``cells/gasdpet_channel.spice``, and its own extraction was not run. At the
-kit's fs corner the supply detector reads every rated supply as low and holds
-HIT low, so the channel gives no hits there. The sf and fs corners are not
-otherwise run. No bench switches the supply off and back on, and the slowest
-supply ramp run is the 10 us power-up of the ``function`` and ``powerup``
-benches.
+kit's sf and fs corners only the function, powerup and supply_dip benches were
+run (``make skewed``, ``doc/crossings.rst``). No bench switches the supply off
+and back on, and the slowest supply ramp run is the 10 us power-up of the
+``function`` and ``powerup`` benches.

@@ -14,9 +14,11 @@ requirements, the register and its document. Its cases are its own
 simulations of the RTL and the routed netlist and its own timing runs on the
 routed layout. R27 to R31 come from a fourth review, of the signed-off
 channel, whose cases are its own hand decks and held-out runs of the channel's
-configuration at tt, ss_cold and ff_hot, and its own model testbench. R32
-was found after sign-off, in a run of the noise bench on the schematics, and
-R33 in runs of the supply detector beyond the supply_dip bench.
+configuration at tt, ss_cold and ff_hot, and its own model testbench. R32,
+R33 and R35 come from a fifth review, of the channel with every leaf drawn,
+whose cases are its own runs of the extracted channel and of the kit's skewed
+corners. R34 of that review, on the model's rows, stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -292,15 +294,19 @@ R33 in runs of the supply detector beyond the supply_dip bench.
        setting, on transistors and on the model.
      - ``pulse_threshold`` data bench (``make datasheet``)
    * - R32
-     - The ENC was held only on the extracted channel. On the schematic, as
+     - ENC taken at longer peaking than specified; on the schematic, as
        specified, it read 11,535 e at ff_hot.
      - blocks enc
-     - Wider, busier preamplifier input and C_2 5.6 um: 10,776 e.
-     - ``signoff/gasdpet_schematic.toml``
+     - Wider, busier preamplifier input, C_2 5.6 um: 10,776 e at 16.25 ns.
+     - ``signoff/gasdpet_schematic.toml`` (enc, enc_peaking)
    * - R33
-     - The documents said HIT stays low below the trip and every pulse is
-       answered after a dip. At fs there are no hits, after a power-off false
-       hits, on a slow ramp one.
-     - misleads users
-     - Statements narrowed
-     - documents only
+     - The input device's gate wiring resistance is not in the netlist.
+     - degrades enc
+     - Not done yet.
+     - open, ``signoff/pending``
+   * - R35
+     - At fs the detector reads every supply as low: no hits. Documents also
+       overstated the return from power-off and a slow ramp.
+     - blocks use at fs
+     - Statements narrowed; supervisor not built.
+     - ``make skewed``, ``signoff/pending``

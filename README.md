@@ -213,11 +213,12 @@ hold node keeps its charge, and the channel can give false hits and miss
 pulses for several microseconds after the timer releases. On a slow ramp HIT
 can rise once, well below the rated supply. The detector weighs an NMOS
 against a PMOS, and at the kit's fs corner it reads every rated supply as low
-and holds HIT low, so the channel gives no hits there. The sf and fs corners
-are not otherwise run. The trip follows the threshold voltages: in the channel
-it lies at 1.31, 1.46 and 1.17 V of a falling supply at tt, ss_cold and
-ff_hot, and 0.05 to 0.09 V higher on the way back up (`supply_dip` bench). In
-the `supply_dip` bench (a dip to 1.0 V held 2 us, and a fall to 0.6 V and back
+and holds HIT low, so the channel gives no hits there. At sf the channel works
+but the detector does not trip during a slow fall to 0.6 V (`make skewed`,
+doc/crossings.rst). The trip follows the threshold voltages: in the channel it
+lies at 1.31, 1.46 and 1.17 V of a falling supply at tt, ss_cold and ff_hot,
+and 0.05 to 0.09 V higher on the way back up (`supply_dip` bench). In the
+`supply_dip` bench (a dip to 1.0 V held 2 us, and a fall to 0.6 V and back
 over 12 us each, with 1 pC every 1 us), HIT stays low below the trip and
 answers every pulse from 5 us after the supply is back above 1.6 V, at the
 three sign-off corners. With VDD between the trip and 1.5 V it still answers
@@ -242,7 +243,7 @@ ripple at the regulator reaches the comparator as at most 0.32 fC at 1 MHz and
 | benches/ | ngspice decks, one a row family, with the detector model and bench sources; the model bench, the logic bench and the datasheet's data benches |
 | scripts/ | post scripts of the benches (noise split, operating-point headroom), the model's fit and long records, and the generators of the layout pictures and the datasheet's plots |
 | signoff/ | the sign-off configurations (the channel, the channel on its schematics, and one for each drawn cell), the locked limits and the pending list |
-| crossings/ | a configuration that adds the crossing corners, for `make crossings` |
+| crossings/ | a configuration that adds the crossing corners and the kit's skewed corners, for `make crossings` and `make skewed` |
 | datasheet/ | a configuration of the datasheet's data benches, for `make datasheet` |
 | tests/ | known-answer decks and unit tests for the bench parts, and the planted faults |
 | doc/ | datasheet, model, configuration logic, design review, noise split, crossings, design failures and layout pictures |
@@ -279,7 +280,8 @@ large ones and merges their fingers for the channel benches, as `make signoff`
 does first.
 
 A few targets run once, outside CI, and record their results in doc/:
-`make crossings` runs the benches at the crossing corners
+`make crossings` runs the benches at the crossing corners and `make skewed`
+the function, powerup and supply_dip benches at the kit's sf and fs corners
 ([doc/crossings.rst](doc/crossings.rst)), `make trains` runs seeded Poisson
 trains of 1 pC pulses at 1, 2, 5 and 10 MHz on the model and prints the
 baseline shift and the fraction of pulses hit, `make histograms` draws the
