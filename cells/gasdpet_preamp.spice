@@ -49,9 +49,9 @@ xcbiascas biascas vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, 1 us
 
 * folded cascode
 xmincas fold ncasf drain vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5 nf=50 ad=116 as=116 pd=832 ps=832 $ L = 0.5 um for a gain near 60, narrow for a small C_gd
-xmin drain in vss vss sky130_fd_pr__nfet_01v8 w=8400 l=0.15 nf=1400 ad=2436 as=2436 pd=17612 ps=17612 $ 3.3 mA near weak inversion, wide for flicker
-xmsource fold biasp ssource vdd sky130_fd_pr__pfet_01v8 w=1164 l=0.5 nf=388 ad=337.56 as=337.56 pd=2553 ps=2553 $ 3.6 mA, vdsat 0.21 V
-xrssource vdd ssource sky130_fd_pr__res_generic_po w=29 l=15 $ 25 ohm at 3.6 mA, 0.125 mA/um
+xmin drain in vss vss sky130_fd_pr__nfet_01v8 w=8400 l=0.15 nf=1400 ad=2436 as=2436 pd=17612 ps=17612 $ 3.4 mA near weak inversion, wide for flicker
+xmsource fold biasp ssource vdd sky130_fd_pr__pfet_01v8 w=1164 l=0.5 nf=388 ad=337.56 as=337.56 pd=2553 ps=2553 $ 3.7 mA, vdsat 0.21 V
+xrssource vdd ssource sky130_fd_pr__res_generic_po w=29 l=15 $ 25 ohm at 3.7 mA, 0.13 mA/um
 xrssink ssink vss sky130_fd_pr__res_generic_po w=4 l=24.7 $ 300 ohm at 0.3 mA
 xmcascode out biascas fold vdd sky130_fd_pr__pfet_01v8_lvt w=900 l=1 nf=150 ad=261 as=261 pd=1887 ps=1887 $ 0.3 mA; lvt for room at ss_cold, L = 0.5 um for its output resistance
 xmsink out biasn ssink vss sky130_fd_pr__nfet_01v8 w=54 l=1.5 nf=30 ad=15.66 as=15.66 pd=125.4 ps=125.4 $ vdsat 0.25 V fits the 0.48 V idle at ff_hot

@@ -76,7 +76,7 @@ Ripple at 10 MHz with a busier input
 
 Fix
   The input device is twice as wide (8400 um) for half its flicker noise,
-  the source carries 388 units (3.6 mA, 3.3 mA in the input device) with its
+  the source carries 388 units (3.7 mA, 3.4 mA in the input device at tt) with its
   degeneration and the replica scaled, and the output load is 3.2 pF so the
   preamplifier's input time constant stays inside its row. The input
   cascode's gate filter is 30 pF with 27 kohm, and C_2 is 5.6 um square.
