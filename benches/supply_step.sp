@@ -10,7 +10,7 @@ vregulator source 0 pwl(0 {vdd} 5u {vdd} 6u 1.62 12u 1.62 13u 1.98)
 rsource source vdd 0.2
 cdecouple vdd 0 100n
 
-* threshold at the 10 fC setting
+* threshold at the 10 fC setting, held at the corner's levels while VDD moves
 xbiassource ibias 0 bias_source
 xthreshold vth vthref 0 threshold_source reference={vdd/2} offset=0.1
 xdetector in det detector idark=2u

@@ -126,8 +126,12 @@ Ports
    * - VTH, VTHREF
      - input
      - Threshold pair, from a DAC through 1 kohm with 1 pF at each pin.
-       VTHREF sits at VDD/2 in every run. 10 mV of VTH - VTHREF sets about
-       1 fC of threshold at rest. The nominal setting is 100 mV (10 fC).
+       VTHREF sits at half the corner's supply in every run. The
+       ``supply_step``, ``psrr``, ``supply_dip`` and ``powerup`` benches
+       hold VTH and VTHREF at the corner's levels while the supply moves; at
+       power-up in the ``function`` bench the pair ramps with the supply.
+       10 mV of VTH - VTHREF sets about 1 fC of threshold at rest. The
+       nominal setting is 100 mV (10 fC).
    * - IBIAS
      - input
      - Bias reference, 20 uA into the pin from a current DAC with 10 Mohm and
@@ -911,7 +915,9 @@ sign-off run cover the supply, each with the regulator behind 0.2 ohm and
 100 nF:
 
 - ``supply_step``: VDD from its corner level to 1.62 V in 1 us, then to
-  1.98 V in 1 us, with 0.1 and 1 pC alternating every 0.5 us.
+  1.98 V in 1 us, with 0.1 and 1 pC alternating every 0.5 us and the
+  threshold pair held at the corner's levels at the 10 fC setting. No 1 pC
+  pulse arrives as the fall ends.
 - ``psrr``: 10 mV peak of ripple on the regulator at 1 MHz and at 10 MHz,
   read as the peak deviation of v(cmpp,cmpn) from its mean, in fC at the
   corner's G.
@@ -928,7 +934,8 @@ sign-off run cover the supply, each with the regulator behind 0.2 ohm and
      - ss_cold
      - ff_hot
      - Limit
-   * - supply step: missed, extra and stretched hits
+   * - supply step, pair held at the 10 fC setting: missed, extra and
+       stretched hits
      - 0
      - 0
      - 0
@@ -968,6 +975,16 @@ sign-off run cover the supply, each with the regulator behind 0.2 ohm and
      - 0
      - 5
      - 0
+
+The supply step figures hold only with the threshold pair held at the 10 fC
+setting. A 1 pC pulse that arrives as a 1 us fall ends leaves the comparator
+input several fC above its rest level until the restorer has caught up: the
+fall moves the shaper's differential baseline, the restorer follows it only
+at its fixed slew, and the pulse steers it the wrong way while V_b lags. At
+ff_hot, every leaf extracted, this gives false hits at the 5 fC setting, or
+when the setting comes from a DAC whose output falls with the supply; the
+same sequence with a 2 us fall is clean (design review R36, the review's own
+runs, not a bench of the sign-off run).
 
 The supply detector's trip follows the threshold voltages. In the channel it
 lies at 1.31, 1.46 and 1.17 V of a falling supply at tt, ss_cold and ff_hot,

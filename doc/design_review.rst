@@ -18,7 +18,8 @@ configuration at tt, ss_cold and ff_hot, and its own model testbench. R32,
 R33 and R35 come from a fifth review, of the channel with every leaf drawn,
 whose cases are its own runs of the extracted channel and of the kit's skewed
 corners. R34 of that review, on the model's rows, stands in
-``signoff/pending``.
+``signoff/pending``. R36 comes from a sixth review, of the documents, whose
+case is its own run of the extracted channel at ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -310,3 +311,9 @@ corners. R34 of that review, on the model's rows, stands in
      - blocks use at fs
      - Statements narrowed; supervisor not built.
      - ``make skewed``, ``signoff/pending``
+   * - R36
+     - At ff_hot a 1 pC pulse as a 1 us supply fall ends gave false hits at
+       5 fC, or with a supply-following DAC.
+     - misleads documents
+     - Documents narrowed to the pair held at 10 fC.
+     - ``supply_step``; datasheet, Supply
