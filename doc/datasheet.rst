@@ -977,14 +977,15 @@ sign-off run cover the supply, each with the regulator behind 0.2 ohm and
      - 0
 
 The supply step figures hold only with the threshold pair held at the 10 fC
-setting. A 1 pC pulse that arrives as a 1 us fall ends leaves the comparator
-input several fC above its rest level until the restorer has caught up: the
-fall moves the shaper's differential baseline, the restorer follows it only
-at its fixed slew, and the pulse steers it the wrong way while V_b lags. At
-ff_hot, every leaf extracted, this gives false hits at the 5 fC setting, or
-when the setting comes from a DAC whose output falls with the supply; the
-same sequence with a 2 us fall is clean (design review R36, the review's own
-runs, not a bench of the sign-off run).
+setting. At ff_hot, every leaf extracted, a 1 pC pulse that arrives as a 1 us
+fall ends leaves the comparator input several fC above its rest level until
+the restorer has caught up: the fall moves the shaper's differential
+baseline, the restorer follows it only at its fixed slew, and the pulse
+steers it the wrong way while V_b lags. This gives false hits at the 5 fC
+setting, or when the setting comes from a DAC whose output falls with the
+supply; the same sequence with a 2 us fall is clean (design review R36, the
+review's own runs, not a bench of the sign-off run). That sequence has been
+run at ff_hot only; tt and ss_cold were not run with it.
 
 The supply detector's trip follows the threshold voltages. In the channel it
 lies at 1.31, 1.46 and 1.17 V of a falling supply at tt, ss_cold and ff_hot,

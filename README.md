@@ -229,11 +229,12 @@ some pulses, and at ff_hot it gives one hit with no pulse at 1.39 V during the
 both as a hit below 1.5 V and as a hit with no pulse: the row reads 2, 0 and 5
 errors at tt, ss_cold and ff_hot. With the threshold pair held at the 10 fC
 setting, a step of the supply across its rated range in 1 us moves a 0.1 pC
-hit by at most 0.68 ns and gives no false hit (`supply_step`). A 1 pC pulse
-that arrives as a 1 us fall ends leaves the comparator input several fC above
-its rest level until the restorer has caught up. At ff_hot this gives false
-hits at the 5 fC setting, or when the setting comes from a DAC whose output
-falls with the supply (design review R36). 10 mV of ripple at the regulator
+hit by at most 0.68 ns and gives no false hit (`supply_step`). At ff_hot a
+1 pC pulse that arrives as a 1 us fall ends leaves the comparator input
+several fC above its rest level until the restorer has caught up, which gives
+false hits at the 5 fC setting, or when the setting comes from a DAC whose
+output falls with the supply (design review R36; that sequence has been run at
+ff_hot only). 10 mV of ripple at the regulator
 reaches the comparator as at most 0.32 fC at 1 MHz and 1.54 fC at 10 MHz
 (`psrr`). 10 mV of VTH - VTHREF moves the threshold by about
 1.0 fC (see the scale table above).
