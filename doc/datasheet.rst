@@ -1097,6 +1097,14 @@ one row on the cell alone. The sign-off run runs each of these
 configurations, every cell passed DRC and LVS there, and the rows below come
 from it. The blocks are not yet placed and wired as one channel.
 
+The DRC there is Magic's full deck and the kit's ``sky130A_mr.drc`` in
+KLayout, which checks npc over poly contacts only inside areaid:core. Once,
+outside CI, the kit's ``sky130A.lydrc`` was run in KLayout on each cell's GDS
+with its front-end rules on: it reports no licon.15 (npc at least 0.1 um
+beyond each poly contact) in any cell. It does report items under licon.7,
+licon.8, licon.12, capm.2b, capm.6, capm.8, capm.10, m3.3ab and m4.5ab in
+all cells but the monitor; those were not looked into.
+
 .. list-table:: Drawn cells, sign-off run
    :header-rows: 1
 

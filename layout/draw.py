@@ -385,11 +385,13 @@ def mos(x, y, w, l, gates, strips, tap, kind="p", tracks=None, extend=None):
             box("mcon", gx[i] - 0.085, by - 0.085, gx[i] + 0.085, by + 0.085)
         x0, x1, _ = buses.get(net, (first, last, by))
         buses[net] = (min(x0, first), max(x1, last), by)
+    # npc reaches 0.1 beyond the gate contacts (licon.15) and beyond the gate, whichever is wider
+    reach_npc = max(l / 2, 0.085) + 0.1
     for side in ("top", "bottom"):
         on_side = [gx[i] for i, (net, s) in enumerate(gates) if s == side]
         if on_side:
-            box("npc", min(on_side) - l / 2 - 0.1, bar_y[side] - 0.185,
-                max(on_side) + l / 2 + 0.1, bar_y[side] + 0.185)
+            box("npc", min(on_side) - reach_npc, bar_y[side] - 0.185,
+                max(on_side) + reach_npc, bar_y[side] + 0.185)
     for net, (x0, x1, by) in buses.items():
         if net in extend:
             # a diode: the bus runs on over its drains

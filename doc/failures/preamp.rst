@@ -138,6 +138,15 @@ Gate contacts on 0.15 um gates
   at L = 0.15 um (Magic licon.1 and licon.8). The script adds a 0.27 um poly
   pad under every head contact of a short gate.
 
+npc short of the end gate contacts
+  ``mos`` drew the npc over each head bar 0.1 um beyond the end gates, which
+  at L = 0.15 um left it 0.09 um beyond the end contacts, against 0.1 um
+  (licon.15). The sign-off run's KLayout deck, ``sky130A_mr.drc``, checks npc
+  over poly contacts only as licon.6 (0.045 um, inside areaid:core), and
+  Magic's full DRC did not report it; the kit's ``sky130A.lydrc`` with its
+  front-end rules on found 82. The npc now reaches 0.1 um beyond the contacts
+  or the gates, whichever is further. The extraction is unchanged.
+
 Dummies of the replica input device
   A single dummy at each end of the replica input device had the same
   overhang, and a dummy on its drain side would be a transistor from rdrain

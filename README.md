@@ -60,11 +60,12 @@ channel as a chip team reads it is in [doc/datasheet.rst](doc/datasheet.rst).
 All figures come from `.ci/run` (`make check`, which runs `signoff run` on
 every configuration in signoff/) on a clean clone of revision 303a59d with an
 empty HOME; later revisions change documents, comments (in the cells and in the
-context lines of a fault patch), the pending list and the `make skewed` target,
-which is outside CI. Every leaf of the channel is simulated from its extracted
-layout, and only the wire loads between blocks are estimates, except in the
-rows marked schematic, where every block is simulated from its schematic
-(`signoff/gasdpet_schematic.toml`). The model rows compare the real-number
+context lines of a fault patch), the pending list, the `make skewed` target,
+which is outside CI, and the npc over the preamplifier's end gate contacts,
+which leaves its extraction unchanged. Every leaf of the channel is simulated
+from its extracted layout, and only the wire loads between blocks are
+estimates, except in the rows marked schematic, where every block is simulated
+from its schematic (`signoff/gasdpet_schematic.toml`). The model rows compare the real-number
 model with the extracted transistors, and the logic rows come from the
 register's RTL and its routed layout. The corners are tt (1.8 V, 27 C), ss_cold
 (ss, 1.62 V, 0 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 70 C,
